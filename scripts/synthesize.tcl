@@ -1,0 +1,275 @@
+# ==============================================================================
+# synthesize.tcl        Loop coefficients from a target NTF
+# ==============================================================================
+package require Tcl 8.6
+source [file join [file dirname [info script]] loop.tcl]
+
+namespace eval synthesize {}
+
+# ------------------------------------------------------------------------------
+# Target NTF
+# ------------------------------------------------------------------------------
+# NTF(z) = (1 - z^-1)^3 / ((1 - P z^-1) D(z)), P = exp(Sp). D(z) is a
+# second-order highpass Butterworth through the bilinear map, so the loop
+# is a plain second-order loop enhanced by G1. The cutoff is searched until
+# the peak gain is peak_target.
+proc synthesize::poles {cutoff} {
+    set pi [expr {acos(-1.0)}]
+    set poles {}
+    foreach angle [list $pi [expr {2.0 * $pi / 3.0}] [expr {-2.0 * $pi / 3.0}]] {
+        set sre [expr {$cutoff * cos($angle)}]
+        set sim [expr {$cutoff * sin($angle)}]
+        # z = (2 + s) / (2 - s)
+        set nre [expr {2.0 + $sre}]
+        set dre [expr {2.0 - $sre}]
+        set dim [expr {-$sim}]
+        set den [expr {$dre * $dre + $dim * $dim}]
+        lappend poles [list [expr {($nre * $dre + $sim * $dim) / $den}] \
+                            [expr {($sim * $dre - $nre * $dim) / $den}]]
+    }
+    return $poles
+}
+
+# Denominator coefficients 1, d1, d2, d3 in powers of z^-1.
+proc synthesize::denominator {poles} {
+    set coefficients {{1.0 0.0}}
+    foreach pole $poles {
+        lassign $pole pre pim
+        set next {}
+        set previous {0.0 0.0}
+        foreach c [concat $coefficients {{0.0 0.0}}] {
+            lassign $c cre cim
+            lassign $previous qre qim
+            lappend next [list [expr {$cre - ($pre * $qre - $pim * $qim)}] \
+                               [expr {$cim - ($pre * $qim + $pim * $qre)}]]
+            set previous $c
+        }
+        set coefficients $next
+    }
+    set real {}
+    foreach c $coefficients { lappend real [lindex $c 0] }
+    return $real
+}
+
+proc synthesize::target_impulse {denominator count} {
+    set numerator {1.0 -3.0 3.0 -1.0}
+    set h {}
+    for {set n 0} {$n < $count} {incr n} {
+        set value [expr {$n < 4 ? [lindex $numerator $n] : 0.0}]
+        for {set k 1} {$k <= 3 && $k <= $n} {incr k} {
+            set value [expr {$value - [lindex $denominator $k] * [lindex $h [expr {$n - $k}]]}]
+        }
+        lappend h $value
+    }
+    return $h
+}
+
+proc synthesize::target {peak_target count} {
+    set low 0.05
+    set high 1.95
+    for {set i 0} {$i < 40} {incr i} {
+        set cutoff [expr {0.5 * ($low + $high)}]
+        set h [target_impulse [denominator [poles $cutoff]] $count]
+        set peak [dict get [loop::ntf_figures $h 0.0625 256] peak]
+        if {$peak > $peak_target} { set high $cutoff } else { set low $cutoff }
+    }
+    return $h
+}
+
+# Loop filter of an NTF: l = 1/NTF - 1, by series division.
+proc synthesize::loop_of_ntf {ntf count} {
+    set inverse {1.0}
+    for {set n 1} {$n < $count} {incr n} {
+        set sum 0.0
+        for {set k 1} {$k <= $n} {incr k} {
+            set sum [expr {$sum + [lindex $ntf $k] * [lindex $inverse [expr {$n - $k}]]}]
+        }
+        lappend inverse [expr {-$sum}]
+    }
+    return [lreplace $inverse 0 0 0.0]
+}
+
+# ------------------------------------------------------------------------------
+# Fit of the loop coefficients
+# ------------------------------------------------------------------------------
+# For a fixed r the loop filter is linear in 1/(tau1 tau2), kf/tau1 and kh,
+# so those come from least squares on the first samples of the pulse
+# response. r is then searched for the smallest residual.
+proc synthesize::solve3 {m y} {
+    lassign $m r0 r1 r2
+    set det [expr {[lindex $r0 0] * ([lindex $r1 1] * [lindex $r2 2] - [lindex $r1 2] * [lindex $r2 1])
+                 - [lindex $r0 1] * ([lindex $r1 0] * [lindex $r2 2] - [lindex $r1 2] * [lindex $r2 0])
+                 + [lindex $r0 2] * ([lindex $r1 0] * [lindex $r2 1] - [lindex $r1 1] * [lindex $r2 0])}]
+    if {abs($det) < 1e-300} { error "synthesize: singular fit" }
+    set solution {}
+    for {set c 0} {$c < 3} {incr c} {
+        set mc {}
+        foreach row $m value $y {
+            lappend mc [lreplace $row $c $c $value]
+        }
+        lassign $mc s0 s1 s2
+        lappend solution [expr {([lindex $s0 0] * ([lindex $s1 1] * [lindex $s2 2] - [lindex $s1 2] * [lindex $s2 1])
+                               - [lindex $s0 1] * ([lindex $s1 0] * [lindex $s2 2] - [lindex $s1 2] * [lindex $s2 0])
+                               + [lindex $s0 2] * ([lindex $s1 0] * [lindex $s2 1] - [lindex $s1 1] * [lindex $s2 0])) / $det}]
+    }
+    return $solution
+}
+
+proc synthesize::fit_at {design target count} {
+    set base [dict merge $design [dict create tau1 1.0 tau2 1e30 kf 0.0 kh 0.0]]
+    set l0 [loop::pulse_response $base $count]
+    set basis {}
+    foreach change [list {tau2 1.0} {kf 1.0} {kh 1.0}] {
+        set response [loop::pulse_response [dict merge $base $change] $count]
+        set column {}
+        foreach a $response b $l0 { lappend column [expr {$a - $b}] }
+        lappend basis $column
+    }
+    set m {}
+    set y {}
+    for {set i 0} {$i < 3} {incr i} {
+        set row {}
+        for {set j 0} {$j < 3} {incr j} {
+            set sum 0.0
+            foreach a [lrange [lindex $basis $i] 1 end] b [lrange [lindex $basis $j] 1 end] {
+                set sum [expr {$sum + $a * $b}]
+            }
+            lappend row $sum
+        }
+        lappend m $row
+        set sum 0.0
+        foreach a [lrange [lindex $basis $i] 1 end] t [lrange $target 1 $count] z [lrange $l0 1 end] {
+            set sum [expr {$sum + $a * ($t - $z)}]
+        }
+        lappend y $sum
+    }
+    lassign [solve3 $m $y] c1 c2 kh
+    set residual 0.0
+    for {set n 1} {$n <= $count} {incr n} {
+        set value [expr {[lindex $l0 $n] + $c1 * [lindex $basis 0 $n] + $c2 * [lindex $basis 1 $n] + $kh * [lindex $basis 2 $n]}]
+        set residual [expr {$residual + ($value - [lindex $target $n]) ** 2}]
+    }
+    return [dict create c1 $c1 c2 $c2 kh $kh residual $residual]
+}
+
+proc synthesize::fit {design peak_target {count 24}} {
+    set ntf [target $peak_target [expr {$count + 1}]]
+    set target [loop_of_ntf $ntf [expr {$count + 1}]]
+    set best {}
+    foreach r {-2.0 -1.5 -1.0 -0.8 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0.0 0.1 0.2 0.3 0.5 0.8 1.2 2.0} {
+        set result [fit_at [dict set design r $r] $target $count]
+        if {$best eq "" || [dict get $result residual] < [dict get $best residual]} {
+            set best [dict set result r $r]
+        }
+    }
+    # golden-section refinement around the best grid point
+    set low  [expr {[dict get $best r] - 0.2}]
+    set high [expr {[dict get $best r] + 0.2}]
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set i 0} {$i < 24} {incr i} {
+        set a [expr {$high - $ratio * ($high - $low)}]
+        set b [expr {$low + $ratio * ($high - $low)}]
+        set fa [dict get [fit_at [dict set design r $a] $target $count] residual]
+        set fb [dict get [fit_at [dict set design r $b] $target $count] residual]
+        if {$fa < $fb} { set high $b } else { set low $a }
+    }
+    set r [expr {0.5 * ($low + $high)}]
+    set result [fit_at [dict set design r $r] $target $count]
+    dict set result r $r
+    return $result
+}
+
+# Design dictionary for a fit, with tau1 set for the x1 swing.
+proc synthesize::apply {design result tau1} {
+    dict with result {}
+    return [dict merge $design [dict create tau1 $tau1 \
+        tau2 [expr {1.0 / ($c1 * $tau1)}] kf [expr {$c2 * $tau1}] kh $kh r $r]]
+}
+
+# ------------------------------------------------------------------------------
+# Robust optimisation
+# ------------------------------------------------------------------------------
+# Linear figures of a design at a list of RC scales and delays: in-band NTF
+# power at the first, peak gain at all.
+proc synthesize::linear_figures {design conditions} {
+    set figures {}
+    foreach {rc td} $conditions {
+        set trial [dict merge $design [dict create rc $rc td $td]]
+        set ntf [loop::ntf_impulse [loop::pulse_response $trial 64] 64]
+        lappend figures [loop::ntf_figures $ntf 0.0625 128]
+    }
+    return $figures
+}
+
+proc synthesize::cost {design vector conditions peak_limit} {
+    lassign $vector c1 c2 kh r
+    if {$c1 <= 0.0} { return 1e9 }
+    set trial [apply $design [dict create c1 $c1 c2 $c2 kh $kh r $r] 1.0]
+    set figures [linear_figures $trial $conditions]
+    set cost [expr {10.0 * log10([dict get [lindex $figures 0] inband])}]
+    foreach figure $figures {
+        if {![dict get $figure settled]} { set cost [expr {$cost + 100.0}] }
+        set excess [expr {[dict get $figure peak] - $peak_limit}]
+        if {$excess > 0.0} { set cost [expr {$cost + 200.0 * $excess * $excess}] }
+    }
+    return $cost
+}
+
+# Nelder-Mead with a fixed number of evaluations.
+proc synthesize::optimize {design start conditions peak_limit {evaluations 160}} {
+    set simplex [list $start]
+    for {set i 0} {$i < 4} {incr i} {
+        set point $start
+        set value [lindex $point $i]
+        lset point $i [expr {$value == 0.0 ? 0.05 : 1.2 * $value}]
+        lappend simplex $point
+    }
+    set costs {}
+    foreach point $simplex { lappend costs [cost $design $point $conditions $peak_limit] }
+    set count 5
+    while {$count < $evaluations} {
+        set order [lsort -real -indices $costs]
+        set simplex [lmap i $order {lindex $simplex $i}]
+        set costs [lmap i $order {lindex $costs $i}]
+        set centroid {0.0 0.0 0.0 0.0}
+        foreach point [lrange $simplex 0 end-1] {
+            set centroid [lmap c $centroid x $point {expr {$c + $x / 4.0}}]
+        }
+        set worst [lindex $simplex end]
+        set reflected [lmap c $centroid w $worst {expr {2.0 * $c - $w}}]
+        set reflected_cost [cost $design $reflected $conditions $peak_limit]
+        incr count
+        if {$reflected_cost < [lindex $costs 0]} {
+            set expanded [lmap c $centroid w $worst {expr {3.0 * $c - 2.0 * $w}}]
+            set expanded_cost [cost $design $expanded $conditions $peak_limit]
+            incr count
+            if {$expanded_cost < $reflected_cost} {
+                lset simplex end $expanded
+                lset costs end $expanded_cost
+            } else {
+                lset simplex end $reflected
+                lset costs end $reflected_cost
+            }
+        } elseif {$reflected_cost < [lindex $costs end-1]} {
+            lset simplex end $reflected
+            lset costs end $reflected_cost
+        } else {
+            set contracted [lmap c $centroid w $worst {expr {0.5 * ($c + $w)}}]
+            set contracted_cost [cost $design $contracted $conditions $peak_limit]
+            incr count
+            if {$contracted_cost < [lindex $costs end]} {
+                lset simplex end $contracted
+                lset costs end $contracted_cost
+            } else {
+                set best [lindex $simplex 0]
+                for {set i 1} {$i < 5} {incr i} {
+                    lset simplex $i [lmap b $best x [lindex $simplex $i] {expr {0.5 * ($b + $x)}}]
+                    lset costs $i [cost $design [lindex $simplex $i] $conditions $peak_limit]
+                    incr count
+                }
+            }
+        }
+    }
+    set order [lsort -real -indices $costs]
+    return [list [lindex $simplex [lindex $order 0]] [lindex $costs [lindex $order 0]]]
+}

@@ -1,0 +1,79 @@
+# ==============================================================================
+# bitstream.test        Reading, levels, means and settling of outputs
+# ==============================================================================
+source [file join $root scripts bitstream.tcl]
+
+set cases [file join $root tests cases]
+
+# ------------------------------------------------------------------------------
+# Levels and means
+# ------------------------------------------------------------------------------
+harness::test "bitstream: thermometer rows to levels" {
+    bitstream::levels [bitstream::read_table [file join $cases levels.txt]] 1.2
+} {7 -7 -1 1}
+
+harness::test "bitstream: threshold follows the supply" {
+    bitstream::levels [bitstream::read_table [file join $cases levels.txt]] 2.5
+} {-7 -7 -7 -7}
+
+harness::test "bitstream: mean of levels in volts" {
+    format %.6f [bitstream::mean_volts {7 7 -7 1} 0.5]
+} 0.142857
+
+harness::test "bitstream: negative mean keeps its sign" {
+    format %.6f [bitstream::mean_volts {-7 -7 7 -1} 0.5]
+} -0.142857
+
+harness::test "bitstream: column by name" {
+    bitstream::column [bitstream::read_table [file join $cases levels.txt]] v(q3)
+} {1.200000e+00 1.000000e-03 2.000000e-02 1.190000e+00}
+
+harness::test "bitstream: analysis time from the log" {
+    bitstream::analysis_seconds [file join $cases ngspice_rusage.log]
+} 612.5
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+harness::test "bitstream: settles after a start-up run" {
+    bitstream::settle_index {-7 -7 -7 -7 3 3 3 3 3 3 3 3} 3 0.5 4
+} 4
+
+harness::test "bitstream: a late excursion moves the settling point" {
+    bitstream::settle_index {3 3 3 3 3 3 -7 3 3 3 3 3 3 3} 3 0.5 4
+} 7
+
+harness::test "bitstream: an early excursion does not" {
+    bitstream::settle_index {3 -7 3 3 3 3 3 3 3 3 3 3 3 3} 3 0.5 4
+} 2
+
+harness::test "bitstream: never settled" {
+    bitstream::settle_index {3 3 3 3 3 3 3 3 -7 -7 -7 -7} 3 0.5 4
+} -1
+
+# ------------------------------------------------------------------------------
+# Bad files
+# ------------------------------------------------------------------------------
+harness::test "bitstream: missing file fails" {
+    harness::fails {bitstream::read_table [file join $cases absent.txt]}
+} 1
+
+harness::test "bitstream: garbled number fails" {
+    harness::fails {bitstream::read_table [file join $cases garbled.txt]}
+} 1
+
+harness::test "bitstream: short row fails" {
+    harness::fails {bitstream::read_table [file join $cases short_row.txt]}
+} 1
+
+harness::test "bitstream: NaN fails" {
+    harness::fails {bitstream::read_table [file join $cases nan.txt]}
+} 1
+
+harness::test "bitstream: missing bit column fails" {
+    harness::fails {bitstream::levels [bitstream::read_table [file join $cases no_q3.txt]] 1.2}
+} 1
+
+harness::test "bitstream: empty mean fails" {
+    harness::fails {bitstream::mean_volts {} 0.5}
+} 1

@@ -1,0 +1,81 @@
+# ==============================================================================
+# spectrum.test        Known answers of the in-band SNDR measurement
+# ==============================================================================
+source [file join $root scripts spectrum.tcl]
+
+proc tones {count args} {
+    set pi [expr {acos(-1.0)}]
+    set samples {}
+    for {set n 0} {$n < $count} {incr n} {
+        set value 0.0
+        foreach {bin amplitude} $args {
+            set value [expr {$value + $amplitude * sin(2.0 * $pi * $bin * $n / $count + 0.3 * $bin)}]
+        }
+        lappend samples $value
+    }
+    return $samples
+}
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+harness::test "spectrum: tone over an in-band tone 40 dB down" {
+    harness::within [dict get [spectrum::sndr [tones 512 3 1.0 10 0.01] 3 16] sndr_db] 39.95 40.05
+} 1
+
+harness::test "spectrum: halving the tone reads 6 dB less" {
+    harness::within [dict get [spectrum::sndr [tones 512 3 0.5 10 0.01] 3 16] sndr_db] 33.93 34.03
+} 1
+
+harness::test "spectrum: 80 dB needs the periodic window" {
+    harness::within [dict get [spectrum::sndr [tones 512 3 1.0 12 1e-4] 3 16] sndr_db] 79.5 80.5
+} 1
+
+harness::test "spectrum: a tone above the band is not noise" {
+    harness::within [dict get [spectrum::sndr [tones 512 3 1.0 12 1e-3 40 0.5] 3 16] sndr_db] 59.9 60.1
+} 1
+
+harness::test "spectrum: DC is left out" {
+    set samples [lmap x [tones 512 3 1.0 9 0.001] {expr {$x + 0.3}}]
+    harness::within [dict get [spectrum::sndr $samples 3 16] sndr_db] 59.9 60.1
+} 1
+
+harness::test "spectrum: noise bins counted" {
+    dict get [spectrum::sndr [tones 512 3 1.0 10 0.01] 3 16] noise_bins
+} 12
+
+harness::test "spectrum: window is periodic" {
+    set window [spectrum::hann 8]
+    list [lindex $window 0] [lindex $window 4] [expr {[lindex $window 7] > 0.1}]
+} {0.0 1.0 1}
+
+# ------------------------------------------------------------------------------
+# Bad records
+# ------------------------------------------------------------------------------
+harness::test "spectrum: text in the record fails" {
+    harness::fails {spectrum::sndr [lreplace [tones 64 3 1.0 5 0.1] 7 7 abc] 3 16}
+} 1
+
+harness::test "spectrum: NaN in the record fails" {
+    harness::fails {spectrum::sndr [lreplace [tones 64 3 1.0 5 0.1] 7 7 NaN] 3 16}
+} 1
+
+harness::test "spectrum: infinity in the record fails" {
+    harness::fails {spectrum::sndr [lreplace [tones 64 3 1.0 5 0.1] 7 7 Inf] 3 16}
+} 1
+
+harness::test "spectrum: short record fails" {
+    harness::fails {spectrum::sndr {1 2 3} 1 2}
+} 1
+
+harness::test "spectrum: length not a power of two fails" {
+    harness::fails {spectrum::sndr [lrange [tones 512 3 1.0 10 0.01] 0 499] 3 16}
+} 1
+
+harness::test "spectrum: a record without the tone reads far below zero" {
+    expr {[dict get [spectrum::sndr [tones 512 10 0.01] 3 16] sndr_db] < -40.0}
+} 1
+
+harness::test "spectrum: tone outside the band fails" {
+    harness::fails {spectrum::sndr [tones 512 20 1.0] 20 16}
+} 1
