@@ -12,7 +12,7 @@ source [file join [file dirname [info script]] spectrum.tcl]
 set sp_magnitude 3.5
 set design_delay 0.2
 set ntf_peak     2.2
-set dac3_ratio   0.10
+set dac3_ratio   0.08
 set tau1         6.0
 
 set fs           64e6
