@@ -12,13 +12,13 @@ source [file join [file dirname [info script]] spectrum.tcl]
 set sp_magnitude 3.5
 set design_delay 0.2
 set ntf_peak     2.2
-set dac3_ratio   0.08
+set dac3_ratio   [expr {1.0 / 13.0}]
 set tau1         6.0
 
 set fs           64e6
 set rin          10e3
-set c2           0.5e-12
-set cpar_g       0.06e-12
+set c2           0.65e-12
+set cpar_g       0.015e-12
 
 set design [dict replace [loop::defaults] p $sp_magnitude td $design_delay]
 set target [synthesize::loop_of_ntf [synthesize::target $ntf_peak 25] 25]

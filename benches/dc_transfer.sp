@@ -1,0 +1,32 @@
+* rotdsm DC transfer testbench, +40 % of full scale, 32 + 256 clocks
+* ==============================================================================
+* dc_transfer.sp        Whole modulator averaging a DC input
+* ==============================================================================
+.include circuits/integrator1.sp
+.include circuits/integrator2.sp
+.include circuits/quantizer.sp
+.include circuits/rotdsm.sp
+.include benches/rotdsm_fixture.inc
+
+* KLU and a relaxed reltol cut the run time of the whole modulator by about
+* five, with gear integration kept from the configuration.
+.option klu reltol=1e-3
+
+* 0.1 V per side is +0.2 V differential, 40 % of the 0.5 V peak
+.param offset=0.1
+
+Vvdd       vdd     0       {vdd}
+Vinp       inp_src 0       {vcm+offset}
+Vinn       inn_src 0       {vcm-offset}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xdut.x1p) v(xdut.x1n)
+tran 15.625n 4.5u 0 200p
+linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xdut.x1p) v(xdut.x1n)
+wrdata dc_q.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xdut.x1p) v(xdut.x1n)
+rusage everything
+.endc
+.end

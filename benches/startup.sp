@@ -1,0 +1,31 @@
+* rotdsm start-up testbench, 100 ns supply ramp with the clock running
+* ==============================================================================
+* startup.sp        Whole modulator from a supply ramp
+* ==============================================================================
+.include circuits/integrator1.sp
+.include circuits/integrator2.sp
+.include circuits/quantizer.sp
+.include circuits/rotdsm.sp
+.include benches/rotdsm_fixture.inc
+
+* KLU and a relaxed reltol cut the run time of the whole modulator by about
+* five, with gear integration kept from the configuration.
+.option klu reltol=1e-3
+
+.param offset=0.1
+
+Vvdd       vdd     0       pwl(0 0 100n {vdd})
+Vinp       inp_src 0       {vcm+offset}
+Vinn       inn_src 0       {vcm-offset}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
+tran 15.625n 3u 0 200p uic
+linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
+wrdata startup_q.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
+rusage everything
+.endc
+.end

@@ -1,0 +1,41 @@
+* rotdsm tone testbench, -6 dBFS coherent tone, 32 + 512 clocks
+* ==============================================================================
+* tone.sp        Whole modulator converting a -6 dBFS tone
+* ==============================================================================
+.include circuits/integrator1.sp
+.include circuits/integrator2.sp
+.include circuits/quantizer.sp
+.include circuits/rotdsm.sp
+.include benches/rotdsm_fixture.inc
+
+* KLU and a relaxed reltol cut the run time of the whole modulator by about
+* five, with gear integration kept from the configuration.
+.option klu reltol=1e-3
+
+* 3 cycles in 512 clocks is 375 kHz; 0.125 V per side is -6 dBFS
+.param amplitude=0.125 tone={3*fs/512} tstop={544*ts}
+
+Vvdd       vdd     0       {vdd}
+Vinp       inp_src 0       sin({vcm} {amplitude} {tone} 0)
+Vinn       inn_src 0       sin({vcm} {-amplitude} {tone} 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) vvdd#branch vrefp#branch vrefn#branch
+tran 15.625n 8.5u 0 200p
+
+* power over the recorded 512 clocks
+meas tran supply_current avg vvdd#branch from=0.515625u to=8.5u
+meas tran refp_current avg vrefp#branch from=0.515625u to=8.5u
+let power_mw = -supply_current * vdd * 1e3
+let reference_ua = -refp_current * 1e6
+echo "power_mw = $&power_mw"
+echo "reference_ua = $&reference_ua"
+
+linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
+wrdata tone_q.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
+rusage everything
+.endc
+.end

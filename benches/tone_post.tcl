@@ -1,0 +1,22 @@
+# ==============================================================================
+# tone_post.tcl        SNDR of the tone testbench record
+# ==============================================================================
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts bitstream.tcl]
+source [file join $root scripts spectrum.tcl]
+
+set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+set supply [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 1.2}]
+
+# samples 1..32 are settling; 33..544 are the record
+set levels [bitstream::levels [bitstream::read_table [file join $folder tone_q.txt]] $supply]
+if {[llength $levels] < 545} {
+    error "tone: [llength $levels] samples, 545 expected"
+}
+set result [spectrum::sndr [lrange $levels 33 544] 3 16]
+puts [format "sndr_db = %.2f" [dict get $result sndr_db]]
+
+set seconds [bitstream::analysis_seconds [file join $folder run.log]]
+if {$seconds ne ""} {
+    puts "cpu_s = $seconds"
+}

@@ -1,0 +1,69 @@
+* ==============================================================================
+* comparator.sp        StrongARM comparator with SR latch and retiming
+* ==============================================================================
+.subckt comparator inp inn refp refn ck ckb q qb d db vdd vss
+
+* ------------------------------------------------------------------------------
+* StrongARM
+* ------------------------------------------------------------------------------
+* tail and input pairs
+Xtail      tail   ck     vss    vss  sg13_lv_nmos w=4u   l=0.13u  $ switch, tail near 0.1 V at slow_cold
+Xinp       drainn inp    tail   vss  sg13_lv_nmos w=6u   l=0.3u   $ L past the halo roll-off, WL for offset
+Xrefn      drainn refn   tail   vss  sg13_lv_nmos w=6u   l=0.3u   $ matches the signal pair
+Xinn       drainp inn    tail   vss  sg13_lv_nmos w=6u   l=0.3u   $ L past the halo roll-off, WL for offset
+Xrefp      drainp refp   tail   vss  sg13_lv_nmos w=6u   l=0.3u   $ matches the signal pair
+
+* cross-coupled latch
+Xlatchn_n  latchn latchp drainn vss  sg13_lv_nmos w=2u   l=0.3u   $ L=0.3 has the lower Vth at slow_cold
+Xlatchp_n  latchp latchn drainp vss  sg13_lv_nmos w=2u   l=0.3u   $ L=0.3 has the lower Vth at slow_cold
+Xlatchn_p  latchn latchp vdd    vdd  sg13_lv_pmos w=2u   l=0.13u  $ restores the losing side
+Xlatchp_p  latchp latchn vdd    vdd  sg13_lv_pmos w=2u   l=0.13u  $ restores the losing side
+
+* precharge
+Xpren      latchn ck     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u  $ resets within the low half
+Xprep      latchp ck     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u  $ resets within the low half
+Xpredn     drainn ck     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u  $ clears the input-pair memory
+Xpredp     drainp ck     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u  $ clears the input-pair memory
+
+* ------------------------------------------------------------------------------
+* SR latch
+* ------------------------------------------------------------------------------
+* Buffer the StrongARM outputs before the latch. A gate driven directly by
+* them loads each side by an amount that depends on the stored bit, which
+* showed as a few mV of hysteresis.
+Xsetp      set    latchn vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u  $ weak pull-up, ignores the common-mode dip
+Xsetn      set    latchn vss    vss  sg13_lv_nmos w=1u   l=0.13u  $ light load on the StrongARM
+Xresetp    reset  latchp vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u  $ weak pull-up, ignores the common-mode dip
+Xresetn    reset  latchp vss    vss  sg13_lv_nmos w=1u   l=0.13u  $ light load on the StrongARM
+
+* cross-coupled NOR pair
+Xstatebp1  stateb1 set    vdd     vdd  sg13_lv_pmos w=2u   l=0.13u  $ series pull-up, sets the slow edge
+Xstatebp2  stateb  state  stateb1 vdd  sg13_lv_pmos w=2u   l=0.13u  $ series pull-up, sets the slow edge
+Xstatebn1  stateb  set    vss     vss  sg13_lv_nmos w=1u   l=0.13u  $ fast pull-down
+Xstatebn2  stateb  state  vss     vss  sg13_lv_nmos w=0.5u l=0.13u  $ holding only
+Xstatep1   state1  reset  vdd     vdd  sg13_lv_pmos w=2u   l=0.13u  $ series pull-up, sets the slow edge
+Xstatep2   state   stateb state1  vdd  sg13_lv_pmos w=2u   l=0.13u  $ series pull-up, sets the slow edge
+Xstaten1   state   reset  vss     vss  sg13_lv_nmos w=1u   l=0.13u  $ fast pull-down
+Xstaten2   state   stateb vss     vss  sg13_lv_nmos w=0.5u l=0.13u  $ holding only
+
+* ------------------------------------------------------------------------------
+* DAC drivers
+* ------------------------------------------------------------------------------
+Xqp        q      stateb vdd    vdd  sg13_lv_pmos w=3u   l=0.13u  $ 45 fF of DAC switch gates
+Xqn        q      stateb vss    vss  sg13_lv_nmos w=1.5u l=0.13u  $ 45 fF of DAC switch gates
+Xqbp       qb     state  vdd    vdd  sg13_lv_pmos w=3u   l=0.13u  $ 45 fF of DAC switch gates
+Xqbn       qb     state  vss    vss  sg13_lv_nmos w=1.5u l=0.13u  $ 45 fF of DAC switch gates
+
+* ------------------------------------------------------------------------------
+* Retiming latch
+* ------------------------------------------------------------------------------
+* transparent while ck is low
+Xpassn     hold   ckb    q      vss  sg13_lv_nmos w=1u   l=0.13u  $ transmission gate
+Xpassp     hold   ck     q      vdd  sg13_lv_pmos w=1u   l=0.13u  $ transmission gate
+Xkeepp     hold   db     vdd    vdd  sg13_lv_pmos w=0.3u l=0.5u   $ weak keeper, the gate overrides it
+Xkeepn     hold   db     vss    vss  sg13_lv_nmos w=0.3u l=0.5u   $ weak keeper, the gate overrides it
+Xdbp       db     hold   vdd    vdd  sg13_lv_pmos w=2u   l=0.13u  $ 25 fF of DAC2 switch gates
+Xdbn       db     hold   vss    vss  sg13_lv_nmos w=1u   l=0.13u  $ 25 fF of DAC2 switch gates
+Xdp        d      db     vdd    vdd  sg13_lv_pmos w=2u   l=0.13u  $ 25 fF of DAC2 switch gates
+Xdn        d      db     vss    vss  sg13_lv_nmos w=1u   l=0.13u  $ 25 fF of DAC2 switch gates
+.ends comparator
