@@ -19,6 +19,13 @@ Vvdd       vdd     0       {vdd}
 Vinp       inp_src 0       {vcm+offset}
 Vinn       inn_src 0       {vcm-offset}
 
+* Integrators start from reset, as the behavioural model does. Without it the
+* operating point leaves x1 at a rail and the loop spends some 55 clocks in
+* overload; the startup testbench covers that case from a supply ramp.
+.ic v(xdut.x1p)={vcm} v(xdut.x1n)={vcm} v(xdut.vp)={vcm} v(xdut.vn)={vcm}
++ v(xdut.xint1.vgp)={vcm} v(xdut.xint1.vgn)={vcm} v(xdut.xint2.vg2p)={vcm} v(xdut.xint2.vg2n)={vcm}
++ v(xdut.xint2.xnetwork.gp)={vcm} v(xdut.xint2.xnetwork.gn)={vcm}
+
 .control
 set num_threads=1
 set wr_singlescale

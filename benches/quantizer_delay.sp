@@ -79,7 +79,9 @@ meas tran before1 find i(vground1p) at=17.4n
 meas tran after1  find i(vground1p) at=33.0n
 meas tran after2  find i(vground1p) at=42.9n
 
-* a missing step or one of the wrong sign leaves the delay at 99
+* Rise and fall name the decision of comparator 3, and the unit current falls
+* when the bit rises. A missing step or one of the wrong sign leaves the
+* delay at 99.
 let step1 = after1 - before1
 let step2 = after2 - after1
 let mid1 = (before1 + after1)/2

@@ -19,6 +19,13 @@ Vvdd       vdd     0       {vdd}
 Vinp       inp_src 0       sin({vcm} {amplitude} {tone} 0)
 Vinn       inn_src 0       sin({vcm} {-amplitude} {tone} 0)
 
+* Integrators start from reset, as the behavioural model does. Without it the
+* operating point leaves x1 at a rail and the loop spends some 55 clocks in
+* overload; the startup testbench covers that case from a supply ramp.
+.ic v(xdut.x1p)={vcm} v(xdut.x1n)={vcm} v(xdut.vp)={vcm} v(xdut.vn)={vcm}
++ v(xdut.xint1.vgp)={vcm} v(xdut.xint1.vgn)={vcm} v(xdut.xint2.vg2p)={vcm} v(xdut.xint2.vg2n)={vcm}
++ v(xdut.xint2.xnetwork.gp)={vcm} v(xdut.xint2.xnetwork.gn)={vcm}
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -29,9 +36,9 @@ tran 15.625n 8.5u 0 200p
 * power over the recorded 512 clocks
 meas tran supply_current avg vvdd#branch from=0.515625u to=8.5u
 meas tran refp_current avg vrefp#branch from=0.515625u to=8.5u
-let power_mw = -supply_current * vdd * 1e3
+let supply_ma = -supply_current * 1e3
 let reference_ua = -refp_current * 1e6
-echo "power_mw = $&power_mw"
+echo "supply_ma = $&supply_ma"
 echo "reference_ua = $&reference_ua"
 
 linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)

@@ -16,7 +16,20 @@ if {[llength $levels] < 545} {
 set result [spectrum::sndr [lrange $levels 33 544] 3 16]
 puts [format "sndr_db = %.2f" [dict get $result sndr_db]]
 
-set seconds [bitstream::analysis_seconds [file join $folder run.log]]
+# supply current from the deck's own line in the log
+set log [file join $folder run.log]
+if {![file exists $log]} {
+    error "tone: $log is missing"
+}
+set handle [open $log r]
+set text [read $handle]
+close $handle
+if {![regexp -line {^supply_ma = ([-0-9.eE+]+)$} $text -> supply_ma]} {
+    error "tone: no supply current in $log"
+}
+puts [format "power_mw = %.3f" [expr {$supply_ma * $supply}]]
+
+set seconds [bitstream::analysis_seconds $log]
 if {$seconds ne ""} {
     puts "cpu_s = $seconds"
 }

@@ -6,12 +6,26 @@
 * ------------------------------------------------------------------------------
 * StrongARM
 * ------------------------------------------------------------------------------
-* tail and input pairs
-Xtail      tail   ck     vss    vss  sg13_lv_nmos w=4u   l=0.13u  $ switch, tail near 0.1 V at slow_cold
-Xinp       drainn inp    tail   vss  sg13_lv_nmos w=6u   l=0.3u   $ L past the halo roll-off, WL for offset
-Xrefn      drainn refn   tail   vss  sg13_lv_nmos w=6u   l=0.3u   $ matches the signal pair
-Xinn       drainp inn    tail   vss  sg13_lv_nmos w=6u   l=0.3u   $ L past the halo roll-off, WL for offset
-Xrefp      drainp refp   tail   vss  sg13_lv_nmos w=6u   l=0.3u   $ matches the signal pair
+* The clocked switch sits above the input pairs and their sources stay at vss.
+* A tail switch below them would swing the common source by about 0.5 V at
+* every edge and kick the inputs, and the signal and ladder sides settle from
+* such a kick differently, which moved the outer thresholds by 30 mV or more.
+Xinp       pairn  inp    vss    vss  sg13_lv_nmos w=3u   l=0.6u   $ WL for offset, L past the halo roll-off
+Xrefn      pairn  refn   vss    vss  sg13_lv_nmos w=3u   l=0.6u   $ matches the signal pair
+Xinn       pairp  inn    vss    vss  sg13_lv_nmos w=3u   l=0.6u   $ WL for offset, L past the halo roll-off
+Xrefp      pairp  refp   vss    vss  sg13_lv_nmos w=3u   l=0.6u   $ matches the signal pair
+
+* clocked switches
+Xswitchn   drainn ck     pairn  vss  sg13_lv_nmos w=10u  l=0.13u  $ wide, keeps the pairs out of triode
+Xswitchp   drainp ck     pairp  vss  sg13_lv_nmos w=10u  l=0.13u  $ wide, keeps the pairs out of triode
+
+* kick compensation
+* The pair drains rise when the switches close and lift every input gate a
+* little. Each MOS capacitor on ckb draws back about the same charge.
+Xcompinp   ckb    inp    ckb    vss  sg13_lv_nmos w=1.5u l=0.3u   $ cancels the drain kick, tt to ff
+Xcompinn   ckb    inn    ckb    vss  sg13_lv_nmos w=1.5u l=0.3u   $ cancels the drain kick, tt to ff
+Xcomprefp  ckb    refp   ckb    vss  sg13_lv_nmos w=1.5u l=0.3u   $ cancels the drain kick, tt to ff
+Xcomprefn  ckb    refn   ckb    vss  sg13_lv_nmos w=1.5u l=0.3u   $ cancels the drain kick, tt to ff
 
 * cross-coupled latch
 Xlatchn_n  latchn latchp drainn vss  sg13_lv_nmos w=2u   l=0.3u   $ L=0.3 has the lower Vth at slow_cold
@@ -22,8 +36,8 @@ Xlatchp_p  latchp latchn vdd    vdd  sg13_lv_pmos w=2u   l=0.13u  $ restores the
 * precharge
 Xpren      latchn ck     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u  $ resets within the low half
 Xprep      latchp ck     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u  $ resets within the low half
-Xpredn     drainn ck     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u  $ clears the input-pair memory
-Xpredp     drainp ck     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u  $ clears the input-pair memory
+Xpredn     drainn ck     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u  $ clears the latch memory
+Xpredp     drainp ck     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u  $ clears the latch memory
 
 * ------------------------------------------------------------------------------
 * SR latch
@@ -49,10 +63,10 @@ Xstaten2   state   stateb vss     vss  sg13_lv_nmos w=0.5u l=0.13u  $ holding on
 * ------------------------------------------------------------------------------
 * DAC drivers
 * ------------------------------------------------------------------------------
-Xqp        q      stateb vdd    vdd  sg13_lv_pmos w=3u   l=0.13u  $ 45 fF of DAC switch gates
-Xqn        q      stateb vss    vss  sg13_lv_nmos w=1.5u l=0.13u  $ 45 fF of DAC switch gates
-Xqbp       qb     state  vdd    vdd  sg13_lv_pmos w=3u   l=0.13u  $ 45 fF of DAC switch gates
-Xqbn       qb     state  vss    vss  sg13_lv_nmos w=1.5u l=0.13u  $ 45 fF of DAC switch gates
+Xqp        q      stateb vdd    vdd  sg13_lv_pmos w=4u   l=0.13u  $ DAC1 and DAC3 switch gates, about 100 fF
+Xqn        q      stateb vss    vss  sg13_lv_nmos w=2u   l=0.13u  $ DAC1 and DAC3 switch gates, about 100 fF
+Xqbp       qb     state  vdd    vdd  sg13_lv_pmos w=4u   l=0.13u  $ DAC1 and DAC3 switch gates, about 100 fF
+Xqbn       qb     state  vss    vss  sg13_lv_nmos w=2u   l=0.13u  $ DAC1 and DAC3 switch gates, about 100 fF
 
 * ------------------------------------------------------------------------------
 * Retiming latch

@@ -25,8 +25,9 @@ XR14  vrefp  t13    vss  rhigh w=4u l=2u    $ 734 ohm at tt, 49 uA total
 * ------------------------------------------------------------------------------
 * Decoupling
 * ------------------------------------------------------------------------------
-* Each used tap takes 1 pF so that comparator kickback is a few mV and has
-* died out (tau about 2 ns) before the next decision.
+* Each used tap takes 1 pF. The comparators then move a tap by about 5 mV
+* peak to peak at the clock edges, and the taps recover together with a time
+* constant near 10 ns.
 XC4   t4     vss          cap_cmim w=26u l=26u  $ 1.0 pF against kickback
 XC5   t5     vss          cap_cmim w=26u l=26u  $ 1.0 pF against kickback
 XC6   t6     vss          cap_cmim w=26u l=26u  $ 1.0 pF against kickback

@@ -31,3 +31,34 @@ The loop design is described in the loop synthesis document. Two failures met on
 7. C1 was first drawn at 4.7 pF for a provisional tau1 of 3 clock periods. The design point needs tau1 = 6, and C1 is now 9.375 pF per side, as two equal devices.
 
 The op-amp's white noise meets its budget (4.9 nV/√Hz at 2 MHz, tt), but 1/f noise raises the average over 1 kHz to 2 MHz to 7.5 nV/√Hz, against a budget of 6 nV/√Hz. These figures are estimates from `.noise` of the op-amp alone with a 1.2 pF and 260 kΩ load, run outside the benches. Meeting the budget needs a larger input pair and larger loads, which cost input capacitance and the stability of the local common-mode loop.
+8. opamp1's phase margin at fast fell to 54.7° once C1 doubled and Cff grew to 1.77 pF with the design point. The Miller zero resistor was raised from 490 Ω to 650 Ω, which moves the left-half-plane zero nearer the crossover, and the margin is now 57.8° at fast and 62.5° at tt (`opamp1_loop`, schematic).
+
+## 4 Second integrator
+
+The ota2 input pair was characterised at slow_cold before sizing: at L = 0.5 µm and gm/Id 14 it needs Vgs = 0.445 V at 5.8 µA/µm. In the circuit each input device carries 255 µA at gm/Id 14.9 and Vgs 0.431 V, and the tail keeps 0.170 V.
+
+1. The cascode sinks were in triode (Vds 0.06 to 0.11 V), because a weak cascode diode set 0.55 V at every corner. A cascode-density diode on a triode foot now holds them at 0.16 to 0.25 V.
+2. The output common mode was off by up to -76 mV, because the CMFB steered the whole top current through one diode and ran out of range between corners, and its bias node (two 100 µm devices) held the CM phase margin to 30 to 40°. The top sources are now split into fixed devices and small CMFB-driven trim devices. The CM phase margin is 60 to 68° and the CM error -14 to +10 mV.
+3. A replica that copied the tail's Vds saturated the CMFB at every corner and was removed.
+4. The PMOS cascode entered triode at slow_hot with +150 mV of output swing, and was widened to 50 µm.
+5. g1_pole first read 2.38 at tt. DAC3 units of 140 kΩ and the summing node added 1.8 ns of distributed RC delay, which the fit from the switch nodes folds into the pole. Single rppd units of the full DAC2 and DAC3 weight (0.5 to 1.2 MΩ) would spread their current over several clock periods. Each DAC now feeds seven 35 kΩ units into a summing node that reaches its target through one shared resistor, so a unit weighs 7·Rshared + Runit and the delay falls to 0.35 ns (DAC3) and 1.35 ns (DAC2, six segments a unit).
+6. Every operating point with the real quantizer as load fell from Newton to gmin stepping, from singular matrices at the internal nodes of the poly resistors, and the latches sat near metastability. The testbenches set nodesets on the latches.
+
+The loaded DC gain of ota2 is 44.2 dB at tt (`ota2_loop`, schematic), below the 55 dB of the plan, because the kit's Early voltage at 0.25 V of Vds limits the cascodes and Ra with the DAC3 units loads the output with about 94 kΩ. The local-loop shortfall ε is then about 2 %, which the model puts at about 1 dB of SQNR. `ota2_loop` reports a phase of -412° at a loop crossover of 100 MHz (tt), which it folds to a margin of 128°. That reading has not yet been checked against a Bode plot of the loop, and it stands in the pending list.
+
+## 5 Quantizer
+
+The comparator's input NMOS was characterised at slow_cold with the source at 0.12 V. At Vgs 0.48 V an L = 0.13 µm device carries 11.6 µA per 10 µm against 75.7 µA at L = 0.3 µm, from the reverse short-channel effect, so every input and latch NMOS has L ≥ 0.3 µm. In the final circuit Vgs equals the input voltage, and a 3/0.6 µm device carries 61 µA at gm/Id 7.6 for a 0.6 V input.
+
+1. An SR latch of NAND gates driven directly by the StrongARM held 1 mV decisions at the previous value (over 1.5 mV of hysteresis), because the NAND input capacitance depends on the stored bit. Buffers with weak pull-ups now feed a NOR latch, and the hysteresis is 0.06 mV.
+2. Regeneration was slow at slow_cold (outputs near 0.5 V for 400 ps), because an L = 0.13 µm NMOS has a threshold near 0.55 V there. The cross-coupled NMOS are now L = 0.3 µm.
+3. Kickback from the clocked tail below the input pairs moved the outer thresholds by 30 to 40 mV when the signal and the ladder taps had different source impedances. Dummies, series resistors, a triode-input latch and two continuous-time preamplifiers were tried and dropped (area, delay, offset beyond 60 mV, or common-mode sensitivity). The clocked switch now sits above the input pairs, whose sources are at VSS, and a small NMOS capacitor from each input to ckb cancels the remaining drain kick. The cancellation depends on ckb's timing, so ckb comes from CLK through a deliberately weak inverter. The threshold errors are now within ±2.5 mV at every corner. This departs from the plan's tail-switched StrongARM.
+4. Bias mirrors at L = 2 µm gave 7 to 14 % more current than intended, from drain-voltage mismatch, and are now L = 4 µm.
+
+The quantizer's thresholds move by 9 to 11 mV at ±214 mV for a 20 mV difference between ota2's output common mode and the ladder's midpoint, which the two-pair comparator shares with any such scheme. ota2's output common mode lies 4 to 14 mV from 0.6 V over the corners.
+
+## 6 Whole modulator
+
+1. The operating point of the whole modulator leaves x1 at a rail, and the loop then spends about 55 clocks in overload before it converts. The first tone run measured 54.6 dB over a record that still held that transient. The tone and DC testbenches now start the integrators from reset with initial conditions on their nodes, as the behavioural model does, and the startup testbench covers the start from a supply ramp.
+2. With the configuration's reltol of 1e-4 and the default solver, the whole modulator cost about 11 s of CPU per clock, and one run stopped with "timestep too small" at 0.5 µs. KLU, reltol = 1e-3 and a 200 ps step limit in the whole-modulator testbenches bring it to about 2.7 s per clock (24 minutes for the 544-clock tone run at tt).
+3. The DAC switch sizes first planned for DAC1 measured 2.8 % of a unit at slow_cold and were enlarged, so the q and qb drivers were enlarged to match.
