@@ -9,9 +9,9 @@
 * Integrator
 * ------------------------------------------------------------------------------
 * side p
-Xr2p_1     x1p      r2p_1    vss      rppd         w=0.5u l=97.48u        $ R2 99 k in 2, signal path well below its RC corner
-Xr2p_2     r2p_1    vg2p     vss      rppd         w=0.5u l=97.48u        $ R2 99 k in 2, signal path well below its RC corner
-Xcffp      vg2p     x1p               cap_cmim     w=34.3u l=34.3u        $ Cff = 1.77 pF = 2.72 C2, bottom plate on x1
+Xr2p_1     x1p      r2p_1    vss      rppd         w=0.5u l=84.77u        $ R2 86 k in 2, signal path well below its RC corner
+Xr2p_2     r2p_1    vg2p     vss      rppd         w=0.5u l=84.77u        $ R2 86 k in 2, signal path well below its RC corner
+Xcffp      vg2p     x1p               cap_cmim     w=37.0u l=37.0u        $ Cff = 2.06 pF = 3.17 C2, bottom plate on x1
 Xc2p0      vg2p     vn                cap_cmim     w=5.74u  l=5.74u       $ C2 unit of 50 fF, 13 of them, bottom plate on v
 Xc2p1      vg2p     vn                cap_cmim     w=5.74u  l=5.74u       $ C2 unit of 50 fF, 13 of them, bottom plate on v
 Xc2p2      vg2p     vn                cap_cmim     w=5.74u  l=5.74u       $ C2 unit of 50 fF, 13 of them, bottom plate on v
@@ -27,9 +27,9 @@ Xc2p11     vg2p     vn                cap_cmim     w=5.74u  l=5.74u       $ C2 u
 Xc2p12     vg2p     vn                cap_cmim     w=5.74u  l=5.74u       $ C2 unit of 50 fF, 13 of them, bottom plate on v
 
 * side n
-Xr2n_1     x1n      r2n_1    vss      rppd         w=0.5u l=97.48u        $ R2 99 k in 2, signal path well below its RC corner
-Xr2n_2     r2n_1    vg2n     vss      rppd         w=0.5u l=97.48u        $ R2 99 k in 2, signal path well below its RC corner
-Xcffn      vg2n     x1n               cap_cmim     w=34.3u l=34.3u        $ Cff = 1.77 pF = 2.72 C2, bottom plate on x1
+Xr2n_1     x1n      r2n_1    vss      rppd         w=0.5u l=84.77u        $ R2 86 k in 2, signal path well below its RC corner
+Xr2n_2     r2n_1    vg2n     vss      rppd         w=0.5u l=84.77u        $ R2 86 k in 2, signal path well below its RC corner
+Xcffn      vg2n     x1n               cap_cmim     w=37.0u l=37.0u        $ Cff = 2.06 pF = 3.17 C2, bottom plate on x1
 Xc2n0      vg2n     vp                cap_cmim     w=5.74u  l=5.74u       $ C2 unit of 50 fF, 13 of them, bottom plate on v
 Xc2n1      vg2n     vp                cap_cmim     w=5.74u  l=5.74u       $ C2 unit of 50 fF, 13 of them, bottom plate on v
 Xc2n2      vg2n     vp                cap_cmim     w=5.74u  l=5.74u       $ C2 unit of 50 fF, 13 of them, bottom plate on v
@@ -204,8 +204,8 @@ Xdac2p6_3  dac2p6_2 dac2p6_3 vss      rppd         w=0.5u l=11.21u        $ unit
 Xdac2p6_4  dac2p6_3 dac2p6_4 vss      rppd         w=0.5u l=11.21u        $ unit 35 k in 6, short for low delay
 Xdac2p6_5  dac2p6_4 dac2p6_5 vss      rppd         w=0.5u l=11.21u        $ unit 35 k in 6, short for low delay
 Xdac2p6_6  dac2p6_5 dac2sump vss      rppd         w=0.5u l=11.21u        $ unit 35 k in 6, short for low delay
-Xdac2sharedp_1 dac2sump dac2sharedp_1 vss      rppd         w=0.5u l=64.93u        $ shared 66.2 k in 2, unit weight 0.50 M
-Xdac2sharedp_2 dac2sharedp_1 vg2p     vss      rppd         w=0.5u l=64.93u        $ shared 66.2 k in 2, unit weight 0.50 M
+Xdac2sharedp_1 dac2sump dac2sharedp_1 vss      rppd         w=0.5u l=54.91u        $ shared 56.0 k in 2, unit weight 0.43 M
+Xdac2sharedp_2 dac2sharedp_1 vg2p     vss      rppd         w=0.5u l=54.91u        $ shared 56.0 k in 2, unit weight 0.43 M
 XCWdac2p   dac2sump vss               cparasitic   c=3f                   $ summing node routing
 
 * side n, switches gated by d_k
@@ -265,8 +265,8 @@ Xdac2n6_3  dac2n6_2 dac2n6_3 vss      rppd         w=0.5u l=11.21u        $ unit
 Xdac2n6_4  dac2n6_3 dac2n6_4 vss      rppd         w=0.5u l=11.21u        $ unit 35 k in 6, short for low delay
 Xdac2n6_5  dac2n6_4 dac2n6_5 vss      rppd         w=0.5u l=11.21u        $ unit 35 k in 6, short for low delay
 Xdac2n6_6  dac2n6_5 dac2sumn vss      rppd         w=0.5u l=11.21u        $ unit 35 k in 6, short for low delay
-Xdac2sharedn_1 dac2sumn dac2sharedn_1 vss      rppd         w=0.5u l=64.93u        $ shared 66.2 k in 2, unit weight 0.50 M
-Xdac2sharedn_2 dac2sharedn_1 vg2n     vss      rppd         w=0.5u l=64.93u        $ shared 66.2 k in 2, unit weight 0.50 M
+Xdac2sharedn_1 dac2sumn dac2sharedn_1 vss      rppd         w=0.5u l=54.91u        $ shared 56.0 k in 2, unit weight 0.43 M
+Xdac2sharedn_2 dac2sharedn_1 vg2n     vss      rppd         w=0.5u l=54.91u        $ shared 56.0 k in 2, unit weight 0.43 M
 XCWdac2n   dac2sumn vss               cparasitic   c=3f                   $ summing node routing
 
 * ------------------------------------------------------------------------------

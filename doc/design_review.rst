@@ -29,8 +29,8 @@ The plan was reviewed before circuit design by reviewers who had only the specif
    * - R3
      - An NTF peak of 3.0 to 3.5 diverges or overloads at RC x0.80.
      - Blocking
-     - Design point chosen by time-domain model runs stable from RC x0.72 to x1.40 and delays of 0.05 Ts to 0.20 Ts.
-     - ``doc/loop_sweep.txt`` (``make sweep``); ``dc_transfer`` and ``startup`` at every corner. The model's sndr_rc row is pending.
+     - Design point chosen by time-domain model runs from RC x0.72 to x1.40 and delays of 0.05 Ts to 0.20 Ts. With the measured ota2 it converts at every point; with an ideal ota2 it diverges at RC x0.72 and 0.20 Ts, which is still open.
+     - ``doc/loop_sweep.txt`` (``make sweep``), ``doc/loop_design.txt`` (``make design``); ``dc_transfer`` and ``startup`` at every corner. The model's sndr_rc row and the ideal-ota2 corner are pending.
    * - R4
      - An integrator has no DC loop gain; a 40 dB reading would come from the bench servo.
      - Major

@@ -20,7 +20,13 @@ set rin          10e3
 set c2           0.65e-12
 set cpar_g       0.015e-12
 
-set design [dict replace [loop::defaults] p $sp_magnitude td $design_delay]
+# ota2's closed-loop corner (about 100 MHz) and DAC2's 1.4 ns from the
+# integrator2 benches are part of the fit.
+set ota2_corner  10.0
+set dac2_delay   0.09
+
+set design [dict replace [loop::defaults] p $sp_magnitude td $design_delay \
+                wc $ota2_corner td2 $dac2_delay]
 set target [synthesize::loop_of_ntf [synthesize::target $ntf_peak 25] 25]
 set fit [synthesize::fit_at [dict set design r $dac3_ratio] $target 24]
 dict set fit r $dac3_ratio
@@ -69,10 +75,13 @@ puts [format "  Ru3  %8.2f kohm (DAC3 bits %s)" [expr {$ru3 / 1e3}] \
 # ------------------------------------------------------------------------------
 # Behaviour at -6 dBFS
 # ------------------------------------------------------------------------------
+# ota2 as designed (wc 10, exact local loop), then as measured at tt
+# (wc 9, 2 % local-loop shortfall)
+foreach {label corner shortfall} {"ota2 as fitted" 10.0 0.0  "ota2 as measured" 9.0 0.02} {
 puts ""
-puts "SQNR at -6 dBFS, 8192 clocks, tone in bin 47"
+puts "SQNR at -6 dBFS, 8192 clocks, tone in bin 47, $label"
 foreach {rc delay} {1.0 0.1  1.0 0.05  1.0 0.2  0.72 0.05  0.72 0.2  0.8 0.1  0.85 0.1  1.15 0.1  1.22 0.1  1.4 0.05  1.4 0.2} {
-    set run [loop::run [dict merge $point [dict create rc $rc td $delay]] 8192 0.25 47 8192]
+    set run [loop::run [dict merge $point [dict create rc $rc td $delay wc $corner gain_error $shortfall]] 8192 0.25 47 8192]
     if {[dict get $run diverged]} {
         puts [format "  RC x%.2f  td %.2f  diverged" $rc $delay]
         continue
@@ -80,4 +89,5 @@ foreach {rc delay} {1.0 0.1  1.0 0.05  1.0 0.2  0.72 0.05  0.72 0.2  0.8 0.1  0.
     set sqnr [dict get [spectrum::sndr [dict get $run codes] 47 256] sndr_db]
     puts [format "  RC x%.2f  td %.2f  %5.1f dB  peak x1 %.3f V  peak v %.3f V" \
               $rc $delay $sqnr [dict get $run peak_x1] [dict get $run peak_v]]
+}
 }

@@ -60,7 +60,7 @@ The project needs these tools on the path: `signoff` (the sign-off command), ngs
 |---|---|
 | `make` | runs the whole modulator at tt and prints its SNDR and power |
 | `make test` | runs the project's own tests, then `signoff run` on each configuration in `signoff/` |
-| `make design` | prints the loop design point from the behavioural model |
+| `make design` | regenerates `doc/loop_design.txt`, the loop design point from the behavioural model |
 | `make sweep` | regenerates `doc/loop_sweep.txt` (about ten minutes) |
 
 `make test` is the test command, and `.ci/run` calls it on a clean clone.

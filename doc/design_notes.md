@@ -62,3 +62,11 @@ The quantizer's thresholds move by 9 to 11 mV at ±214 mV for a 20 mV difference
 1. The operating point of the whole modulator leaves x1 at a rail, and the loop then spends about 55 clocks in overload before it converts. The first tone run measured 54.6 dB over a record that still held that transient. The tone and DC testbenches now start the integrators from reset with initial conditions on their nodes, as the behavioural model does, and the startup testbench covers the start from a supply ramp.
 2. With the configuration's reltol of 1e-4 and the default solver, the whole modulator cost about 11 s of CPU per clock, and one run stopped with "timestep too small" at 0.5 µs. KLU, reltol = 1e-3 and a 200 ps step limit in the whole-modulator testbenches bring it to about 2.7 s per clock (24 minutes for the 544-clock tone run at tt).
 3. The DAC switch sizes first planned for DAC1 measured 2.8 % of a unit at slow_cold and were enlarged, so the q and qb drivers were enlarged to match.
+4. The whole modulator on transistors converts, but below the transistor_sndr row. Two attempts are recorded, both `tone` at tt without mismatch, schematic, 512-clock records.
+
+| Attempt | Change | SNDR | Power |
+|---|---|---|---|
+| 1 | loop fitted with an ideal ota2 (wc = 20, td2 = 0.05 Ts) | 54.1 dB | 3.01 mW |
+| 2 | coefficients fitted again with ota2's measured corner (wc = 10) and DAC2's delay (td2 = 0.09 Ts): R2 86.4 kΩ, Cff 2.06 pF, Ru2 427 kΩ | 57.2 dB | 3.01 mW |
+
+The model gives about 62.6 dB at the second point with ota2 as measured, so about 5 dB is lost in the circuit beyond ota2's gain and bandwidth. In the output spectrum the noise is well shaped up to about 1.4 MHz and rises towards the band edge. Candidates not yet checked are the comparator kickback into v, the distributed delay of the DAC1 units (0.53 ns at slow_cold, over its 0.4 ns budget), the folded phase of the ota2 loop reading, and opamp1's finite bandwidth, which the model leaves out.

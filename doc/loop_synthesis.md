@@ -30,50 +30,55 @@ For a fixed r the model's pulse response is linear in c1 = 1/(tau1·tau2), c2 = 
 
 ## 4 Choice of the design point
 
-The point was chosen by time-domain runs of the model at -6 dBFS, stepping the RC scale from x0.72 to x1.40 and the loop delay from 0.05 Ts to 0.20 Ts, and keeping only points that stayed stable at every combination. `make sweep` regenerates the record in `doc/loop_sweep.txt` (2048-clock records, so single figures scatter by about 2 dB). Among the stable points, the nominal SQNR hardly differs, and the point below keeps x1 within ±180 mV per side.
+The point was chosen by time-domain runs of the model at -6 dBFS, stepping the RC scale from x0.72 to x1.40 and the loop delay from 0.05 Ts to 0.20 Ts, and keeping only points that stayed stable at every combination. `make sweep` regenerates the record in `doc/loop_sweep.txt` (2048-clock records with an ideal ota2 lag of wc = 20, so single figures scatter by about 2 dB). Among the stable points, the nominal SQNR hardly differs, and the point below keeps x1 within ±180 mV per side.
 
-The table below gives the chosen point. All figures come from the behavioural model (`make design`, 8192-clock records, tone in bin 47, wc = 20, no circuit noise).
+The point was first fitted with an ideal ota2 and DAC2 at a quarter-period retiming delay. The first transistor runs showed ota2's closed-loop corner near 100 MHz (wc ≈ 10), a local-loop shortfall of about 2 % and a DAC2 delay of 1.4 ns, which together cost about 3 dB in the model. The coefficients were therefore fitted again with wc = 10 and td2 = 0.09 Ts, keeping p and r. In the model, with wc = 9 and a 2 % shortfall, that refit gives 62.8 dB at nominal RC against 60.9 dB for the first fit, and it stays stable at every RC scale and delay of the sweep. Including the 2 % shortfall in the fit itself gave loops that diverged.
+
+The table below gives the chosen point. `make design` prints it with the SQNR over the sweep conditions.
 
 | Parameter | Value |
 |---|---|
 | Target ||NTF||∞ | 2.2 |
 | Design delay td | 0.20 Ts |
+| DAC2 delay td2 in the fit | 0.09 Ts |
+| ota2 corner wc in the fit | 10 |
 | p = \|Sp\|·Ts | 3.5 |
-| r = Gb/Ga, DAC3 bits direct | 0.08 |
+| r = Gb/Ga, DAC3 bits direct | 1/13 |
 | tau1 | 6.00 |
-| tau2 | 4.130 |
-| kf | 2.670 |
-| kh, DAC2 bits swapped | -0.329 |
-| Realised ||NTF||∞ at td = 0.1 Ts | 2.95 |
+| tau2 | 3.593 |
+| kf | 3.169 |
+| kh, DAC2 bits swapped | -0.394 |
 
-The components per side follow from Rin = 10 kΩ, C2 = 0.5 pF and an estimated 60 fF at node g.
+The components per side follow from Rin = 10 kΩ, C2 = 13 units of 50 fF (0.65 pF), Cg = 14 units (K = 14/13) and 15 fF estimated at node g.
 
 | Component | Value |
 |---|---|
 | Rin, Ru1 | 10 kΩ, 70 kΩ |
 | C1 | 9.375 pF |
-| R2 | 129.1 kΩ |
-| C2 | 0.500 pF |
-| Cff | 1.335 pF |
-| Ru2 | 664.8 kΩ |
-| Cg | 0.540 pF |
-| Ra | 8.04 kΩ |
-| Ru3 | 703.1 kΩ |
+| R2 | 86.4 kΩ |
+| C2 | 0.650 pF |
+| Cff | 2.060 pF |
+| Ru2 (unit weight) | 427.3 kΩ |
+| Cg | 0.700 pF |
+| Ra | 6.72 kΩ |
+| Ru3 (unit weight) | 611.9 kΩ |
 
-The model's SQNR at that point is listed below for the RC scales and delays of the sweep.
+The model's SQNR at that point is listed below over the sweep conditions, with ota2 as fitted (wc = 10, exact local loop) and as measured at tt (wc = 9, 2 % local-loop shortfall). The figures come from `make design` (`doc/loop_design.txt`), behavioural model, 8192-clock records.
 
-| RC scale | td / Ts | SQNR (dB) | peak x1 (V, diff.) | peak v (V, diff.) |
+| RC scale | td / Ts | SQNR, ota2 as fitted (dB) | SQNR, ota2 as measured (dB) | peak v, as measured (V, diff.) |
 |---|---|---|---|---|
-| 1.00 | 0.10 | 63.6 | 0.361 | 0.216 |
-| 1.00 | 0.05 | 64.0 | 0.361 | 0.221 |
-| 1.00 | 0.20 | 63.6 | 0.367 | 0.239 |
-| 0.72 | 0.05 | 63.6 | 0.426 | 0.650 |
-| 0.72 | 0.20 | 64.2 | 0.456 | 0.694 |
-| 0.80 | 0.10 | 68.8 | 0.373 | 0.278 |
-| 0.85 | 0.10 | 68.9 | 0.368 | 0.258 |
-| 1.15 | 0.10 | 60.8 | 0.357 | 0.206 |
-| 1.22 | 0.10 | 60.5 | 0.356 | 0.202 |
-| 1.40 | 0.05 | 55.7 | 0.354 | 0.193 |
-| 1.40 | 0.20 | 58.4 | 0.352 | 0.215 |
+| 1.00 | 0.10 | 62.9 | 62.6 | 0.224 |
+| 1.00 | 0.05 | 62.9 | 62.9 | 0.216 |
+| 1.00 | 0.20 | 63.5 | 62.3 | 0.241 |
+| 0.72 | 0.05 | 64.8 | 68.4 | 0.421 |
+| 0.72 | 0.20 | diverged | 64.4 | 0.574 |
+| 0.80 | 0.10 | 68.4 | 67.1 | 0.285 |
+| 0.85 | 0.10 | 67.3 | 66.8 | 0.277 |
+| 1.15 | 0.10 | 60.7 | 61.7 | 0.198 |
+| 1.22 | 0.10 | 58.8 | 59.4 | 0.200 |
+| 1.40 | 0.05 | 57.8 | 56.9 | 0.192 |
+| 1.40 | 0.20 | 57.7 | 56.7 | 0.193 |
 
-The nominal SQNR of about 64 dB is well below the 70 dB that the plan's white-noise estimate gave for ||NTF||∞ = 2.8. More aggressive targets (2.4 and 2.5) reach 65 to 67 dB nominally but diverge at RC x0.72 with a 0.20 Ts delay, so they fail the stability requirement. At RC x0.72 the quantizer input reaches about ±0.35 V per side and overloads the quantizer without losing the loop. The ota2 bandwidth and gain were also varied at this point (wc = 12 costs 1 dB, a 1 % local-loop shortfall costs about 1 dB).
+With ota2 as fitted, the point diverges at RC x0.72 with a 0.20 Ts delay, so the stability requirement of the plan is met only with the measured local-loop shortfall, which slows the third integrator. That corner is unmet on the ideal model and stands in the pending list.
+
+The nominal SQNR of about 63 dB is well below the 70 dB that the plan's white-noise estimate gave for ||NTF||∞ = 2.8. More aggressive targets (2.3 to 2.5) reach 64 to 67 dB nominally but diverge at RC x0.72 with a 0.20 Ts delay (exploration runs of the model with 8192-clock records, not kept in the sweep record), so they fail the stability requirement. At RC x0.72 the quantizer input reaches about ±0.35 V per side and overloads the quantizer without losing the loop.
