@@ -60,7 +60,7 @@ The plan was reviewed before circuit design by reviewers who had only the specif
      - A 70 kΩ rppd unit of 900 µm² crosses 50 % of its current 1.1 ns late.
      - Major
      - DAC1 units are seven 10 kΩ segments (327 µm²); DAC2 and DAC3 units feed a summing node through one shared resistor.
-     - ``quantizer_delay`` at slow_cold and slow_hot (quantizer_dac_delay row).
+     - ``quantizer_delay`` at slow_cold and slow_hot (quantizer_dac_delay row, 1.96 and 1.94 ns). The comparison of one segment against eight was not run.
    * - R10
      - The offset word was compared with Vos instead of the input-referred 2·Vos.
      - Major

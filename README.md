@@ -20,22 +20,29 @@ INP/INN --Rin/2--+--Rin/2--+                 +--R2--+------------------+
 
 ## 2 Results
 
-The table below lists every row of the specification with its present figure. "Schematic" figures come from ngspice on the hand-written transistor netlists with estimated wire loads. Rows that are not met yet, or whose part is not built, stand in `signoff/pending` with their reason.
+The table below lists every row of the specification with its present figure, from one `signoff run signoff/rotdsm.toml` of the committed design (verdict SIGNOFF OPEN). Every figure comes from ngspice on the hand-written transistor netlists with estimated wire loads, that is from the schematic; nothing is drawn or extracted yet. Rows that are not met, or whose part is not built, stand in `signoff/pending` with their reason.
 
-| Row | Limit | Figure | Source and run |
+| Row | Limit | Figure | Run |
 |---|---|---|---|
-| transistor_sndr | ≥ 62 dB, mean of 4 | see Section 2.1 | schematic, `tone` at tt |
-| power | ≤ 7 mW | see Section 2.1 | schematic, `tone` at tt |
-| opamp1_loop_gain | ≥ 40 dB | 47.1 to 51.6 dB | schematic, `opamp1_loop`, four corners |
-| opamp1_phase_margin | ≥ 55° | 57.8 to 67.0° | schematic, `opamp1_loop`, four corners |
-| opamp1_cm_phase_margin | ≥ 45° | 61.4 to 72.5° | schematic, `opamp1_loop`, four corners |
-| input_offset | ≤ 8 mV, \|mean\| + 3σ | 3.68 mV | schematic, `offset`, 30 samples at tt (row asks for the extracted layout) |
+| transistor_sndr | ≥ 62 dB, mean of 4 | 59.0 dB, not met | `tone`, tt, 4 mismatch samples |
+| power | ≤ 7 mW | 2.93 to 3.06 mW | `tone`, tt, 4 mismatch samples |
+| opamp1_loop_gain | ≥ 40 dB | 47.1 dB (slow_hot) to 51.6 dB | `opamp1_loop`, four corners |
+| opamp1_phase_margin | ≥ 55° | 56.5° (fast) to 65.2° | `opamp1_loop`, four corners |
+| opamp1_cm_phase_margin | ≥ 45° | 61.3° (fast) to 72.3° | `opamp1_loop`, four corners |
+| ota2_phase_margin | ≥ 55° | 126.7° to 141.7°, see the design notes | `ota2_loop`, four corners |
+| ota2_cm_phase_margin | ≥ 45° | 59.8° (fast) to 61.2° | `ota2_loop`, four corners |
+| quantizer_dac_delay | ≤ 2.5 ns | 1.96 ns (slow_cold), 1.94 ns (slow_hot) | `quantizer_delay` |
+| enhancement_pole | ≥ 2.5 | 2.67 (slow_hot) to 3.98 | `g1_pole`, four corners |
+| dc_transfer | within ±1 % FS | 0.40 to 0.74 % FS | `dc_transfer`, four corners |
+| startup | ≤ 1 µs | 0.47 to 0.88 µs (slow_cold) | `startup`, four corners |
+| input_offset | ≤ 8 mV, \|mean\| + 3σ | 3.68 mV on the schematic; the row asks for the extracted layout | `offset`, tt, 30 samples |
+| test_short_residual (project row) | ≤ 0.5 mV | 0.10 to 0.37 mV | `test_short`, four corners |
 | sndr, sndr_rc, test_mode_offset, model_agreement | | not built | the SystemVerilog model comes later |
 | logic_bench, logic_reset, flow_slack, flow_violations | | not built | the logic and its flow come later |
 
 ### 2.1 Whole modulator
 
-Figures of the whole modulator are filled in from the sign-off run.
+The four tone samples at tt read 59.1, 61.1, 58.5 and 57.4 dB, 59.0 dB on average, against 62 dB. The behavioural model predicts about 62.6 dB for the same loop with ota2 as measured, and the design notes list what has been tried and what is still to be checked. One 544-clock tone run costs about 31 minutes of CPU (`rusage`, four runs side by side).
 
 ## 3 Ports
 

@@ -69,4 +69,4 @@ The quantizer's thresholds move by 9 to 11 mV at ±214 mV for a 20 mV difference
 | 1 | loop fitted with an ideal ota2 (wc = 20, td2 = 0.05 Ts) | 54.1 dB | 3.01 mW |
 | 2 | coefficients fitted again with ota2's measured corner (wc = 10) and DAC2's delay (td2 = 0.09 Ts): R2 86.4 kΩ, Cff 2.06 pF, Ru2 427 kΩ | 57.2 dB | 3.01 mW |
 
-The model gives about 62.6 dB at the second point with ota2 as measured, so about 5 dB is lost in the circuit beyond ota2's gain and bandwidth. In the output spectrum the noise is well shaped up to about 1.4 MHz and rises towards the band edge. Candidates not yet checked are the comparator kickback into v, the distributed delay of the DAC1 units (0.53 ns at slow_cold, over its 0.4 ns budget), the folded phase of the ota2 loop reading, and opamp1's finite bandwidth, which the model leaves out.
+With the four mismatch samples of the sign-off run, the second point reads 59.1, 61.1, 58.5 and 57.4 dB at tt, 59.0 dB on average. The model gives about 62.6 dB at the second point with ota2 as measured, so about 5 dB is lost in the circuit beyond ota2's gain and bandwidth. In the output spectrum the noise is well shaped up to about 1.4 MHz and rises towards the band edge. Candidates not yet checked are the comparator kickback into v, the distributed delay of the DAC1 units (0.53 ns at slow_cold, over its 0.4 ns budget), the folded phase of the ota2 loop reading, and opamp1's finite bandwidth, which the model leaves out.
