@@ -4,8 +4,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts bitstream.tcl]
 
-set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-set supply [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 1.2}]
+set folder [bitstream::run_folder]
+set supply [bitstream::run_supply]
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -35,7 +35,4 @@ set count [expr {$last - $first + 1}]
 set corrected [expr {$mean + $tau1 * ($end - $start) / $count}]
 puts [format "dc_corrected_pct = %.3f" [expr {100.0 * ($corrected - $input) / $full_scale}]]
 
-set seconds [bitstream::analysis_seconds [file join $folder run.log]]
-if {$seconds ne ""} {
-    puts "cpu_s = $seconds"
-}
+bitstream::print_cpu $folder

@@ -4,8 +4,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts bitstream.tcl]
 
-set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-set supply [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 1.2}]
+set folder [bitstream::run_folder]
+set supply [bitstream::run_supply]
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -29,7 +29,4 @@ if {$index < 0} {
 }
 puts [format "settle_us = %.3f" [expr {($index + 1) * $period_us}]]
 
-set seconds [bitstream::analysis_seconds [file join $folder run.log]]
-if {$seconds ne ""} {
-    puts "cpu_s = $seconds"
-}
+bitstream::print_cpu $folder

@@ -5,8 +5,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts bitstream.tcl]
 source [file join $root scripts spectrum.tcl]
 
-set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-set supply [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 1.2}]
+set folder [bitstream::run_folder]
+set supply [bitstream::run_supply]
 
 # samples 1..32 are settling; 33..544 are the record
 set levels [bitstream::levels [bitstream::read_table [file join $folder tone_q.txt]] $supply]
@@ -29,7 +29,4 @@ if {![regexp -line {^supply_ma = ([-0-9.eE+]+)$} $text -> supply_ma]} {
 }
 puts [format "power_mw = %.3f" [expr {$supply_ma * $supply}]]
 
-set seconds [bitstream::analysis_seconds $log]
-if {$seconds ne ""} {
-    puts "cpu_s = $seconds"
-}
+bitstream::print_cpu $folder

@@ -87,6 +87,33 @@ proc bitstream::mean_volts {levels full_scale} {
     return [expr {double($sum) / [llength $levels] / 7.0 * $full_scale}]
 }
 
+# ------------------------------------------------------------------------------
+# Testbench run folder
+# ------------------------------------------------------------------------------
+# Post scripts run in the project's root with the run's folder and supply in
+# the environment; by hand they default to the current folder at 1.2 V.
+proc bitstream::run_folder {} {
+    global env
+    return [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+}
+
+proc bitstream::run_supply {} {
+    global env
+    set supply [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) : 1.2}]
+    if {![string is double -strict $supply] || $supply <= 0.0} {
+        error "bitstream: supply '$supply' is not a voltage"
+    }
+    return $supply
+}
+
+# Prints cpu_s from the run's ngspice log when the log carries it.
+proc bitstream::print_cpu {folder} {
+    set seconds [analysis_seconds [file join $folder run.log]]
+    if {$seconds ne ""} {
+        puts "cpu_s = $seconds"
+    }
+}
+
 # Analysis time from the 'rusage everything' lines of an ngspice log, or "".
 proc bitstream::analysis_seconds {log_path} {
     if {![file exists $log_path]} { return "" }

@@ -77,3 +77,25 @@ harness::test "bitstream: missing bit column fails" {
 harness::test "bitstream: empty mean fails" {
     harness::fails {bitstream::mean_volts {} 0.5}
 } 1
+
+# ------------------------------------------------------------------------------
+# Run folder and supply
+# ------------------------------------------------------------------------------
+harness::test "bitstream: supply from the environment" {
+    set saved [array get env SIGNOFF_VDD]
+    set env(SIGNOFF_VDD) 1.08
+    set supply [bitstream::run_supply]
+    unset env(SIGNOFF_VDD)
+    set default [bitstream::run_supply]
+    array set env $saved
+    list $supply $default
+} {1.08 1.2}
+
+harness::test "bitstream: garbled supply fails" {
+    set saved [array get env SIGNOFF_VDD]
+    set env(SIGNOFF_VDD) 1,2
+    set failed [harness::fails {bitstream::run_supply}]
+    unset env(SIGNOFF_VDD)
+    array set env $saved
+    set failed
+} 1
