@@ -8,8 +8,8 @@
 .include circuits/rotdsm.sp
 .include benches/rotdsm_fixture.inc
 
-* KLU and a relaxed reltol cut the run time of the whole modulator by about
-* five, with gear integration kept from the configuration.
+* KLU, a relaxed reltol and a 200 ps step limit cut the run time of the whole
+* modulator by three to five (16-clock trials at tt), with gear kept.
 .option klu reltol=1e-3
 
 * 3 cycles in 512 clocks is 375 kHz; 0.125 V per side is -6 dBFS

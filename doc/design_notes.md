@@ -2,7 +2,7 @@
 
 ## 1 Input devices at slow_cold
 
-The input devices were characterised before sizing at slow_cold (ss, 1.08 V, -20 C), with the gate at VCM = 0.6 V and the drain near 0.45 V. The table gives the current density at gm/Id = 15 and the Vgs there for the NMOS of opamp1, and the tail voltage that is left.
+The input devices were characterised before sizing at slow_cold (ss, 1.08 V, -20 C), with the gate at VCM = 0.6 V and the drain near 0.45 V, in a characterisation deck run outside the benches (schematic, 10 µm wide device). The table gives the current density at gm/Id = 15 and the Vgs there for the NMOS of opamp1, and the tail voltage that is left.
 
 | L | Density at gm/Id 15 | Vgs | Tail left |
 |---|---|---|---|
