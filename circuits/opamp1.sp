@@ -39,8 +39,8 @@ Xtrimn     outn     cmfb     vss      vss  sg13_lv_nmos w=25u   l=0.5u  ng=5    
 * ------------------------------------------------------------------------------
 Xzerop     outp     millerp  vss      rppd         w=2u    l=4.7u          $ 650 ohm, LHP zero near the crossover
 Xzeron     outn     millern  vss      rppd         w=2u    l=4.7u          $ 650 ohm, LHP zero near the crossover
-Xmillerp   gatep    millerp           cap_cmim     w=32u   l=32u           $ 1.6 pF, GBW near 200 MHz
-Xmillern   gaten    millern           cap_cmim     w=32u   l=32u           $ 1.6 pF, GBW near 200 MHz
+Xmillerp   gatep    millerp           cap_cmim     w=35u   l=35u           $ 1.9 pF, 60 deg at fast with room for extraction
+Xmillern   gaten    millern           cap_cmim     w=35u   l=35u           $ 1.9 pF, 60 deg at fast with room for extraction
 
 * ------------------------------------------------------------------------------
 * Common-mode feedback
