@@ -3,7 +3,9 @@ ota2_loop bench: loaded gain and loop margins of ota2 in integrator2
 * ota2_loop.sp        Loaded gain and loop margins of ota2
 * ==============================================================================
 * The deck repeats integrator2's wiring with the loop probe placed between
-* ota2's outputs and v, where the parent has no net of its own to cut.
+* ota2's outputs and v, where the parent has no net of its own to cut. An
+* open-loop copy gives the loaded gain and the unity-gain frequency
+* (gbw_mhz), and a held copy gives ota2's own small-signal figures.
 
 .include circuits/quantizer.sp
 
@@ -115,6 +117,29 @@ Xquantopen openp openn clk vrefp vrefn oq0 oq1 oq2 oq3 oq4 oq5 oq6 oqb0 oqb1 oqb
 .nodeset   v(xquantopen.xcomp5.state)={vdd} v(xquantopen.xcomp5.stateb)=0 v(xquantopen.xcomp5.hold)={vdd}
 .nodeset   v(xquantopen.xcomp6.state)={vdd} v(xquantopen.xcomp6.stateb)=0 v(xquantopen.xcomp6.hold)={vdd}
 
+* ------------------------------------------------------------------------------
+* Held copy
+* ------------------------------------------------------------------------------
+* A third ota2 sits in a third network with v and VG2 held by sources and
+* ammeters at its own pins, for its small-signal figures, the capacitance
+* at VG2 and C2.
+Vddheld    vddheld  0        {vdd}
+Ibias3     vddheld  ib3      20u
+Xotaheld   hinp hinn houtp houtn vcm ib3 vddheld vss ota2
+Vhinp      hvg2p    hinp     0
+Vhinn      hvg2n    hinn     0
+Vhoutp     houtp    hvp      0
+Vhoutn     houtn    hvn      0
+Vhvg2p     hvg2p    0        {vcm} AC 0
+Vhvg2n     hvg2n    0        {vcm} AC 0
+Vhvp       hvp      0        {vcm} AC 0
+Vhvn       hvn      0        {vcm} AC 0
+Xnetheld   ground ground hvg2p hvg2n hvp hvn high high high high low low low
++          low low low low high high high high high high high low low low
++          low low low low high high high vrefp vrefn vdd vss loop_network
+XCWhvg2p   hvg2p    vss      cparasitic c=5f
+XCWhvg2n   hvg2n    vss      cparasitic c=5f
+
 .control
 set num_threads=1
 
@@ -123,17 +148,22 @@ op
 let idd_ma      = -1000*i(vddota)
 let output_cm_v = 0.5*(v(vp) + v(vn))
 let input_cm_v  = 0.5*(v(vg2p) + v(vg2n))
+let tail_v      = v(xota.tail)
 let x1_diff_mv  = 1000*(v(x1p) - v(x1n))
 set idd_ma      = "$&idd_ma"
 set output_cm_v = "$&output_cm_v"
 set input_cm_v  = "$&input_cm_v"
+set tail_v      = "$&tail_v"
 set x1_diff_mv  = "$&x1_diff_mv"
 
 * differential loop, voltage injection, with the open-loop copy driven too
+* The loop runs use 100 points a decade, so that the phase can be unwrapped
+* from 1 kHz: the loop gain has a notch near 0.2 MHz where the phase turns
+* by 180 degrees within a few points.
 alter @vprobep[acmag] = 0.5
 alter @vproben[acmag] = -0.5
 alter @vopen[acmag] = 1
-ac dec 40 1k 10g
+ac dec 100 1k 10g
 let tv = -(v(outp) - v(outn))/(v(vp) - v(vn))
 set voltageplot = $curplot
 let opengain = db((v(openp) - v(openn))/(v(openinp) - v(openinn)))
@@ -150,51 +180,146 @@ alter @vproben[acmag] = 0
 alter @vopen[acmag] = 0
 alter @iprobep[acmag] = 0.5
 alter @iproben[acmag] = -0.5
-ac dec 40 1k 10g
+ac dec 100 1k 10g
 let ia = i(vprobep) - i(vproben)
 let ti = ia/(1 - ia)
 let loop = ({$voltageplot}.tv*ti - 1)/({$voltageplot}.tv + ti + 2)
 let loopdb = db(loop)
-let loopphase = 180/pi*cph(loop)
-let ugf = 0
-let phase = -180
-meas ac ugf when loopdb=0 fall=last
-meas ac phase find loopphase at=ugf
-let phase_margin_deg = 180 + phase - 360*floor((phase + 180)/360)
-let ugf_mhz = ugf/1e6
-set phase_margin_deg = "$&phase_margin_deg"
-set ugf_mhz = "$&ugf_mhz"
+let loop_gain_2mhz_db = 0
+meas ac loop_gain_2mhz_db find loopdb at=2e6
+set loop_gain_2mhz_db = "$&loop_gain_2mhz_db"
+let margin_db        = loopdb
+let margin_phase     = 180/pi*cph(loop)
+let margin_frequency = real(frequency)
+.include benches/loop_margin.inc
+let ugf_mhz       = margin_crossover_hz/1e6
+let band_start_mhz = margin_start_hz/1e6
+set phase_margin_deg    = "$&margin_deg"
+set crossover_phase_deg = "$&margin_crossover_deg"
+set critical_phase_deg  = "$&margin_critical_deg"
+set band_start_deg      = "$&margin_start_deg"
+set phase_step_deg      = "$&margin_step_deg"
+set ugf_mhz             = "$&ugf_mhz"
+set band_start_mhz      = "$&band_start_mhz"
 
 * common-mode loop
-* The CMFB loop closes inside ota2, so no probe at its pins cuts it. Its pairs
-* take out - vcm, so a signal on vcm acts as a voltage injected in series with
-* the sense gates, and the return ratio is vout_cm/(v(vcm) - vout_cm).
+* The CMFB loop closes inside ota2, so no probe at its pins cuts it. It runs
+* from the outputs through the sense pairs to pctl and back through the trim
+* sources, and vcm reaches the outputs only through pctl. A run driven from
+* vcm gives the transfer from pctl to the outputs, and a run with a common
+* current into v gives the transfer from the outputs to pctl; the return
+* ratio is minus their product. The ratio out/(vcm - out) of the vcm run
+* alone is not a return ratio here: the pairs' tail moves with vcm, the
+* outputs follow vcm with a gain of 1.08 at DC, and that ratio reads -180
+* degrees at DC.
 alter @iprobep[acmag] = 0
 alter @iproben[acmag] = 0
 alter @vcm[acmag] = 1
-ac dec 40 1k 10g
+ac dec 100 1k 10g
 let outcm = 0.5*(v(outp) + v(outn))
-let cmloop = outcm/(v(vcm) - outcm)
-let cmloopdb = db(cmloop)
-let cmloopphase = 180/pi*cph(cmloop)
-let cmugf = 0
-let cmphase = -180
-meas ac cmugf when cmloopdb=0 fall=last
-meas ac cmphase find cmloopphase at=cmugf
-let cm_phase_margin_deg = 180 + cmphase - 360*floor((cmphase + 180)/360)
-let cm_ugf_mhz = cmugf/1e6
-let cm_dc_gain_db = cmloopdb[0]
+let steering = outcm/v(xota.pctl)
+set vcmplot = $curplot
+
+alter @vcm[acmag] = 0
+alter @iprobep[acmag] = 0.5
+alter @iproben[acmag] = 0.5
+ac dec 100 1k 10g
+let sensing = v(xota.pctl)/(0.5*(v(outp) + v(outn)))
+let cmloop = -sensing*{$vcmplot}.steering
+let margin_db        = db(cmloop)
+let margin_phase     = 180/pi*cph(cmloop)
+let margin_frequency = real(frequency)
+.include benches/loop_margin.inc
+let cm_ugf_mhz    = margin_crossover_hz/1e6
+let cm_dc_gain_db = margin_db[0]
+set cm_phase_margin_deg = "$&margin_deg"
+set cm_ugf_mhz          = "$&cm_ugf_mhz"
+set cm_dc_gain_db       = "$&cm_dc_gain_db"
+
+* held copy, VG2 driven: capacitance at VG2, ota2's input capacitance, gm
+* and the frequency where gm has turned by 45 degrees
+alter @iprobep[acmag] = 0
+alter @iproben[acmag] = 0
+alter @vhvg2p[acmag] = 0.5
+alter @vhvg2n[acmag] = -0.5
+ac dec 20 10k 10g
+let drive = v(hvg2p) - v(hvg2n)
+let vg2_admittance = -(i(vhvg2p) - i(vhvg2n))/drive
+let input_admittance = (i(vhinp) - i(vhinn))/drive
+let transfer = (i(vhoutp) - i(vhoutn))/drive
+let vg2_cap = imag(vg2_admittance)/(2*pi*real(frequency))
+let input_cap = imag(input_admittance)/(2*pi*real(frequency))
+let transconductance = real(transfer)
+let transfer_phase = 180/pi*cph(transfer)
+let vg2_cap_f = 0
+let cin_f = 0
+let gm_s = 0
+meas ac vg2_cap_f find vg2_cap at=3e6
+meas ac cin_f find input_cap at=3e6
+meas ac gm_s find transconductance at=100e3
+let gm_pole = 0
+meas ac gm_pole when transfer_phase=-45
+let vg2_cap_ff = 1e15*vg2_cap_f
+let cin_ff = 1e15*cin_f
+let gm_ms = 1e3*gm_s
+set vg2_cap_ff = "$&vg2_cap_ff"
+set cin_ff     = "$&cin_ff"
+set gm_ms      = "$&gm_ms"
+let gm_pole_mhz = gm_pole/1e6
+set gm_pole_mhz = "$&gm_pole_mhz"
+
+* held copy, v driven: ota2's output conductance and capacitance, and C2
+alter @vhvg2p[acmag] = 0
+alter @vhvg2n[acmag] = 0
+alter @vhvp[acmag] = 0.5
+alter @vhvn[acmag] = -0.5
+ac dec 10 10k 1g
+let drive = v(hvp) - v(hvn)
+let output_admittance = -(i(vhoutp) - i(vhoutn))/drive
+let feedback_admittance = -(i(vhvg2p) - i(vhvg2n))/drive
+let output_conductance = real(output_admittance)
+let output_cap = imag(output_admittance)/(2*pi*real(frequency))
+let feedback_cap = imag(feedback_admittance)/(2*pi*real(frequency))
+let gout_s = 0
+let cout_f = 0
+let c2_f = 0
+meas ac gout_s find output_conductance at=10e3
+meas ac cout_f find output_cap at=10e6
+meas ac c2_f find feedback_cap at=1e9
+let gout_us = 1e6*gout_s
+let cout_ff = 1e15*cout_f
+let c2_ff = 1e15*c2_f
+
+* feedback factor, C2 over everything at VG2, and the closed-loop corner
+let beta = c2_ff/$vg2_cap_ff
+let wc = beta*2*pi*$gbw_mhz*1e6/64e6
 
 echo "loaded_gain_db = $loaded_gain_db"
-echo "phase_margin_deg = $phase_margin_deg"
-echo "ugf_mhz = $ugf_mhz"
 echo "gbw_mhz = $gbw_mhz"
-echo "cm_phase_margin_deg = $&cm_phase_margin_deg"
-echo "cm_ugf_mhz = $&cm_ugf_mhz"
-echo "cm_dc_gain_db = $&cm_dc_gain_db"
+echo "loop_gain_2mhz_db = $loop_gain_2mhz_db"
+echo "phase_margin_deg = $phase_margin_deg"
+echo "crossover_phase_deg = $crossover_phase_deg"
+echo "critical_phase_deg = $critical_phase_deg"
+echo "ugf_mhz = $ugf_mhz"
+echo "band_start_mhz = $band_start_mhz"
+echo "band_start_deg = $band_start_deg"
+echo "phase_step_deg = $phase_step_deg"
+echo "cm_phase_margin_deg = $cm_phase_margin_deg"
+echo "cm_ugf_mhz = $cm_ugf_mhz"
+echo "cm_dc_gain_db = $cm_dc_gain_db"
+echo "gm_ms = $gm_ms"
+echo "gm_pole_mhz = $gm_pole_mhz"
+echo "gout_us = $&gout_us"
+echo "cin_ff = $cin_ff"
+echo "cout_ff = $&cout_ff"
+echo "vg2_cap_ff = $vg2_cap_ff"
+echo "c2_ff = $&c2_ff"
+echo "beta = $&beta"
+echo "wc = $&wc"
 echo "idd_ma = $idd_ma"
 echo "output_cm_v = $output_cm_v"
 echo "input_cm_v = $input_cm_v"
+echo "tail_v = $tail_v"
 echo "x1_diff_mv = $x1_diff_mv"
 
 * cpu time, last because source loads a new deck

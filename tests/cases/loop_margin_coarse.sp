@@ -1,0 +1,28 @@
+loop_margin test case: Right-half-plane notch sampled at three points a decade
+* ==============================================================================
+* loop_margin_coarse.sp        Right-half-plane notch sampled at three points a decade
+* ==============================================================================
+Rscale     scale    0        1k
+Vscale     scale    0        DC 0 AC 1
+
+.control
+set num_threads=1
+ac dec 3 1k 10g
+let s = j(2*pi*real(frequency))
+* A complex zero pair near 20 kHz turns the phase by 180 degrees where |T|
+* is about -20 dB, and the band gain of 20 dB brings |T| above 1 from 29 kHz.
+let wn = 2*pi*2e4
+let wl = 2*pi*1e5
+let wh = 2*pi*1e6
+let wp = 2*pi*1e7
+let notch = (s*s - 0.1*wn*s + wn*wn)/((s + wn)*(s + wn))
+let loop = notch*10*(s/wl)/((1 + s/wl)*(1 + s/wh)*(1 + s/wp))
+let margin_db        = db(loop)
+let margin_phase     = 180/pi*cph(loop)
+let margin_frequency = real(frequency)
+.include benches/loop_margin.inc
+echo "margin_deg = $&margin_deg"
+echo "critical_deg = $&margin_critical_deg"
+echo "crossover_hz = $&margin_crossover_hz"
+.endc
+.end

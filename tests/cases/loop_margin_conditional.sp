@@ -1,0 +1,22 @@
+loop_margin test case: Three poles whose phase passes -180 degrees above 0 dB
+* ==============================================================================
+* loop_margin_conditional.sp        Three poles whose phase passes -180 degrees above 0 dB
+* ==============================================================================
+Rscale     scale    0        1k
+Vscale     scale    0        DC 0 AC 1
+
+.control
+set num_threads=1
+ac dec 100 1k 1g
+let s = j(2*pi*real(frequency))
+let wp = 2*pi*1e6
+let loop = 20/((1 + s/wp)*(1 + s/wp)*(1 + s/wp))
+let margin_db        = db(loop)
+let margin_phase     = 180/pi*cph(loop)
+let margin_frequency = real(frequency)
+.include benches/loop_margin.inc
+echo "margin_deg = $&margin_deg"
+echo "critical_deg = $&margin_critical_deg"
+echo "crossover_hz = $&margin_crossover_hz"
+.endc
+.end
