@@ -1,0 +1,129 @@
+# ==============================================================================
+# overload.test        Recovery count of the overload testbench
+# ==============================================================================
+source [file join $root benches overload_post.tcl]
+
+# A record of 305 codes: full scale up to and including clock saturated_to,
+# then a quiet pattern, with the codes in extra (a dict of clock and code)
+# written over it.
+proc overload_record {saturated_to {sign 1} {extra {}}} {
+    set levels {}
+    set quiet {1 -1 3 -3 1 -1 -1 1}
+    for {set i 0} {$i < 305} {incr i} {
+        if {$i <= $saturated_to} {
+            lappend levels [expr {7 * $sign}]
+        } else {
+            lappend levels [lindex $quiet [expr {$i % 8}]]
+        }
+    }
+    dict for {clock code} $extra {
+        lset levels $clock $code
+    }
+    return $levels
+}
+
+proc recovery {levels} {
+    overload::recovery_clocks $levels 48 4 128
+}
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+harness::test "overload: saturated 12 clocks past the release" {
+    recovery [overload_record 60]
+} 12
+
+harness::test "overload: negative full scale counts the same" {
+    recovery [overload_record 60 -1]
+} 12
+
+harness::test "overload: a later run of four sets the count" {
+    recovery [overload_record 60 1 {100 -7 101 -7 102 -7 103 -7}]
+} 55
+
+harness::test "overload: full scale of either sign makes a run" {
+    recovery [overload_record 60 1 {100 7 101 -7 102 7 103 -7}]
+} 55
+
+harness::test "overload: a run of three is not overload" {
+    recovery [overload_record 60 1 {100 7 101 7 102 7}]
+} 12
+
+harness::test "overload: recovered before the release reads zero" {
+    recovery [overload_record 30]
+} 0
+
+harness::test "overload: no full scale at all reads zero" {
+    recovery [overload_record -1]
+} 0
+
+# ------------------------------------------------------------------------------
+# Records that must fail
+# ------------------------------------------------------------------------------
+harness::test "overload: a record that never recovers fails" {
+    harness::fails {recovery [overload_record 304]}
+} 1
+
+harness::test "overload: a record ending in a full-scale run fails" {
+    harness::fails {recovery [overload_record 60 1 {300 -7 301 -7 302 -7 303 -7 304 -7}]}
+} 1
+
+harness::test "overload: a short record fails" {
+    harness::fails {recovery [lrange [overload_record 60] 0 150]}
+} 1
+
+harness::test "overload: an even code fails" {
+    harness::fails {recovery [overload_record 60 1 {200 2}]}
+} 1
+
+harness::test "overload: a code beyond full scale fails" {
+    harness::fails {recovery [overload_record 60 1 {200 9}]}
+} 1
+
+harness::test "overload: a garbled code fails" {
+    harness::fails {recovery [overload_record 60 1 {200 x}]}
+} 1
+
+# ------------------------------------------------------------------------------
+# Post script on a run folder
+# ------------------------------------------------------------------------------
+# Writes codes as the testbench's wrdata table into a fresh folder and runs the
+# post script there, as signoff does.
+proc overload_post_run {levels} {
+    global root
+    set folder [file join /tmp overload_test_[pid]_[clock clicks]]
+    file mkdir $folder
+    set handle [open [file join $folder overload_q.txt] w]
+    puts $handle " time v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)"
+    set clock 0
+    foreach level $levels {
+        set ones [expr {($level + 7) / 2}]
+        set row [format %.6e [expr {$clock * 15.625e-9}]]
+        for {set bit 0} {$bit < 7} {incr bit} {
+            append row " " [expr {$bit < $ones ? "1.2" : "0.001"}]
+        }
+        puts $handle $row
+        incr clock
+    }
+    close $handle
+    set failed [catch {
+        exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=1.2 tclsh [file join $root benches overload_post.tcl] 2>@1
+    } output]
+    file delete -force $folder
+    if {$failed} {
+        error $output
+    }
+    return $output
+}
+
+harness::test "overload: post script prints the count" {
+    overload_post_run [overload_record 60]
+} {recovery_clocks = 12}
+
+harness::test "overload: post script fails on a short run" {
+    harness::fails {overload_post_run [lrange [overload_record 60] 0 199]}
+} 1
+
+harness::test "overload: post script fails on a missing record" {
+    harness::fails {exec env SIGNOFF_DIR=/nonexistent tclsh [file join $root benches overload_post.tcl]}
+} 1
