@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 TCLSH   ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tone test unit signoff design sweep clean
+.PHONY: all tone test unit signoff design sweep floor clean
 
 # ------------------------------------------------------------------------------
 # Main job: whole modulator at tt
@@ -41,6 +41,19 @@ sweep:
 	  echo "# Behavioural loop model (difference equations), no circuit simulation."; \
 	  $(TCLSH) scripts/loop_sweep.tcl 3.5 0.1 "2.0 2.2 2.4" "0.05 0.08 0.1 0.15"; \
 	  $(TCLSH) scripts/loop_sweep.tcl 3.5 0.2 "2.0 2.2 2.4" "0.05 0.08 0.1 0.15" ) > doc/loop_sweep.txt
+
+# ------------------------------------------------------------------------------
+# In-band floor on 2048-clock records (about 90 minutes of CPU a run)
+# ------------------------------------------------------------------------------
+# One run without mismatch, then two mismatch samples side by side. The
+# figures go into the design notes by hand; CI never runs these.
+FLOOR_SETTLE ?= 32
+
+floor:
+	$(SIGNOFF) sim signoff/rotdsm.toml tone_long --corner tt --samples 0 \
+	    --at settle=$(FLOOR_SETTLE) --out build/floor/nominal
+	$(SIGNOFF) sim signoff/rotdsm.toml tone_long --corner tt --samples 2 -j 2 \
+	    --at settle=$(FLOOR_SETTLE) --out build/floor/mismatch
 
 clean:
 	rm -rf build
