@@ -48,18 +48,25 @@ proc spectrum::check_samples {samples} {
 # tone_bin  bin of the coherent input tone (cycles per record)
 # band_bin  last bin of the signal band
 # Returns a dict: sndr_db, signal, noise, noise_bins.
-# Bins 0 and 1 hold DC and its window leakage and are left out. The tone takes
-# its bin and one either side.
+# The window-weighted mean is removed before the FFT, which clears DC from
+# bin 0 and from its window leakage into bin 1, so bin 1 counts as noise.
+# Slow leaks after the start and a displaced NTF zero show there. The tone
+# takes its bin and one either side.
 proc spectrum::sndr {samples tone_bin band_bin} {
     check_samples $samples
     set count [llength $samples]
-    if {$tone_bin < 2 || $tone_bin + 1 > $band_bin || $band_bin >= $count / 2} {
+    if {$tone_bin < 3 || $tone_bin + 1 > $band_bin || $band_bin >= $count / 2} {
         error "spectrum: tone bin $tone_bin or band bin $band_bin out of range for $count samples"
     }
 
-    set mean [expr {[tcl::mathop::+ {*}$samples] / double($count)}]
+    set window [hann $count]
+    set weighted 0.0
+    foreach value $samples weight $window {
+        set weighted [expr {$weighted + $value * $weight}]
+    }
+    set mean [expr {$weighted / [tcl::mathop::+ {*}$window]}]
     set windowed {}
-    foreach value $samples weight [hann $count] {
+    foreach value $samples weight $window {
         lappend windowed [expr {($value - $mean) * $weight}]
     }
     set bins [math::fourier::dft $windowed]
@@ -67,7 +74,7 @@ proc spectrum::sndr {samples tone_bin band_bin} {
     set signal 0.0
     set noise  0.0
     set noise_bins 0
-    for {set k 2} {$k <= $band_bin} {incr k} {
+    for {set k 1} {$k <= $band_bin} {incr k} {
         lassign [lindex $bins $k] re im
         set power [expr {$re * $re + $im * $im}]
         if {abs($k - $tone_bin) <= 1} {

@@ -40,9 +40,20 @@ harness::test "spectrum: DC is left out" {
     harness::within [dict get [spectrum::sndr $samples 3 16] sndr_db] 59.9 60.1
 } 1
 
-harness::test "spectrum: noise bins counted" {
+harness::test "spectrum: noise bins counted, bin 1 among them" {
     dict get [spectrum::sndr [tones 512 3 1.0 10 0.01] 3 16] noise_bins
-} 12
+} 13
+
+# The window leaves about 5/6 of a bin-1 tone's power in bins 1 and 2, and
+# the rest in bin 0. Counting from bin 2 alone would read 47.8 dB.
+harness::test "spectrum: a tone in bin 1 is noise" {
+    harness::within [dict get [spectrum::sndr [tones 512 5 1.0 1 0.01] 5 16] sndr_db] 40.8 41.3
+} 1
+
+harness::test "spectrum: a large offset does not leak into bin 1" {
+    set samples [lmap x [tones 512 3 1.0 9 1e-4] {expr {$x + 2.0}}]
+    harness::within [dict get [spectrum::sndr $samples 3 16] sndr_db] 79.5 80.5
+} 1
 
 harness::test "spectrum: window is periodic" {
     set window [spectrum::hann 8]
@@ -74,6 +85,10 @@ harness::test "spectrum: length not a power of two fails" {
 
 harness::test "spectrum: a record without the tone reads far below zero" {
     expr {[dict get [spectrum::sndr [tones 512 10 0.01] 3 16] sndr_db] < -40.0}
+} 1
+
+harness::test "spectrum: a tone whose side bin is bin 1 fails" {
+    harness::fails {spectrum::sndr [tones 512 2 1.0] 2 16}
 } 1
 
 harness::test "spectrum: tone outside the band fails" {
