@@ -2,16 +2,20 @@ quantizer_delay bench: CLK edge to 50 % of the DAC1 unit current, 1 mV overdrive
 * ==============================================================================
 * quantizer_delay.sp        Clock-to-DAC1 delay of the flash quantizer
 * ==============================================================================
-* Comparator 3 sees +1 mV and -1 mV in turn, so DAC1 unit 3 steps in both
-* directions while every other unit holds. A held 0.6 V stands for opamp1's
-* virtual ground, and the unit current is read as the change of the current
-* that this source sinks at vgp.
+* Comparator 3 sees -1 mV, +1 mV, -1 mV, -500 mV and +1 mV at five edges, so
+* DAC1 unit 3 steps in both directions at 1 mV and once more right after a
+* full-scale decision. v is driven through ota2's output resistance and
+* loaded by the loop network, so kickback and the settling of v meet a
+* realistic source. A held 0.6 V stands for opamp1's virtual ground, and
+* unit 3's current is read from the voltage across its last segment, at its
+* virtual-ground end.
 .include circuits/quantizer.sp
 
-.param vcm=0.6 vrefp=0.85 vrefn=0.35 overdrive=1m period=15.625n
+.param vcm=0.6 vrefp=0.85 vrefn=0.35 overdrive=1m large=-0.5 period=15.625n
+.param level0={-overdrive} level1={overdrive} level2={-overdrive} level3={large} level4={overdrive}
 
 * ------------------------------------------------------------------------------
-* Supplies and references
+* Supplies, references and bias
 * ------------------------------------------------------------------------------
 Vdd        vdd      0        {vdd}
 Vss        vss      0        0
@@ -19,6 +23,10 @@ Vrefp      refps    0        {vrefp}
 Rrefp      refps    vrefp    10
 Vrefn      refns    0        {vrefn}
 Rrefn      refns    vrefn    10
+Vcm        vcms     0        {vcm}
+Rcm        vcms     vcm      10
+Ibias      vdd      ib       20u
+Rbias      vdd      ib       10meg
 
 * ------------------------------------------------------------------------------
 * Clock
@@ -28,28 +36,35 @@ Vclk       clks     0        pulse(0 {vdd} {2n-25p} 50p 50p {period/2-50p} {peri
 Rclk       clks     clk      50
 
 * ------------------------------------------------------------------------------
-* Quantizer input
+* v through ota2's output resistance
 * ------------------------------------------------------------------------------
-* -1 mV, +1 mV, -1 mV at the edges at 2 ns, 2 ns + period and 2 ns + 2 period.
-* The input moves in the middle of each low clock phase.
-Vdiff      diff     0        pwl(0 {-overdrive} {2n+0.75*period} {-overdrive}
-+                                {2n+0.75*period+0.1n} {overdrive}
-+                                {2n+1.75*period} {overdrive}
-+                                {2n+1.75*period+0.1n} {-overdrive})
-Bsourcep   sourcep  0        V = {vcm} + 0.5*v(diff)
-Bsourcen   sourcen  0        V = {vcm} - 0.5*v(diff)
-Rsourcep   sourcep  vp       50
-Rsourcen   sourcen  vn       50
+* 1.5 kohm per side is ota2's closed-loop output resistance 1/(gm*beta) with
+* the first cut's gm of 3.8 mS and beta of 0.18; a faster ota2 only lowers
+* it. The levels are trimmed below until v meets each target at its edge,
+* through the tail that Ra and Cg leave after the large step.
+Vstep      step     0        pwl(0 {level0}
++                                {2n+0.75*period}       {level0}
++                                {2n+0.75*period+0.1n}  {level1}
++                                {2n+1.75*period}       {level1}
++                                {2n+1.75*period+0.1n}  {level2}
++                                {2n+2.75*period}       {level2}
++                                {2n+2.75*period+0.1n}  {level3}
++                                {2n+3.1*period}        {level3}
++                                {2n+3.1*period+0.1n}   {level4})
+Bsourcep   sourcep  0        V = {vcm} + 0.5*v(step)
+Bsourcen   sourcen  0        V = {vcm} - 0.5*v(step)
+Rsourcep   sourcep  vp       1.5k
+Rsourcen   sourcen  vn       1.5k
 
 * ------------------------------------------------------------------------------
 * Held amplifier nodes
 * ------------------------------------------------------------------------------
 Vground1p  vgp      0        {vcm}
 Vground1n  vgn      0        {vcm}
-Vx1p       x1p      0        {vcm}
-Vx1n       x1n      0        {vcm}
-Vground2p  vg2p     0        {vcm}
-Vground2n  vg2n     0        {vcm}
+Vx1p       hx1p     0        {vcm}
+Vx1n       hx1n     0        {vcm}
+Vground2p  hvg2p    0        {vcm}
+Vground2n  hvg2n    0        {vcm}
 Vinput     inputs   0        {vcm}
 Rinputp    inputs   inp      50
 Rinputn    inputs   inn      50
@@ -60,45 +75,97 @@ Vtest      test     0        0
 * ------------------------------------------------------------------------------
 Xquant     vp vn clk vrefp vrefn q0 q1 q2 q3 q4 q5 q6 qb0 qb1 qb2 qb3 qb4 qb5 qb6
 +          d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 vdd vss quantizer
-Xdac1      inp inn vgp vgn x1p x1n test q0 q1 q2 q3 q4 q5 q6
+Xdac1      inp inn vgp vgn hx1p hx1n test q0 q1 q2 q3 q4 q5 q6
 +          qb0 qb1 qb2 qb3 qb4 qb5 qb6 vrefp vrefn vdd vss input_network
-Xdac23     x1p x1n vg2p vg2n vp vn q0 q1 q2 q3 q4 q5 q6 qb0 qb1 qb2 qb3 qb4 qb5 qb6
+Xdac23     hx1p hx1n hvg2p hvg2n vp vn q0 q1 q2 q3 q4 q5 q6 qb0 qb1 qb2 qb3 qb4 qb5 qb6
 +          d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6
 +          vrefp vrefn vdd vss loop_network
 
+* The comparators' latches are bistable; these starting values keep the
+* operating point away from their metastable balance.
+.nodeset   v(xquant.xcomp0.state)={vdd} v(xquant.xcomp0.stateb)=0 v(xquant.xcomp0.hold)={vdd}
+.nodeset   v(xquant.xcomp1.state)={vdd} v(xquant.xcomp1.stateb)=0 v(xquant.xcomp1.hold)={vdd}
+.nodeset   v(xquant.xcomp2.state)={vdd} v(xquant.xcomp2.stateb)=0 v(xquant.xcomp2.hold)={vdd}
+.nodeset   v(xquant.xcomp3.state)={vdd} v(xquant.xcomp3.stateb)=0 v(xquant.xcomp3.hold)={vdd}
+.nodeset   v(xquant.xcomp4.state)={vdd} v(xquant.xcomp4.stateb)=0 v(xquant.xcomp4.hold)={vdd}
+.nodeset   v(xquant.xcomp5.state)={vdd} v(xquant.xcomp5.stateb)=0 v(xquant.xcomp5.hold)={vdd}
+.nodeset   v(xquant.xcomp6.state)={vdd} v(xquant.xcomp6.stateb)=0 v(xquant.xcomp6.hold)={vdd}
+
 .control
 set num_threads=1
-save v(clk) v(q3) v(qb3) v(vdd) i(vground1p)
-tran 50p 43n
+save v(clk) v(vp) v(vn) v(vdd) v(q3) v(vgp) v(xdac1.dacp3_6)
 
-* edges at 17.625 ns and 33.25 ns, current levels just before each
+* trim the levels until v meets its targets at the edges
+let lv1 = 1m
+let lv2 = -1m
+let lv4 = 1m
+repeat 3
+  alterparam level1 = $&lv1
+  alterparam level2 = $&lv2
+  alterparam level4 = $&lv4
+  reset
+  tran 50p 75n
+  let vdiff = v(vp) - v(vn)
+  meas tran got1 find vdiff at=17.625n
+  meas tran got2 find vdiff at=33.25n
+  meas tran got4 find vdiff at=64.5n
+  let lv1 = lv1 + (1m - got1)
+  let lv2 = lv2 + (-1m - got2)
+  let lv4 = lv4 + (1m - got4)
+  destroy all
+end
+
+* Levels and edges of the last run
+alterparam level1 = $&lv1
+alterparam level2 = $&lv2
+alterparam level4 = $&lv4
+reset
+tran 50p 75n
+let vdiff = v(vp) - v(vn)
 let half = v(vdd)[0]/2
 meas tran edge1 when v(clk)=$&half rise=2
 meas tran edge2 when v(clk)=$&half rise=3
-meas tran before1 find i(vground1p) at=17.4n
-meas tran after1  find i(vground1p) at=33.0n
-meas tran after2  find i(vground1p) at=42.9n
+meas tran edge4 when v(clk)=$&half rise=5
+meas tran sample1 find vdiff at=17.625n
+meas tran sample2 find vdiff at=33.25n
+meas tran sample3 find vdiff at=48.875n
+meas tran sample4 find vdiff at=64.5n
+let unit = v(xdac1.dacp3_6) - v(vgp)
+meas tran before1 find unit at=17.4n
+meas tran after1  find unit at=33.0n
+meas tran after2  find unit at=48.6n
+meas tran after4  find unit at=74.9n
 
-* Rise and fall name the decision of comparator 3, and the unit current falls
-* when the bit rises. A missing step or one of the wrong sign leaves the
-* delay at 99.
+* The unit's current falls when bit 3 rises. A missing step, one of the
+* wrong sign, or an edge whose v missed its target by more than 0.2 mV
+* leaves the delay at 99.
 let step1 = after1 - before1
 let step2 = after2 - after1
+let step4 = after4 - after2
 let mid1 = (before1 + after1)/2
 let mid2 = (after1 + after2)/2
+let mid4 = (after2 + after4)/2
 let rise_ns = -1
 let fall_ns = -1
-if step1 < -1u
-  meas tran cross1 when i(vground1p)=$&mid1 fall=1 from=$&edge1
+let step_ns = -1
+if step1 < -1m
+  meas tran cross1 when unit=$&mid1 fall=1 from=$&edge1
   let rise_ns = (cross1 - edge1)*1e9
 end
-if step2 > 1u
-  meas tran cross2 when i(vground1p)=$&mid2 rise=1 from=$&edge2
+if step2 > 1m
+  meas tran cross2 when unit=$&mid2 rise=1 from=$&edge2
   let fall_ns = (cross2 - edge2)*1e9
 end
+if step4 < -1m
+  meas tran cross4 when unit=$&mid4 fall=1 from=$&edge4
+  let step_ns = (cross4 - edge4)*1e9
+end
 let delay_ns = rise_ns
-if fall_ns > rise_ns
+if fall_ns > delay_ns
   let delay_ns = fall_ns
+end
+if step_ns > delay_ns
+  let delay_ns = step_ns
 end
 if rise_ns < 0
   let delay_ns = 99
@@ -106,10 +173,29 @@ end
 if fall_ns < 0
   let delay_ns = 99
 end
-let unit_ua = abs(step1)*1e6
-echo "unit_step_ua = $&unit_ua"
+if step_ns < 0
+  let delay_ns = 99
+end
+if abs(sample1 - 1m) > 0.2m
+  let delay_ns = 99
+end
+if abs(sample2 + 1m) > 0.2m
+  let delay_ns = 99
+end
+if abs(sample4 - 1m) > 0.2m
+  let delay_ns = 99
+end
+let sample1_mv = sample1*1e3
+let sample2_mv = sample2*1e3
+let sample3_mv = sample3*1e3
+let sample4_mv = sample4*1e3
+echo "sample_rise_mv = $&sample1_mv"
+echo "sample_fall_mv = $&sample2_mv"
+echo "sample_large_mv = $&sample3_mv"
+echo "sample_after_large_mv = $&sample4_mv"
 echo "rise_delay_ns = $&rise_ns"
 echo "fall_delay_ns = $&fall_ns"
+echo "after_large_delay_ns = $&step_ns"
 echo "delay_ns = $&delay_ns"
 
 * cpu time, last because source loads a new deck
