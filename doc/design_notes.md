@@ -32,6 +32,7 @@ The loop design is described in the loop synthesis document. Two failures met on
 
 The op-amp's white noise meets its budget (4.9 nV/√Hz at 2 MHz, tt), but 1/f noise raises the average over 1 kHz to 2 MHz to 7.5 nV/√Hz, against a budget of 6 nV/√Hz. These figures are estimates from `.noise` of the op-amp alone with a 1.2 pF and 260 kΩ load, run outside the benches. Meeting the budget needs a larger input pair and larger loads, which cost input capacitance and the stability of the local common-mode loop.
 8. opamp1's phase margin at fast fell to 54.7° once C1 doubled and Cff grew to 1.77 pF with the design point. The Miller zero resistor was raised from 490 Ω to 650 Ω, which moves the left-half-plane zero nearer the crossover, and the margin is now 57.8° at fast and 62.5° at tt (`opamp1_loop`, schematic).
+9. A margin of 56.5° at fast leaves no room for extraction against the 55° row. A larger zero resistor raised the crossover faster than the zero's phase lead (47° at fast with 975 Ω), and a smaller one lost the lead (53° with 490 Ω), so 650 Ω is kept and the Miller capacitors grow from 1.6 pF to 1.9 pF (35 µm squares). `opamp1_loop` on the schematic now reads 63.3° (fast), 66.8° (slow_cold), 68.0° (tt) and 72.4° (slow_hot), with a GBW of 157 MHz at tt and 119 MHz at slow_hot and CM margins of 65.0° to 75.1°.
 
 ## 4 Second integrator
 
@@ -56,6 +57,8 @@ The comparator's input NMOS was characterised at slow_cold with the source at 0.
 4. Bias mirrors at L = 2 µm gave 7 to 14 % more current than intended, from drain-voltage mismatch, and are now L = 4 µm.
 
 In the same runs, the quantizer's thresholds move by 9 to 11 mV at ±214 mV for a 20 mV difference between ota2's output common mode and the ladder's midpoint, which the two-pair comparator shares with any such scheme. ota2's output common mode lies 4 to 14 mV from 0.6 V over the corners.
+
+`quantizer_delay` first drove v from an ideal 50 Ω source. After a -0.5 V decision, the current into Ra through that source left a 3.7 mV tail at the next edge, so the comparator's memory and kickback could not be judged. v is now driven through 1.5 kΩ per side, ota2's closed-loop output resistance 1/(gm·β) with the first cut's gm, and loaded by the loop network. The testbench trims its source levels in three passes until v meets each target at its edge (within 3 µV in these runs), and adds a +1 mV decision right after a -0.5 V one (v reaches -0.42 V there through the source resistance). It reads 1.96 ns at slow_cold (1.86 ns rising, 1.96 ns falling, 1.85 ns after the large step) and 1.94 ns at slow_hot (1.82, 1.94 and 1.82 ns), schematic.
 
 ## 6 Whole modulator
 
