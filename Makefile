@@ -3,9 +3,12 @@
 # ==============================================================================
 SIGNOFF ?= signoff
 TCLSH   ?= tclsh
+MAGIC   ?= magic
+KLAYOUT ?= klayout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tone test unit signoff design sweep clean
+.PHONY: all tone test unit signoff layout design sweep clean
 
 # ------------------------------------------------------------------------------
 # Main job: whole modulator at tt
@@ -18,7 +21,7 @@ tone:
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(TCLSH) tests/all.tcl
@@ -27,6 +30,20 @@ signoff:
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# Layout of the first integrator (Magic, then resistor marks in KLayout)
+# ------------------------------------------------------------------------------
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/build.tcl < /dev/null > magic.log 2>&1 \
+	    || { tail -n 20 magic.log; exit 1; }
+	@grep -E ' um$$|DRC errors$$' build/layout/magic.log
+	for cell in opamp1 input_network integrator1; do \
+	    $(KLAYOUT) -zz -r layout/resistor_marks.py -rd gds=build/layout/$$cell.gds || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Loop design (behavioural model, difference equations)

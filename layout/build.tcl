@@ -1,0 +1,50 @@
+# ==============================================================================
+# build.tcl        Draws the first integrator and writes its GDS
+# ==============================================================================
+# Run from the output folder; cells to draw may follow the script's name.
+set here [file dirname [file normalize [info script]]]
+foreach file {lib opamp1 input_network integrator1} {
+    source [file join $here $file.tcl]
+}
+
+set cells [lrange $argv [expr {[lsearch $argv *build.tcl] + 1}] end]
+if {$cells eq ""} {
+    set cells {opamp1 input_network integrator1}
+}
+
+if {[catch {
+    foreach cell $cells {
+        load $cell -silent
+        draw_$cell
+        select top cell
+        lassign [box values] x1 y1 x2 y2
+        puts [format "%s: %.1f x %.1f um" $cell [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+        writeall force
+        gds write $cell.gds
+
+        # Magic's own rules. The build stops on the default style; the full
+        # style is reported only, since its Slt.c flags MIM top plates above
+        # 30 um that the kit's KLayout deck accepts.
+        select top cell
+        foreach style {fast full} {
+            drc style drc($style)
+            drc check
+            drc catchup
+            set errors($style) 0
+            set report [open $cell.drc_$style.txt w]
+            foreach {why places} [drc listall why] {
+                puts $report "$why: [llength $places]"
+                incr errors($style) [llength $places]
+            }
+            close $report
+            puts "$cell: $errors($style) Magic DRC errors ($style)"
+        }
+        if {$errors(fast)} {
+            error "$cell has $errors(fast) Magic DRC errors, listed in $cell.drc_fast.txt"
+        }
+    }
+} message]} {
+    puts stderr "layout: $::errorInfo"
+    exit 1
+}
+quit -noprompt

@@ -1,0 +1,1 @@
+proc draw_input_network {{pins 1}} {}
