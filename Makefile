@@ -40,7 +40,7 @@ layout:
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
 	    ../../layout/build.tcl < /dev/null > magic.log 2>&1 \
 	    || { tail -n 20 magic.log; exit 1; }
-	@grep -E ' um$$|DRC errors$$' build/layout/magic.log
+	@grep -E ' um$$|DRC errors' build/layout/magic.log
 	for cell in opamp1 input_network integrator1; do \
 	    $(KLAYOUT) -zz -r layout/resistor_marks.py -rd gds=build/layout/$$cell.gds || exit 1; \
 	done

@@ -120,7 +120,11 @@ proc lay::row {name x0 ybottom segments {tap vss} {gap 1.2}} {
             set top [expr {max($top, $y0 + $l + 0.5)}]
         } else {
             set nf [dict get $segment nf]
-            set cell [device $gen w $w l $l nf $nf topc 0]
+            set options {}
+            if {[dict exists $segment options]} {
+                set options [dict get $segment options]
+            }
+            set cell [device $gen w $w l $l nf $nf topc 0 {*}$options]
             set pitchx [expr {$l + 0.38}]
             set half [expr {$nf * $pitchx / 2.0 + 0.15}]
             if {$gen eq "sg13_lv_pmos"} {
@@ -181,7 +185,7 @@ proc lay::row {name x0 ybottom segments {tap vss} {gap 1.2}} {
         set y [expr {$top + 0.9 + $k * $pitch}]
         dict set ybus $net $y
         wire m3 $x1 $y $x2 $y 0.5
-        lappend list $net $y $x1 $x2
+        lappend list [list $net $y $x1 $x2 m3]
         incr k
     }
     set k 0
@@ -189,7 +193,7 @@ proc lay::row {name x0 ybottom segments {tap vss} {gap 1.2}} {
         set y [expr {$y0 - 1.2 - $k * $pitch}]
         dict set ylow $net $y
         wire m3 $x1 $y $x2 $y 0.5
-        lappend list $net $y $x1 $x2
+        lappend list [list $net $y $x1 $x2 m3]
         incr k
     }
     foreach {x y net} $straps {
@@ -219,14 +223,19 @@ proc lay::trunks {places rows} {
         set low {}
         set high {}
         foreach row $rows {
-            foreach {bus y x1 x2} [dict get $buses $row] {
-                if {$bus ne $net} continue
+            foreach bus [dict get $buses $row] {
+                lassign $bus name y x1 x2 layer
+                if {$name ne $net} continue
                 if {$x < $x1} {
-                    wire m3 [expr {$x - 0.3}] $y $x1 $y 0.5
+                    wire $layer [expr {$x - 0.3}] $y $x1 $y 0.5
                 } elseif {$x > $x2} {
-                    wire m3 $x2 $y [expr {$x + 0.3}] $y 0.5
+                    wire $layer $x2 $y [expr {$x + 0.3}] $y 0.5
                 }
-                via via3 $x $y 0.3 0.3
+                if {$layer eq "m3"} {
+                    via via3 $x $y 0.3 0.3
+                } else {
+                    via via4 $x $y 0.4 0.4
+                }
                 if {$low eq "" || $y < $low} {set low $y}
                 if {$high eq "" || $y > $high} {set high $y}
             }
@@ -292,16 +301,16 @@ proc lay::dummy {gen w l rail} {
 # ------------------------------------------------------------------------------
 # MIM capacitors
 # ------------------------------------------------------------------------------
-# A row of cap_cmim squares, lower metal5 plates aligned. Each cap is a list
-# {size top bottom}. The bottom plate leaves by a metal5 tab below, the top
+# A row of cap_cmim, lower metal5 plates aligned. Each cap is a list
+# {w l top bottom}. The bottom plate leaves by a metal5 tab below, the top
 # plate by a TopMetal1 tab above that lands on a metal5 pad clear of the
-# plate; both reach metal3 buses through metal4 straps. Via4 must keep 0.81 um
-# from the MIM, so the tabs end 2 um out.
-proc lay::caprow {name x0 ybottom caps {gap 2.0}} {
+# plate; both reach buses on metal3 or metal5 through metal4 straps. Via4
+# must keep 0.81 um from the MIM, so the tabs end 2 um out.
+proc lay::caprow {name x0 ybottom caps {layer m3} {gap 2.0}} {
     variable buses
     set lower {}
     foreach cap $caps {
-        if {[lindex $cap 2] ni $lower} {lappend lower [lindex $cap 2]}
+        if {[lindex $cap 3] ni $lower} {lappend lower [lindex $cap 3]}
     }
     set y0 [expr {$ybottom + 4.0 + [llength $lower]}]
     set cursor $x0
@@ -310,11 +319,10 @@ proc lay::caprow {name x0 ybottom caps {gap 2.0}} {
     set top $y0
     set index 0
     foreach cap $caps {
-        lassign $cap size net1 net2
-        set half [expr {$size / 2.0}]
-        set xc [expr {$cursor + $half + 0.6}]
-        set yc [expr {$y0 + $half + 0.6}]
-        place [device cap_cmim w $size l $size] ${name}_$index $xc $yc
+        lassign $cap w l net1 net2
+        set xc [expr {$cursor + $w / 2.0 + 0.6}]
+        set yc [expr {$y0 + $l / 2.0 + 0.6}]
+        place [device cap_cmim w $w l $l] ${name}_$index $xc $yc
 
         # bottom plate
         set yb [expr {$y0 - 2.2}]
@@ -323,20 +331,22 @@ proc lay::caprow {name x0 ybottom caps {gap 2.0}} {
         lappend downs $xc $yb $net2
 
         # top plate
-        set edge [expr {$yc + $half + 0.6}]
+        set edge [expr {$yc + $l / 2.0 + 0.6}]
         set yt [expr {$edge + 1.8}]
-        rect m6 [expr {$xc - 1.0}] [expr {$yc + $half - 1.5}] [expr {$xc + 1.0}] [expr {$yt + 1.0}]
+        rect m6 [expr {$xc - 1.0}] [expr {$yc + $l / 2.0 - 1.5}] [expr {$xc + 1.0}] [expr {$yt + 1.0}]
         rect m5 [expr {$xc - 1.0}] [expr {$yt - 1.0}] [expr {$xc + 1.0}] [expr {$yt + 1.0}]
         via via5 $xc $yt 0.9 0.9
         via via4 $xc $yt 0.4 0.4
         lappend ups $xc $yt $net1
         set top [expr {max($top, $yt + 1.0)}]
 
-        set cursor [expr {$xc + $half + 0.6 + $gap}]
+        set cursor [expr {$xc + $w / 2.0 + 0.6 + $gap}]
         incr index
     }
     set x1 [expr {$x0 - 1.2}]
     set x2 [expr {$cursor - $gap + 1.2}]
+    set via [expr {$layer eq "m3" ? "via3" : "via4"}]
+    set size [expr {$layer eq "m3" ? 0.3 : 0.4}]
 
     set upper {}
     foreach {x y net} $ups {
@@ -345,31 +355,31 @@ proc lay::caprow {name x0 ybottom caps {gap 2.0}} {
     set list {}
     set k 0
     foreach net $upper {
-        set y [expr {$top + 1.2 + $k}]
+        set y [expr {$top + 1.5 + $k}]
         dict set ybus $net $y
-        wire m3 $x1 $y $x2 $y 0.5
-        lappend list $net $y $x1 $x2
+        wire $layer $x1 $y $x2 $y 0.5
+        lappend list [list $net $y $x1 $x2 $layer]
         incr k
     }
     set k 0
     foreach net $lower {
         set y [expr {$y0 - 4.0 - $k}]
         dict set ylow $net $y
-        wire m3 $x1 $y $x2 $y 0.5
-        lappend list $net $y $x1 $x2
+        wire $layer $x1 $y $x2 $y 0.5
+        lappend list [list $net $y $x1 $x2 $layer]
         incr k
     }
     foreach {x y net} $ups {
         set yb [dict get $ybus $net]
         wire m4 $x [expr {$y - 0.3}] $x [expr {$yb + 0.3}] 0.6
-        via via3 $x $yb 0.3 0.3
+        via $via $x $yb $size $size
     }
     foreach {x y net} $downs {
         set yb [dict get $ylow $net]
         wire m4 $x [expr {$y + 0.3}] $x [expr {$yb - 0.3}] 0.6
-        via via3 $x $yb 0.3 0.3
+        via $via $x $yb $size $size
     }
     dict set buses $name $list
     return [list $x1 [expr {$y0 - 4.0 - [llength $lower]}] $x2 \
-        [expr {$top + 1.2 + [llength $upper]}]]
+        [expr {$top + 1.5 + [llength $upper]}]]
 }

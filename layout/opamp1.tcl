@@ -75,9 +75,9 @@ proc draw_opamp1 {{pins 1}} {
     # Capacitors: Miller, then load-gate damping and sense bypass
     # --------------------------------------------------------------------------
     set box [lay::caprow miller [expr {$x0 + 2.0}] [expr {[lindex $box 3] + $rowgap}] \
-        {{35 gatep millerp} {35 gaten millern}}]
+        {{35 35 gatep millerp} {35 35 gaten millern}}]
     set box [lay::caprow small [expr {$x0 + 2.0}] [expr {[lindex $box 3] + $rowgap}] \
-        {{14 gatep loadbias} {8 outp sense} {8 outn sense} {14 gaten loadbias}}]
+        {{14 14 gatep loadbias} {8 8 outp sense} {8 8 outn sense} {14 14 gaten loadbias}}]
 
     # --------------------------------------------------------------------------
     # Trunks
