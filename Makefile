@@ -37,9 +37,11 @@ signoff:
 layout:
 	rm -rf build/layout
 	mkdir -p build/layout
-	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
-	    ../../layout/build.tcl < /dev/null > magic.log 2>&1 \
-	    || { tail -n 20 magic.log; exit 1; }
+	for cells in opamp1 input_network "opamp1 input_network integrator1"; do \
+	    ( cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
+	        ../../layout/build.tcl $$cells < /dev/null >> magic.log 2>&1 ) \
+	        || { tail -n 20 build/layout/magic.log; exit 1; }; \
+	done
 	@grep -E ' um$$|DRC errors' build/layout/magic.log
 	for cell in opamp1 input_network integrator1; do \
 	    $(KLAYOUT) -zz -r layout/resistor_marks.py -rd gds=build/layout/$$cell.gds || exit 1; \

@@ -1,21 +1,21 @@
 # ==============================================================================
 # build.tcl        Draws the first integrator and writes its GDS
 # ==============================================================================
-# Run from the output folder; cells to draw may follow the script's name.
+# Run from the output folder, with the cells to draw after the script's name.
+# Only the last is written and checked: Magic leaves pSD out of resistor cells
+# that an earlier GDS of the same session already held.
 set here [file dirname [file normalize [info script]]]
 foreach file {lib opamp1 input_network integrator1} {
     source [file join $here $file.tcl]
 }
 
 set cells [lrange $argv [expr {[lsearch $argv *build.tcl] + 1}] end]
-if {$cells eq ""} {
-    set cells {opamp1 input_network integrator1}
-}
 
 if {[catch {
     foreach cell $cells {
         load $cell -silent
         draw_$cell
+        if {$cell ne [lindex $cells end]} continue
         select top cell
         lassign [box values] x1 y1 x2 y2
         puts [format "%s: %.1f x %.1f um" $cell [expr {$x2 - $x1}] [expr {$y2 - $y1}]]

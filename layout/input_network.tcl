@@ -195,4 +195,5 @@ proc draw_input_network {{pins 1}} {
             lay::pin qb$k
         }
     }
+    lay::keep input_network
 }

@@ -5,6 +5,7 @@ namespace eval lay {
     variable cache [dict create]
     variable buses [dict create]
     variable spans [dict create]
+    variable kept
 }
 
 # ------------------------------------------------------------------------------
@@ -245,6 +246,14 @@ proc lay::trunks {places rows} {
             dict set spans $net [list $x $low $high]
         }
     }
+}
+
+# Trunk spans of a finished cell, for the level above.
+proc lay::keep {cell} {
+    variable spans
+    variable kept
+    set kept($cell) $spans
+    set spans [dict create]
 }
 
 # Port label on the lower end of a net's trunk.

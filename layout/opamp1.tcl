@@ -97,4 +97,5 @@ proc draw_opamp1 {{pins 1}} {
             lay::pin $net
         }
     }
+    lay::keep opamp1
 }

@@ -24,11 +24,13 @@ for cell in layout.each_cell():
         continue
     region = pya.Region(cell.shapes(psd)).merged()
     if region.is_empty():
-        raise SystemExit("resistor cell %s has no pSD" % cell.name)
+        raise RuntimeError("resistor cell %s has no pSD" % cell.name)
     cell.shapes(extblock).insert(region)
     if cell.name.startswith("rhigh_"):
         cell.shapes(nsd).insert(region)
     marked += 1
 
+if marked == 0:
+    raise RuntimeError("no resistor cell in %s" % gds)
 layout.write(gds)
-print("resistor cells marked: %d" % marked)
+print("%s: %d resistor cells marked" % (gds, marked))
