@@ -172,25 +172,4 @@ Xc1p2      vgp      x1n               cap_cmim     w=55.9u l=55.9u         $ hal
 Xc1n1      vgn      x1p               cap_cmim     w=55.9u l=55.9u         $ half of C1 = 9.375 pF, Rin*C1 = 6 Ts
 Xc1n2      vgn      x1p               cap_cmim     w=55.9u l=55.9u         $ half of C1, two for a common centroid
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-XCWvgp     vgp      vss      cparasitic c=40f                         $ 7 units, Rin and C1 meet here
-XCWvgn     vgn      vss      cparasitic c=40f                         $ 7 units, Rin and C1 meet here
-XCWtapp    tapp     vss      cparasitic c=10f                         $ short run to the switch
-XCWtapn    tapn     vss      cparasitic c=10f                         $ short run to the switch
-XCWdacp0   dacp0    vss      cparasitic c=5f                          $ switch to first segment
-XCWdacp1   dacp1    vss      cparasitic c=5f                          $ switch to first segment
-XCWdacp2   dacp2    vss      cparasitic c=5f                          $ switch to first segment
-XCWdacp3   dacp3    vss      cparasitic c=5f                          $ switch to first segment
-XCWdacp4   dacp4    vss      cparasitic c=5f                          $ switch to first segment
-XCWdacp5   dacp5    vss      cparasitic c=5f                          $ switch to first segment
-XCWdacp6   dacp6    vss      cparasitic c=5f                          $ switch to first segment
-XCWdacn0   dacn0    vss      cparasitic c=5f                          $ switch to first segment
-XCWdacn1   dacn1    vss      cparasitic c=5f                          $ switch to first segment
-XCWdacn2   dacn2    vss      cparasitic c=5f                          $ switch to first segment
-XCWdacn3   dacn3    vss      cparasitic c=5f                          $ switch to first segment
-XCWdacn4   dacn4    vss      cparasitic c=5f                          $ switch to first segment
-XCWdacn5   dacn5    vss      cparasitic c=5f                          $ switch to first segment
-XCWdacn6   dacn6    vss      cparasitic c=5f                          $ switch to first segment
 .ends input_network
