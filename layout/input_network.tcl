@@ -6,10 +6,10 @@
 # Resistor array
 # ------------------------------------------------------------------------------
 # Every column holds seven rppd segments stacked in series, so each DAC1 unit
-# spans the whole height and sees the same vertical gradient. Columns are
-# unit (U net side), input (R pin tap side, segments in the top two rows) or
-# dummy (D), and the P and N columns alternate as P NN PP .. N around the
-# centre. Dummy segments have both ends on vss.
+# spans the whole height and sees the same vertical gradient. A column is
+# {U head side} for a DAC1 unit, {R - side} for an input resistor branch
+# (pin to tap to virtual ground in the two upper rows, dummies below) or {D}
+# for a dummy column. Dummy segments have both ends on vss.
 proc draw_resistor_array {name x0 ybottom columns} {
     set pitch 2.5
     set rows 7
