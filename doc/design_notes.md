@@ -70,3 +70,85 @@ In the same runs, the quantizer's thresholds move by 9 to 11 mV at ±214 mV for 
 | 2 | coefficients fitted again with ota2's measured corner (wc = 10) and DAC2's delay (td2 = 0.09 Ts): R2 86.4 kΩ, Cff 2.06 pF, Ru2 427 kΩ | 57.2 dB | 3.01 mW |
 
 With the four mismatch samples of the sign-off run, the second point reads 59.1, 61.1, 58.5 and 57.4 dB at tt, 59.0 dB on average. The model gives about 62.6 dB at the second point with ota2 as measured, so about 5 dB is lost in the circuit beyond ota2's gain and bandwidth. In the output spectrum the noise is well shaped up to about 1.4 MHz and rises towards the band edge. Candidates not yet checked are the comparator kickback into v, the distributed delay of the DAC1 units (0.53 ns at slow_cold, over its 0.4 ns budget), the folded phase of the ota2 loop reading, and opamp1's finite bandwidth, which the model leaves out.
+
+## 7 First integrator layout
+
+The first integrator is drawn by the Magic Tcl scripts in `layout/` (`make layout`), from the kit's device generators, plain rectangles and vias. Transistors stand in rows. Each row has a substrate or well tap above its devices, the sources, drains and upper resistor ends reach horizontal metal3 buses in a channel above through metal2 straps, and the gates and lower resistor ends reach buses in a channel below. Vertical metal4 trunks on the left side of each cell join the buses of one net, and the ports are labelled on the trunks. The MIM capacitors are placed in rows of their own, with the bottom plate led out below on metal5 and the top plate above on TopMetal1.
+
+Matching is arranged as follows.
+
+| Block | Arrangement |
+|---|---|
+| opamp1 input pair, PMOS loads, output PMOS | one diffusion each, drains shared as A BB AA BB AA BB AA BB AA BB A, so both devices have the strip's centre as centroid; a one-finger dummy tied to the rail at each end |
+| opamp1 tail and bias diode | tail fingers on both sides of the diode, shorted dummy fingers at the ends |
+| opamp1 output sinks and CMFB tail | sinks as P NN PP NN P, the CMFB tail in the middle, the second half mirrored |
+| DAC1 and Rin | each DAC1 unit is a column of its seven series rppd segments, so every unit covers the full height; columns of the P and N units alternate as P NN PP .. N, the Rin columns are placed symmetrically at both ends (P N .. N P) with dummy segments below them, and a dummy column closes each end |
+| C1 | two cap_cmim per side cross-coupled in a 2 x 2 array, inside a ring of 5 µm dummy cap_cmim tied to vss |
+
+Seven P and seven N unit columns cannot share one centroid in a single row, because the column positions add up to an odd number. The P and N centroids differ by 1/7 of a column pitch (0.36 µm over a 50 µm array).
+
+### 7.1 Areas and checks
+
+The cell areas are the bounding boxes that Magic writes.
+
+| Cell | Size | Area |
+|---|---|---|
+| opamp1 | 109.9 µm x 212.6 µm | 0.023 mm² |
+| input_network | 291.8 µm x 439.3 µm | 0.128 mm² |
+| integrator1 | 410.0 µm x 451.3 µm | 0.185 mm² |
+
+The three cells pass the kit's KLayout deck (one thread, density and antenna rules not run) and the default rules of Magic with no error. `signoff extract` matches opamp1 and input_network in netgen. integrator1 matches once the wire loads on x1p and x1n are taken out of its schematic (Section 7.4). Magic's full rule set reports two kinds of error, both listed in `build/layout/CELL.drc_full.txt`:
+
+- Slt.c on the TopMetal1 top plates of the 35 µm Miller capacitors and the 55.9 µm C1 devices. The kit's Magic generator limits cap_cmim to 30 µm, while the KLayout deck accepts a MIM of up to 5625 µm². The sizes are the schematic's.
+- MIM.e where the TopMetal1 tab drawn in the parent cell meets a top plate drawn in the generated cell. Magic's check does not see that the tab is connected to the plate across the hierarchy.
+
+### 7.2 Extracted wiring capacitance
+
+The wiring capacitance is the sum of the capacitors in the netlists that `signoff extract` writes (Magic, capacitance only, no wire resistance).
+
+| Cell | Wiring capacitance |
+|---|---|
+| opamp1 | 945 fF |
+| input_network | 3278 fF |
+| integrator1 | 4378 fF |
+
+The nodes that set the loop dynamics carry the totals below (opamp1 and input_network extracted alone).
+
+| Node | Capacitance |
+|---|---|
+| gatep, gaten | 153 fF, 142 fF (36 fF of it between the two) |
+| outp, outn | 145 fF, 145 fF |
+| vgp, vgn | 174 fF, 176 fF |
+| x1p, x1n | 174 fF, 176 fF |
+
+### 7.3 Simulated after extraction
+
+`opamp1_loop` was run at every corner with opamp1 and input_network extracted and loop_network as a schematic (`signoff sim signoff/rotdsm.toml opamp1_loop --corner C`), and again with `--schematic`. The schematic runs have no estimated wire loads in input_network, because a drawn block loses them. The DC loop gain does not change, since only capacitance is extracted.
+
+| Corner | Loop gain | Phase margin, schematic | Phase margin, extracted | CM phase margin, schematic | CM phase margin, extracted | Loop crossover, extracted |
+|---|---|---|---|---|---|---|
+| tt | 49.7 dB | 68.0° | 62.6° | 68.9° | 58.2° | 164 MHz |
+| slow_cold | 49.5 dB | 66.7° | 62.1° | 75.1° | 65.3° | 172 MHz |
+| slow_hot | 47.1 dB | 72.5° | 66.9° | 71.4° | 61.9° | 126 MHz |
+| fast | 51.6 dB | 63.3° | 58.1° | 65.0° | 53.0° | 206 MHz |
+
+Extraction costs 4.6° to 5.6° of differential phase margin and 9° to 12° of common-mode margin. The worst figures, 58.1° and 53.0° at fast, hold the 55° and 45° rows.
+
+The input-referred offset (|mean| + 3σ, `offset` at tt with 30 mismatch samples) holds the specification's 8 mV on every netlist run so far.
+
+| Netlist | Run | Offset |
+|---|---|---|
+| integrator1 extracted as a whole | `signoff run signoff/integrator1.toml` | 3.55 mV |
+| opamp1 and input_network extracted, loop_network schematic | `signoff sim signoff/rotdsm.toml offset --corner tt` | 3.35 mV (σ 1.08 mV) |
+| schematic, with the former wire loads | sign-off run of the modulator | 3.68 mV |
+
+### 7.4 Failures met
+
+1. Magic's `label`, `getcell` and `identify` fail inside a Tcl namespace, with an empty message. The helpers call them at the global level.
+2. Adjacent fingers of 0.13 µm and 0.2 µm devices with separate gate contacts broke Metal1 spacing (M1.b), because the generator draws 0.43 µm contacts at a pitch of 0.51 µm to 0.58 µm. The DAC1 switches now use the generator's connected gates, and the CMFB loads of opamp1 have one finger per device.
+3. A dummy finger with its gate on the rail and its drain on a signal net stayed in the layout netlist as an off transistor, so LVS counted one device too many. Dummies are now fully shorted to the rail, in one-finger segments of their own.
+4. Magic writes rppd and rhigh without EXTBlock (111/0) and rhigh without nSD (7/0), so LVS found no resistors. `layout/resistor_marks.py` adds both layers over each resistor cell's pSD in KLayout.
+5. In a Magic session that had already written opamp1's GDS, the GDS of integrator1 came out with no pSD in any resistor cell. Each written cell now gets its own Magic session.
+6. KLayout in batch mode returned 0 when the marking script stopped with SystemExit, so a broken GDS would have passed the build. The script raises an error instead, which KLayout returns as 1.
+7. The tap vias lacked the 0.045 µm Metal2 end cover of Via1 (M2.c1). The tap straps now start below the via.
+8. The estimated wire loads of input_network were removed once it was drawn. The two wire loads on x1p and x1n in the integrator1 schematic (the run to integrator2) make LVS refuse that schematic as holding ideal elements, so the integrator1 configuration fails LVS until they are moved out of it. The planted fault (an open DAC1 segment) then cannot be shown either, because its LVS item fails without it. On a copy of the project with those two lines removed, the whole integrator1 run passed, and LVS caught the fault.
