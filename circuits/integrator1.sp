@@ -7,8 +7,4 @@
 Xopamp     vgp vgn x1p x1n vcm ib vdd vss opamp1
 Xnetwork   inp inn vgp vgn x1p x1n test q0 q1 q2 q3 q4 q5 q6
 +          qb0 qb1 qb2 qb3 qb4 qb5 qb6 vrefp vrefn vdd vss input_network
-
-* wire loads
-XCWx1p     x1p vss cparasitic c=30f                $ run to integrator2
-XCWx1n     x1n vss cparasitic c=30f                $ run to integrator2
 .ends integrator1

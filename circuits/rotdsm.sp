@@ -21,6 +21,8 @@ Xquant     vp vn clk vrefp vrefn q0 q1 q2 q3 q4 q5 q6 qb0 qb1 qb2 qb3 qb4 qb5 qb
 XCWrefp    vrefp vss cparasitic c=60f      $ reference rail across the DACs
 XCWrefn    vrefn vss cparasitic c=60f      $ reference rail across the DACs
 XCWvcm     vcm   vss cparasitic c=20f      $ to both CMFB inputs
+XCWx1p     x1p   vss cparasitic c=30f      $ integrator1 output to integrator2
+XCWx1n     x1n   vss cparasitic c=30f      $ integrator1 output to integrator2
 XCWib1     ib1   vss cparasitic c=10f      $ bias run to opamp1
 XCWib2     ib2   vss cparasitic c=10f      $ bias run to ota2
 .ends rotdsm
