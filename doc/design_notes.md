@@ -191,3 +191,19 @@ The input-referred offset (|mean| + 3σ, `offset` at tt with 30 mismatch samples
 6. KLayout in batch mode returned 0 when the marking script stopped with SystemExit, so a broken GDS would have passed the build. The script raises an error instead, which KLayout returns as 1.
 7. The tap vias lacked the 0.045 µm Metal2 end cover of Via1 (M2.c1). The tap straps now start below the via.
 8. The estimated wire loads of input_network were removed once it was drawn. The two wire loads on x1p and x1n in the integrator1 schematic (the run to integrator2) make LVS refuse that schematic as holding ideal elements, so the integrator1 configuration fails LVS until they are moved out of it. The planted fault (an open DAC1 segment) then cannot be shown either, because its LVS item fails without it. On a copy of the project with those two lines removed, the whole integrator1 run passed, and LVS caught the fault.
+
+## 7 Overload recovery
+
+The overload testbench (`overload`) drives the whole modulator from reset with +0.6 V differential, 120 % of full scale, through the 50 Ω sources for 48 clocks, then with the -6 dBFS tone of the tone testbench, switched on at its positive peak so that the input steps from +0.6 V to +0.25 V. Its figure is the number of clocks from the last code decided under overload (clock 48) to the last code of the last run of four full-scale codes (+7 or -7). A record that still ends in such a run, or is short or garbled, gives no figure. The project row `overload_recovery` allows 64 clocks at tt and slow_hot.
+
+The amplifiers' own clipping recovers the loop. During the overload ota2's output clips near ±0.57 V per side and x1 winds up by about 65 mV per clock. After the release the codes stay at +7 while x1 runs down, swing through one run of -7, sometimes a short run of +7, and then convert normally. The table below gives the runs (`signoff sim`, no mismatch, 304 clocks, today's loop with the second ota2, every block but integrator1 from its schematic). Clock numbers count from the start, and the release follows clock 48.
+
+| Corner | Integrator1 | Full-scale runs after the release | Recovery | CPU |
+|---|---|---|---|---|
+| tt | schematic | +7 to 79, -7 from 81 to 90, +7 from 92 to 94 | 42 clocks | 469 s |
+| slow_hot | schematic | +7 to 82, -7 from 83 to 96 | 48 clocks | 432 s |
+| tt | extracted | +7 to 80, -7 from 81 to 91, +7 from 93 to 96 | 48 clocks | 657 s |
+| slow_hot | extracted | +7 to 82, -7 from 83 to 96, +7 at 99 and 100 | 48 clocks | 681 s |
+
+No reset is needed for this loop. The refitted loop is judged again by the same row once it is in place.
+
