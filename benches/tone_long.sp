@@ -8,8 +8,10 @@
 .include circuits/rotdsm.sp
 .include benches/rotdsm_fixture.inc
 
-* Solver settings of the tone testbench.
-.option klu reltol=1e-3
+* Solver settings of the tone testbench, and a 1 Tohm shunt at every node.
+* Without the shunt KLU met a singular matrix at the internal node of a DAC3
+* resistor, and the run stopped with 'timestep too small' at vrefp.
+.option klu reltol=1e-3 rshunt=1e12
 
 * 12 cycles in 2048 clocks is 375 kHz, the tone of the tone testbench. settle
 * clocks come before the record, and signoff sim --at settle=N changes them.
