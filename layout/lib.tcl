@@ -312,16 +312,21 @@ proc lay::dummy {gen w l rail} {
 # ------------------------------------------------------------------------------
 # A row of cap_cmim, lower metal5 plates aligned. Each cap is a list
 # {w l top bottom}. The bottom plate leaves by a metal5 tab below, the top
-# plate by a TopMetal1 tab above that lands on a metal5 pad clear of the
-# plate; both reach buses on metal3 or metal5 through metal4 straps. Via4
-# must keep 0.81 um from the MIM, so the tabs end 2 um out.
-proc lay::caprow {name x0 ybottom caps {layer m3} {gap 2.0}} {
+# plate by a TopMetal2 strap above, from a TopVia2 on the plate to a pad clear
+# of it; both reach buses on metal3 or metal5 through metal4 straps, one bus
+# a net at the given pitch. Via4 must keep 0.81 um from the MIM, so the tabs
+# end 2 um out.
+#
+# The top plate is never led out on TopMetal1. Magic's full rules (MIM.e)
+# take any TopMetal1 that crosses the MIM edge for unrelated metal, even in
+# the generated cell's own arrays, so the lead runs one level higher.
+proc lay::caprow {name x0 ybottom caps {layer m3} {gap 2.0} {pitch 1.0}} {
     variable buses
     set lower {}
     foreach cap $caps {
         if {[lindex $cap 3] ni $lower} {lappend lower [lindex $cap 3]}
     }
-    set y0 [expr {$ybottom + 4.0 + [llength $lower]}]
+    set y0 [expr {$ybottom + 4.0 + [llength $lower] * $pitch}]
     set cursor $x0
     set ups {}
     set downs {}
@@ -339,10 +344,14 @@ proc lay::caprow {name x0 ybottom caps {layer m3} {gap 2.0}} {
         via via4 $xc $yb 0.4 0.4
         lappend downs $xc $yb $net2
 
-        # top plate
+        # top plate, the pad 2 um clear of the plate's TopMetal1 (TM1.b)
         set edge [expr {$yc + $l / 2.0 + 0.6}]
-        set yt [expr {$edge + 1.8}]
-        rect m6 [expr {$xc - 1.0}] [expr {$yc + $l / 2.0 - 1.5}] [expr {$xc + 1.0}] [expr {$yt + 1.0}]
+        set yp [expr {$yc + $l / 2.0 - 1.2}]
+        set yt [expr {$edge + 2.2}]
+        via via6 $xc $yp 1.9 1.9
+        rect m7 [expr {$xc - 1.0}] [expr {$yp - 1.0}] [expr {$xc + 1.0}] [expr {$yt + 1.0}]
+        via via6 $xc $yt 1.9 1.9
+        rect m6 [expr {$xc - 1.0}] [expr {$yt - 1.0}] [expr {$xc + 1.0}] [expr {$yt + 1.0}]
         rect m5 [expr {$xc - 1.0}] [expr {$yt - 1.0}] [expr {$xc + 1.0}] [expr {$yt + 1.0}]
         via via5 $xc $yt 0.9 0.9
         via via4 $xc $yt 0.4 0.4
@@ -364,7 +373,7 @@ proc lay::caprow {name x0 ybottom caps {layer m3} {gap 2.0}} {
     set list {}
     set k 0
     foreach net $upper {
-        set y [expr {$top + 1.5 + $k}]
+        set y [expr {$top + 1.5 + $k * $pitch}]
         dict set ybus $net $y
         wire $layer $x1 $y $x2 $y 0.5
         lappend list [list $net $y $x1 $x2 $layer]
@@ -372,7 +381,7 @@ proc lay::caprow {name x0 ybottom caps {layer m3} {gap 2.0}} {
     }
     set k 0
     foreach net $lower {
-        set y [expr {$y0 - 4.0 - $k}]
+        set y [expr {$y0 - 4.0 - $k * $pitch}]
         dict set ylow $net $y
         wire $layer $x1 $y $x2 $y 0.5
         lappend list [list $net $y $x1 $x2 $layer]
@@ -389,6 +398,6 @@ proc lay::caprow {name x0 ybottom caps {layer m3} {gap 2.0}} {
         via $via $x $yb $size $size
     }
     dict set buses $name $list
-    return [list $x1 [expr {$y0 - 4.0 - [llength $lower]}] $x2 \
-        [expr {$top + 1.5 + [llength $upper]}]]
+    return [list $x1 [expr {$y0 - 4.0 - [llength $lower] * $pitch}] $x2 \
+        [expr {$top + 1.5 + [llength $upper] * $pitch}]]
 }
