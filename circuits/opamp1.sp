@@ -39,8 +39,10 @@ Xtrimn     outn     cmfb     vss      vss  sg13_lv_nmos w=25u   l=0.5u  ng=5    
 * ------------------------------------------------------------------------------
 Xzerop     outp     millerp  vss      rppd         w=2u    l=4.7u          $ 650 ohm, LHP zero near the crossover
 Xzeron     outn     millern  vss      rppd         w=2u    l=4.7u          $ 650 ohm, LHP zero near the crossover
-Xmillerp   gatep    millerp           cap_cmim     w=35u   l=35u           $ 1.9 pF, 60 deg at fast with room for extraction
-Xmillern   gaten    millern           cap_cmim     w=35u   l=35u           $ 1.9 pF, 60 deg at fast with room for extraction
+Xmillerp1  gatep    millerp           cap_cmim     w=24.75u l=24.75u       $ half of 1.9 pF, 60 deg at fast with room for extraction
+Xmillerp2  gatep    millerp           cap_cmim     w=24.75u l=24.75u       $ half of 1.9 pF, plate under the 30 um slot limit
+Xmillern1  gaten    millern           cap_cmim     w=24.75u l=24.75u       $ half of 1.9 pF, 60 deg at fast with room for extraction
+Xmillern2  gaten    millern           cap_cmim     w=24.75u l=24.75u       $ half of 1.9 pF, plate under the 30 um slot limit
 
 * ------------------------------------------------------------------------------
 * Common-mode feedback

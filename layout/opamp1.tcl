@@ -72,10 +72,15 @@ proc draw_opamp1 {{pins 1}} {
         $resistors "" 2.5]
 
     # --------------------------------------------------------------------------
-    # Capacitors: Miller, then load-gate damping and sense bypass
+    # Capacitors: Miller units cross-coupled, then damping and sense bypass
     # --------------------------------------------------------------------------
-    set box [lay::caprow miller [expr {$x0 + 2.0}] [expr {[lindex $box 3] + $rowgap}] \
-        {{35 35 gatep millerp} {35 35 gaten millern}}]
+    set side 24.75
+    set p [list $side $side gatep millerp]
+    set n [list $side $side gaten millern]
+    set box [lay::caprow miller0 [expr {$x0 + 2.0}] [expr {[lindex $box 3] + $rowgap}] \
+        [list $p $n] m3 2.0 2.0]
+    set box [lay::caprow miller1 [expr {$x0 + 2.0}] [expr {[lindex $box 3] + $rowgap}] \
+        [list $n $p] m3 2.0 2.0]
     set box [lay::caprow small [expr {$x0 + 2.0}] [expr {[lindex $box 3] + $rowgap}] \
         {{14 14 gatep loadbias} {8 8 outp sense} {8 8 outn sense} {14 14 gaten loadbias}}]
 
@@ -90,7 +95,7 @@ proc draw_opamp1 {{pins 1}} {
         lappend places $net $x
         set x [expr {$x + 1.6}]
     }
-    lay::trunks $places {tail sinks inputs pmos resistors miller small}
+    lay::trunks $places {tail sinks inputs pmos resistors miller0 miller1 small}
 
     if {$pins} {
         foreach net {inp inn outp outn vcm ib vdd vss} {
