@@ -167,9 +167,21 @@ Xrun6_6    dacn6_6  vgn      vss      rppd         w=1.1u  l=42.5u   $ 10 k segm
 * ------------------------------------------------------------------------------
 * Integrating capacitors
 * ------------------------------------------------------------------------------
-Xc1p1      vgp      x1n               cap_cmim     w=55.9u l=55.9u         $ half of C1 = 9.375 pF, Rin*C1 = 6 Ts
-Xc1p2      vgp      x1n               cap_cmim     w=55.9u l=55.9u         $ half of C1, two for a common centroid
-Xc1n1      vgn      x1p               cap_cmim     w=55.9u l=55.9u         $ half of C1 = 9.375 pF, Rin*C1 = 6 Ts
-Xc1n2      vgn      x1p               cap_cmim     w=55.9u l=55.9u         $ half of C1, two for a common centroid
+Xc1p1      vgp      x1n               cap_cmim     w=27.95u l=27.95u       $ eight units make C1 = 9.375 pF, Rin*C1 = 6 Ts
+Xc1p2      vgp      x1n               cap_cmim     w=27.95u l=27.95u       $ one of eight in the 4 x 4 common centroid
+Xc1p3      vgp      x1n               cap_cmim     w=27.95u l=27.95u       $ one of eight, plate under the 30 um slot limit
+Xc1p4      vgp      x1n               cap_cmim     w=27.95u l=27.95u       $ one of eight, plate under the 30 um slot limit
+Xc1p5      vgp      x1n               cap_cmim     w=27.95u l=27.95u       $ one of eight, plate under the 30 um slot limit
+Xc1p6      vgp      x1n               cap_cmim     w=27.95u l=27.95u       $ one of eight, plate under the 30 um slot limit
+Xc1p7      vgp      x1n               cap_cmim     w=27.95u l=27.95u       $ one of eight, plate under the 30 um slot limit
+Xc1p8      vgp      x1n               cap_cmim     w=27.95u l=27.95u       $ one of eight, plate under the 30 um slot limit
+Xc1n1      vgn      x1p               cap_cmim     w=27.95u l=27.95u       $ eight units make C1 = 9.375 pF, Rin*C1 = 6 Ts
+Xc1n2      vgn      x1p               cap_cmim     w=27.95u l=27.95u       $ one of eight in the 4 x 4 common centroid
+Xc1n3      vgn      x1p               cap_cmim     w=27.95u l=27.95u       $ one of eight, plate under the 30 um slot limit
+Xc1n4      vgn      x1p               cap_cmim     w=27.95u l=27.95u       $ one of eight, plate under the 30 um slot limit
+Xc1n5      vgn      x1p               cap_cmim     w=27.95u l=27.95u       $ one of eight, plate under the 30 um slot limit
+Xc1n6      vgn      x1p               cap_cmim     w=27.95u l=27.95u       $ one of eight, plate under the 30 um slot limit
+Xc1n7      vgn      x1p               cap_cmim     w=27.95u l=27.95u       $ one of eight, plate under the 30 um slot limit
+Xc1n8      vgn      x1p               cap_cmim     w=27.95u l=27.95u       $ one of eight, plate under the 30 um slot limit
 
 .ends input_network

@@ -152,23 +152,32 @@ proc draw_input_network {{pins 1}} {
     set box [draw_resistor_array array [expr {$x0 + 2.0}] [expr {[lindex $box 3] + 2.0}] $columns]
 
     # --------------------------------------------------------------------------
-    # C1, cross-coupled, in a ring of dummies
+    # C1, eight units a side in a common-centroid 4 x 4, in a ring of dummies
     # --------------------------------------------------------------------------
-    set side 55.9
-    set x [expr {max($right, [lindex $box 2]) + 6.0}]
-    set y 0.0
+    set side 27.95
+    set a [list $side $side vgp x1n]
+    set b [list $side $side vgn x1p]
     set ring [list 5 5 vss vss]
     set edge [list $side 5 vss vss]
     set end [list 5 $side vss vss]
     set rowlist [list \
-        [list $ring $edge $edge $ring] \
-        [list $end [list $side $side vgp x1n] [list $side $side vgn x1p] $end] \
-        [list $end [list $side $side vgn x1p] [list $side $side vgp x1n] $end] \
-        [list $ring $edge $edge $ring]]
+        [list $ring $edge $edge $edge $edge $ring] \
+        [list $end $a $b $b $a $end] \
+        [list $end $b $a $a $b $end] \
+        [list $end $b $a $a $b $end] \
+        [list $end $a $b $b $a $end] \
+        [list $ring $edge $edge $edge $edge $ring]]
+    set x [expr {max($right, [lindex $box 2]) + 6.0}]
+    set y 0.0
+    set rows {}
+
+    # Buses at a 3.5 um pitch. At 1 um, vgp and vgn coupled by 154 fF and
+    # x1p and x1n by 127 fF.
     set k 0
     foreach caps $rowlist {
-        set cbox [lay::caprow c1_$k $x $y $caps m5]
+        set cbox [lay::caprow c1_$k $x $y $caps m5 2.0 3.5]
         set y [expr {[lindex $cbox 3] + 1.0}]
+        lappend rows c1_$k
         incr k
     }
 
@@ -184,7 +193,7 @@ proc draw_input_network {{pins 1}} {
         lappend places $net $x
         set x [expr {$x + 1.6}]
     }
-    lay::trunks $places {nswitches pswitches array c1_0 c1_1 c1_2 c1_3}
+    lay::trunks $places [concat {nswitches pswitches array} $rows]
 
     if {$pins} {
         foreach net {inp inn vgp vgn x1p x1n test vrefp vrefn vdd vss} {
