@@ -22,9 +22,7 @@ if {[catch {
         writeall force
         gds write $cell.gds
 
-        # Magic's own rules. The build stops on the default style; the full
-        # style is reported only, since its Slt.c flags MIM top plates above
-        # 30 um that the kit's KLayout deck accepts.
+        # Magic's own rules, default and full style
         select top cell
         foreach style {fast full} {
             drc style drc($style)
@@ -39,8 +37,10 @@ if {[catch {
             close $report
             puts "$cell: $errors($style) Magic DRC errors ($style)"
         }
-        if {$errors(fast)} {
-            error "$cell has $errors(fast) Magic DRC errors, listed in $cell.drc_fast.txt"
+        foreach style {fast full} {
+            if {$errors($style)} {
+                error "$cell has $errors($style) Magic DRC errors, listed in $cell.drc_$style.txt"
+            }
         }
     }
 } message]} {
