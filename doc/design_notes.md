@@ -32,7 +32,7 @@ The loop design is described in the loop synthesis document. Two failures met on
 
 The op-amp's white noise meets its budget (4.9 nV/√Hz at 2 MHz, tt), but 1/f noise raises the average over 1 kHz to 2 MHz to 7.5 nV/√Hz, against a budget of 6 nV/√Hz. These figures are estimates from `.noise` of the op-amp alone with a 1.2 pF and 260 kΩ load, run outside the benches. Meeting the budget needs a larger input pair and larger loads, which cost input capacitance and the stability of the local common-mode loop.
 8. opamp1's phase margin at fast fell to 54.7° once C1 doubled and Cff grew to 1.77 pF with the design point. The Miller zero resistor was raised from 490 Ω to 650 Ω, which moves the left-half-plane zero nearer the crossover, and the margin is now 57.8° at fast and 62.5° at tt (`opamp1_loop`, schematic).
-9. A margin of 56.5° at fast leaves no room for extraction against the 55° row. A larger zero resistor raised the crossover faster than the zero's phase lead (47° at fast with 975 Ω), and a smaller one lost the lead (53° with 490 Ω), so 650 Ω is kept and the Miller capacitors grow from 1.6 pF to 1.9 pF (35 µm squares). `opamp1_loop` on the schematic now reads 63.3° (fast), 66.8° (slow_cold), 68.0° (tt) and 72.4° (slow_hot), with a GBW of 157 MHz at tt and 119 MHz at slow_hot and CM margins of 65.0° to 75.1°.
+9. A margin of 56.5° at fast leaves no room for extraction against the 55° row. A larger zero resistor raised the crossover faster than the zero's phase lead (47° at fast with 975 Ω), and a smaller one lost the lead (53° with 490 Ω), so 650 Ω is kept and the Miller capacitors grow from 1.6 pF to 1.9 pF (1225 µm² a side, drawn as two 24.75 µm squares, Section 7). `opamp1_loop` on the schematic now reads 63.3° (fast), 66.8° (slow_cold), 68.0° (tt) and 72.4° (slow_hot), with a GBW of 157 MHz at tt and 119 MHz at slow_hot and CM margins of 65.0° to 75.1°.
 
 ## 4 Second integrator
 
@@ -76,7 +76,9 @@ With the four mismatch samples of the sign-off run, the second point reads 59.1,
 
 ## 7 First integrator layout
 
-The first integrator is drawn by the Magic Tcl scripts in `layout/` (`make layout`), from the kit's device generators, plain rectangles and vias. Transistors stand in rows. Each row has a substrate or well tap above its devices, the sources, drains and upper resistor ends reach horizontal metal3 buses in a channel above through metal2 straps, and the gates and lower resistor ends reach buses in a channel below. Vertical metal4 trunks on the left side of each cell join the buses of one net, and the ports are labelled on the trunks. The MIM capacitors are placed in rows of their own, with the bottom plate led out below on metal5 and the top plate above on TopMetal1.
+The first integrator is drawn by the Magic Tcl scripts in `layout/` (`make layout`), from the kit's device generators, plain rectangles and vias. Transistors stand in rows. Each row has a substrate or well tap above its devices, the sources, drains and upper resistor ends reach horizontal metal3 buses in a channel above through metal2 straps, and the gates and lower resistor ends reach buses in a channel below. Vertical metal4 trunks on the left side of each cell join the buses of one net, and the ports are labelled on the trunks.
+
+The MIM capacitors are placed in rows of their own, and no cap_cmim is wider than 30 µm, so no TopMetal1 plate needs slots. The bottom plate is led out below on metal5. The top plate is led out above on TopMetal2, from a TopVia2 on the plate to a pad 2 µm clear of it, where TopVia2, TopVia1 and Via4 drop to a metal4 strap. The buses of the capacitor rows stand at a wider pitch than the 1 µm of the transistor rows, 2 µm in the Miller rows and 3.5 µm in the C1 array, to keep the two sides of each loop node apart.
 
 Matching is arranged as follows.
 
@@ -85,8 +87,9 @@ Matching is arranged as follows.
 | opamp1 input pair, PMOS loads, output PMOS | one diffusion each, drains shared as A BB AA BB AA BB AA BB AA BB A, so both devices have the strip's centre as centroid; a one-finger dummy tied to the rail at each end |
 | opamp1 tail and bias diode | tail fingers on both sides of the diode, shorted dummy fingers at the ends |
 | opamp1 output sinks and CMFB tail | sinks as P NN PP NN P, the CMFB tail in the middle, the second half mirrored |
+| opamp1 Miller capacitors | two 24.75 µm cap_cmim per side, cross-coupled in a 2 x 2 array (P N above N P) |
 | DAC1 and Rin | each DAC1 unit is a column of its seven series rppd segments, so every unit covers the full height; columns of the P and N units alternate as P NN PP .. N, the Rin columns are placed symmetrically at both ends (P N .. N P) with dummy segments below them, and a dummy column closes each end |
-| C1 | two cap_cmim per side cross-coupled in a 2 x 2 array, inside a ring of 5 µm dummy cap_cmim tied to vss |
+| C1 | eight 27.95 µm cap_cmim per side in a 4 x 4 array with the rows A B B A, B A A B, B A A B and A B B A, so each side is symmetric about both axes of the array; a ring of 5 µm dummy cap_cmim tied to vss surrounds it |
 
 Seven P and seven N unit columns cannot share one centroid in a single row, because the column positions add up to an odd number. The P and N centroids differ by 1/7 of a column pitch (0.36 µm over a 50 µm array).
 
@@ -96,54 +99,63 @@ The cell areas are the bounding boxes that Magic writes.
 
 | Cell | Size | Area |
 |---|---|---|
-| opamp1 | 109.9 µm x 212.6 µm | 0.023 mm² |
-| input_network | 291.8 µm x 439.3 µm | 0.128 mm² |
-| integrator1 | 410.0 µm x 451.3 µm | 0.185 mm² |
+| opamp1 | 105.6 µm x 251.3 µm | 0.027 mm² |
+| input_network | 298.2 µm x 439.3 µm | 0.131 mm² |
+| integrator1 | 405.7 µm x 451.3 µm | 0.183 mm² |
 
-The three cells pass the kit's KLayout deck (one thread, density and antenna rules not run) and the default rules of Magic with no error. `signoff extract` matches opamp1 and input_network in netgen. integrator1 matches once the wire loads on x1p and x1n are taken out of its schematic (Section 7.4). Magic's full rule set reports two kinds of error, both listed in `build/layout/CELL.drc_full.txt`:
+The checks of the committed layout gave the results below. Magic's counts come from `make layout`, which stops on any error in either rule style and lists the errors in `build/layout/CELL.drc_STYLE.txt`. The KLayout deck, LVS and extraction are those of `signoff run signoff/integrator1.toml`, which lists the three cells and ends SIGNOFF PASS. The deck runs on one thread, without the density and antenna rules.
 
-- Slt.c on the TopMetal1 top plates of the 35 µm Miller capacitors and the 55.9 µm C1 devices. The kit's Magic generator limits cap_cmim to 30 µm, while the KLayout deck accepts a MIM of up to 5625 µm². The sizes are the schematic's.
-- MIM.e where the TopMetal1 tab drawn in the parent cell meets a top plate drawn in the generated cell. Magic's check does not see that the tab is connected to the plate across the hierarchy.
+| Check | opamp1 | input_network | integrator1 |
+|---|---|---|---|
+| Magic, default rules | 0 errors | 0 errors | 0 errors |
+| Magic, full rules | 0 errors | 0 errors | 0 errors |
+| KLayout deck of the kit | 0 errors | 0 errors | 0 errors |
+| LVS (Magic extraction, netgen) | matched | matched | matched |
+
+The same run plants the open DAC1 segment (the metal2 jumper of unit P3 left out), rebuilds the layout and sees LVS of integrator1 fail.
 
 ### 7.2 Extracted wiring capacitance
 
-The wiring capacitance is the sum of the capacitors in the netlists that `signoff extract` writes (Magic, capacitance only, no wire resistance).
+The wiring capacitance is the sum of the capacitors in the netlists that `signoff extract` writes (Magic, capacitance only, no wire resistance). The figures before the capacitors were split into units are given for comparison.
 
-| Cell | Wiring capacitance |
-|---|---|
-| opamp1 | 945 fF |
-| input_network | 3278 fF |
-| integrator1 | 4378 fF |
+| Cell | Wiring capacitance | Before the split |
+|---|---|---|
+| opamp1 | 981 fF | 945 fF |
+| input_network | 3331 fF | 3278 fF |
+| integrator1 | 4467 fF | 4378 fF |
 
-The nodes that set the loop dynamics carry the totals below (opamp1 and input_network extracted alone).
+The nodes that set the loop dynamics carry the totals below (`signoff extract signoff/rotdsm.toml opamp1 input_network`, each cell extracted alone). The last column is the part of each total that lies between the two sides.
 
-| Node | Capacitance |
-|---|---|
-| gatep, gaten | 153 fF, 142 fF (36 fF of it between the two) |
-| outp, outn | 145 fF, 145 fF |
-| vgp, vgn | 174 fF, 176 fF |
-| x1p, x1n | 174 fF, 176 fF |
+| Node | Capacitance | Between the two |
+|---|---|---|
+| gatep, gaten | 161 fF, 150 fF | 35 fF |
+| outp, outn | 148 fF, 150 fF | 46 fF |
+| millerp, millern | 43 fF, 40 fF | 10 fF |
+| vgp, vgn | 173 fF, 179 fF | 58 fF |
+| x1p, x1n | 181 fF, 182 fF | 36 fF |
 
 ### 7.3 Simulated after extraction
 
-`opamp1_loop` was run at every corner with opamp1 and input_network extracted and loop_network as a schematic (`signoff sim signoff/rotdsm.toml opamp1_loop --corner C`), and again with `--schematic`. The schematic runs have no estimated wire loads in input_network, because a drawn block loses them. The DC loop gain does not change, since only capacitance is extracted.
+`opamp1_loop` was run at every corner with opamp1 and input_network extracted and loop_network as a schematic (`signoff sim signoff/rotdsm.toml opamp1_loop --corner C`, no mismatch), and again with `--schematic`. The schematic runs have no estimated wire loads in input_network, because a drawn block loses them. The DC loop gain does not change, since only capacitance is extracted.
 
 | Corner | Loop gain | Phase margin, schematic | Phase margin, extracted | CM phase margin, schematic | CM phase margin, extracted | Loop crossover, extracted |
 |---|---|---|---|---|---|---|
-| tt | 49.7 dB | 68.0° | 62.6° | 68.9° | 58.2° | 164 MHz |
-| slow_cold | 49.5 dB | 66.7° | 62.1° | 75.1° | 65.3° | 172 MHz |
-| slow_hot | 47.1 dB | 72.5° | 66.9° | 71.4° | 61.9° | 126 MHz |
-| fast | 51.6 dB | 63.3° | 58.1° | 65.0° | 53.0° | 206 MHz |
+| tt | 49.7 dB | 68.1° | 62.6° | 68.9° | 57.3° | 166 MHz |
+| slow_cold | 49.5 dB | 66.8° | 62.0° | 75.1° | 64.4° | 174 MHz |
+| slow_hot | 47.1 dB | 72.6° | 67.0° | 71.4° | 61.1° | 127 MHz |
+| fast | 51.6 dB | 63.4° | 58.1° | 65.0° | 52.2° | 209 MHz |
 
-Extraction costs 4.6° to 5.6° of differential phase margin and 9° to 12° of common-mode margin. The worst figures, 58.1° and 53.0° at fast, hold the 55° and 45° rows.
+Extraction costs 4.7° to 5.5° of differential phase margin and 10.4° to 12.8° of common-mode margin. The worst figures, 58.1° and 52.2° at fast, hold the 55° and 45° rows. Before the split the extracted margins at fast were 58.1° and 53.0°.
 
-The input-referred offset (|mean| + 3σ, `offset` at tt with 30 mismatch samples) holds the specification's 8 mV on every netlist run so far.
+The input-referred offset (|mean| + 3σ, `offset` at tt with 30 mismatch samples) holds the specification's 8 mV on every netlist.
 
-| Netlist | Run | Offset |
-|---|---|---|
-| integrator1 extracted as a whole | `signoff run signoff/integrator1.toml` | 3.55 mV |
-| opamp1 and input_network extracted, loop_network schematic | `signoff sim signoff/rotdsm.toml offset --corner tt` | 3.35 mV (σ 1.08 mV) |
-| schematic, with the former wire loads | sign-off run of the modulator | 3.68 mV |
+| Netlist | Run | Offset | σ |
+|---|---|---|---|
+| integrator1 extracted as a whole | `signoff run signoff/integrator1.toml` | 3.17 mV | 0.94 mV |
+| opamp1 and input_network extracted, loop_network schematic | `signoff sim signoff/rotdsm.toml offset --corner tt` | 3.76 mV | 1.15 mV |
+| schematic | the same with `--schematic` | 3.56 mV | 1.16 mV |
+
+Two versions of the layout that differed only in the pitch of the capacitor buses, which cannot move a DC offset, read 4.14 mV and 3.17 mV in the integrator1 run. The figure therefore moves by about 1 mV with the draws alone, and the rows above do not differ by more than that.
 
 ### 7.4 Failures met
 
@@ -154,4 +166,8 @@ The input-referred offset (|mean| + 3σ, `offset` at tt with 30 mismatch samples
 5. In a Magic session that had already written opamp1's GDS, the GDS of integrator1 came out with no pSD in any resistor cell. Each written cell now gets its own Magic session.
 6. KLayout in batch mode returned 0 when the marking script stopped with SystemExit, so a broken GDS would have passed the build. The script raises an error instead, which KLayout returns as 1.
 7. The tap vias lacked the 0.045 µm Metal2 end cover of Via1 (M2.c1). The tap straps now start below the via.
-8. The estimated wire loads of input_network were removed once it was drawn. The two wire loads on x1p and x1n in the integrator1 schematic (the run to integrator2) make LVS refuse that schematic as holding ideal elements, so the integrator1 configuration fails LVS until they are moved out of it. The planted fault (an open DAC1 segment) then cannot be shown either, because its LVS item fails without it. On a copy of the project with those two lines removed, the whole integrator1 run passed, and LVS caught the fault.
+8. The estimated wire loads of input_network were removed once it was drawn. The two wire loads on x1p and x1n in the integrator1 schematic (the run to integrator2) made LVS refuse that schematic as holding ideal elements, and the planted open DAC1 segment could not be shown while LVS failed without it. The loads now stand in rotdsm, the parent that holds the run, and LVS of integrator1 matches.
+9. Magic's full rules reported Slt.c on the TopMetal1 of the 35 µm Miller capacitors and the 55.9 µm C1 devices, because TopMetal1 wider than 30 µm needs slots, which the generator does not draw. The KLayout deck accepts a MIM of up to 5625 µm² and did not see it. Each Miller capacitor is now two 24.75 µm units and each C1 half four 27.95 µm units, the same area, with one schematic instance for each drawn unit. The perimeter term of the kit's model adds 2 fF to each Miller capacitor and 18 fF to each side of C1.
+10. Magic's full rules reported MIM.e where the TopMetal1 tab drawn in the parent met the top plate of a generated cap_cmim. The rule counts every TopMetal1 that crosses the MIM edge as unrelated metal. It flagged the tab also when the cap was flattened into the parent, and it flags the generator's own arrays with connected top plates. The top plate is now led out one level higher, on TopMetal2 through a TopVia2 on the plate, and no TopMetal1 crosses a MIM edge.
+11. With the capacitors split and the buses still at 1 µm pitch, vgp and vgn rose to 310 fF and 314 fF (154 fF between them) and x1p and x1n to 308 fF (127 fF between them), and the extracted phase margin at fast fell to 56.5° (CM 52.4°). The C1 buses now stand at 3.5 µm and the Miller buses at 2 µm, which brings the nodes back to the figures of Section 7.2 and the margin at fast to 58.1°.
+12. The planted Miller fault of the modulator configuration cut the capacitors in the opamp1 schematic only. Once opamp1 was simulated from its layout, the extracted netlist no longer saw the cut, so the fault could not move opamp1_phase_margin. The fault now sizes the Miller units at 11 µm (a fifth of the area) in both the schematic and the layout script, and its entry rebuilds the layout. On a copy of the project with it applied, `make layout` passed its checks and `opamp1_loop` at tt (extracted, no mismatch) read a phase margin of 17.5° and a CM margin of 18.9°.
