@@ -28,7 +28,7 @@ The loop design is described in the loop synthesis document. Two failures met on
 4. A common-mode probe at the op-amp pins read no loop at all, because the CMFB loop closes inside opamp1. The CM return ratio is now taken from an injection at vcm, combined with the sense network's transfer from a second run.
 5. The input noise was 22 nV/√Hz at 100 kHz, 88 % of it 1/f noise from L = 0.3 µm PMOS loads. The loads are now W = 120 µm, L = 1 µm. Their gate capacitance made the first stage's local common-mode loop ring (19 dB peak), and 0.3 pF across each common-mode resistor damps it, at a cost of 7° of differential phase margin.
 6. The DAC switch sizes first planned (NMOS 2 µm, PMOS 4 µm) measured 2.0 kΩ and 1.2 kΩ at slow_cold, 2.8 % of Ru1 against the 0.5 % budget. They are now NMOS 12 µm and PMOS 16 µm (about 300 Ω at slow_cold).
-7. C1 was first drawn at 4.7 pF for a provisional tau1 of 3 clock periods. The design point needs tau1 = 6, and C1 is now 9.375 pF per side, as two equal devices.
+7. C1 was first drawn at 4.7 pF for a provisional tau1 of 3 clock periods. The design point needs tau1 = 6, and C1 is now 9.375 pF per side (drawn as eight equal units, Section 7).
 
 The op-amp's white noise meets its budget (4.9 nV/√Hz at 2 MHz, tt), but 1/f noise raises the average over 1 kHz to 2 MHz to 7.5 nV/√Hz, against a budget of 6 nV/√Hz. These figures are estimates from `.noise` of the op-amp alone with a 1.2 pF and 260 kΩ load, run outside the benches. Meeting the budget needs a larger input pair and larger loads, which cost input capacitance and the stability of the local common-mode loop.
 8. opamp1's phase margin at fast fell to 54.7° once C1 doubled and Cff grew to 1.77 pF with the design point. The Miller zero resistor was raised from 490 Ω to 650 Ω, which moves the left-half-plane zero nearer the crossover, and the margin is now 57.8° at fast and 62.5° at tt (`opamp1_loop`, schematic).
