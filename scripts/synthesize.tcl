@@ -273,3 +273,156 @@ proc synthesize::optimize {design start conditions peak_limit {evaluations 160}}
     set order [lsort -real -indices $costs]
     return [list [lindex $simplex [lindex $order 0]] [lindex $costs [lindex $order 0]]]
 }
+
+# ------------------------------------------------------------------------------
+# Fit of the circuit model
+# ------------------------------------------------------------------------------
+# Coefficients of a circuit point: tau1, p, r, ku and kr are held, and
+# c1 = 1/(tau1 tau2), c2 = kf/tau1 and kh are fitted.
+proc synthesize::circuit_point {base held c1 c2 kh} {
+    set tau1 [dict get $held tau1]
+    set coefficients [dict merge $held [dict create \
+        tau2 [expr {1.0 / ($c1 * $tau1)}] kf [expr {$c2 * $tau1}] kh $kh]]
+    return [loop::circuit_from_coefficients $coefficients $base]
+}
+
+# Weighted least squares of the circuit's pulse response on the target
+# loop filter. The pulse response is nearly linear in c1, c2 and kh, so a
+# few damped Gauss-Newton steps from the ideal-amplifier fit converge. Each
+# sample n = 1..count is weighted by weights(n-1) (1 where the list ends).
+# A kf in held keeps Cff fixed, which opamp1's load allows no larger.
+# Returns a dict: c1 c2 kh residual (weighted) and circuit.
+proc synthesize::circuit_fit {base held target count weights {iterations 30}} {
+    if {$count < 3 || [llength $target] <= $count} {
+        error "synthesize: target of [llength $target] samples for a fit of $count"
+    }
+    set design [dict merge [loop::defaults] [dict create \
+        p [dict get $held p] r [dict get $held r] wc 1e4 \
+        td [dict get $base td] td2 [dict get $base td2]]]
+    set start [fit_at [dict merge $design [dict create tau1 1.0]] $target $count]
+    set vector [list [dict get $start c1] [dict get $start c2] [dict get $start kh]]
+    set free {0 1 2}
+    if {[dict exists $held kf]} {
+        lset vector 1 [expr {[dict get $held kf] / [dict get $held tau1]}]
+        set free {0 2}
+    }
+
+    set weight_of [lambda_weights $weights $count]
+    set residual [circuit_residual $base $held $vector $target $count $weight_of]
+    set cost [sum_squares $residual]
+    set damping 1e-3
+    for {set iteration 0} {$iteration < $iterations} {incr iteration} {
+        set jacobian {}
+        foreach i $free {
+            set trial $vector
+            set step [expr {1e-4 * max(abs([lindex $vector $i]), 1e-3)}]
+            lset trial $i [expr {[lindex $vector $i] + $step}]
+            set shifted [circuit_residual $base $held $trial $target $count $weight_of]
+            lappend jacobian [lmap a $shifted b $residual {expr {($a - $b) / $step}}]
+        }
+        set m {}
+        set y {}
+        foreach ci $jacobian {
+            set row {}
+            foreach cj $jacobian {
+                set sum 0.0
+                foreach a $ci b $cj { set sum [expr {$sum + $a * $b}] }
+                lappend row $sum
+            }
+            lappend m $row
+            set sum 0.0
+            foreach a $ci r $residual { set sum [expr {$sum - $a * $r}] }
+            lappend y $sum
+        }
+        # Levenberg-Marquardt: raise the damping until a step lowers the cost
+        # and keeps c1 and c2 positive
+        set accepted 0
+        while {$damping < 1e8} {
+            set damped $m
+            for {set i 0} {$i < [llength $free]} {incr i} {
+                lset damped $i $i [expr {[lindex $m $i $i] * (1.0 + $damping)}]
+            }
+            set delta [lmap row [loop::inverse $damped] {
+                set sum 0.0
+                foreach a $row b $y { set sum [expr {$sum + $a * $b}] }
+                set sum
+            }]
+            set trial $vector
+            foreach i $free d $delta { lset trial $i [expr {[lindex $vector $i] + $d}] }
+            if {[lindex $trial 0] > 0.2 * [lindex $vector 0] && [lindex $trial 1] > 0.0} {
+                set trial_residual [circuit_residual $base $held $trial $target $count $weight_of]
+                set trial_cost [sum_squares $trial_residual]
+                if {$trial_cost < $cost} {
+                    set accepted 1
+                    break
+                }
+            }
+            set damping [expr {$damping * 10.0}]
+        }
+        if {!$accepted} break
+        set improvement [expr {($cost - $trial_cost) / $cost}]
+        set vector $trial
+        set residual $trial_residual
+        set cost $trial_cost
+        set damping [expr {max($damping / 10.0, 1e-6)}]
+        if {$improvement < 1e-6} break
+    }
+    lassign $vector c1 c2 kh
+    return [dict create c1 $c1 c2 $c2 kh $kh residual $cost \
+        circuit [circuit_point $base $held $c1 $c2 $kh]]
+}
+
+proc synthesize::sum_squares {values} {
+    set sum 0.0
+    foreach value $values { set sum [expr {$sum + $value * $value}] }
+    return $sum
+}
+
+proc synthesize::lambda_weights {weights count} {
+    set result {}
+    for {set n 0} {$n < $count} {incr n} {
+        set weight [expr {$n < [llength $weights] ? [lindex $weights $n] : 1.0}]
+        if {![string is double -strict $weight] || $weight < 0.0} {
+            error "synthesize: weight '$weight' is not a non-negative number"
+        }
+        lappend result $weight
+    }
+    return $result
+}
+
+proc synthesize::circuit_residual {base held vector target count weights} {
+    lassign $vector c1 c2 kh
+    if {$c1 <= 0.0} { error "synthesize: fit left c1 = $c1" }
+    set response [loop::circuit_pulse_response [circuit_point $base $held $c1 $c2 $kh] $count]
+    set residual {}
+    for {set n 1} {$n <= $count} {incr n} {
+        lappend residual [expr {[lindex $weights $n-1] * ([lindex $response $n] - [lindex $target $n])}]
+    }
+    return $residual
+}
+
+# ------------------------------------------------------------------------------
+# Realised NTF and STF of a circuit
+# ------------------------------------------------------------------------------
+# Returns a dict: peak and inband (as loop::ntf_figures), ntf (impulse).
+proc synthesize::circuit_ntf {circuit {count 96}} {
+    set ntf [loop::ntf_impulse [loop::circuit_pulse_response $circuit $count] $count]
+    return [dict merge [loop::ntf_figures $ntf 0.0625 256] [dict create ntf $ntf]]
+}
+
+# |STF| at a frequency: the quantizer gain times the input-to-v transfer,
+# times the NTF at the same frequency.
+proc synthesize::circuit_stf {circuit ntf frequency} {
+    lassign [loop::circuit_response $circuit $frequency] hre him
+    set w [expr {2.0 * acos(-1.0) * $frequency / [dict get $circuit fs]}]
+    set nre 0.0
+    set nim 0.0
+    set n 0
+    foreach h $ntf {
+        set nre [expr {$nre + $h * cos($w * $n)}]
+        set nim [expr {$nim - $h * sin($w * $n)}]
+        incr n
+    }
+    set gain [expr {[dict get $circuit full_scale] / [dict get $circuit quantizer_range]}]
+    return [expr {$gain * hypot($hre, $him) * hypot($nre, $nim)}]
+}
