@@ -72,7 +72,7 @@ Rbias2     vddopen  ib2      10meg
 .nodeset   v(openp)={vcm} v(openn)={vcm}
 Xotaopen   openinp openinn openp openn vcm ib2 vddopen vss ota2
 Vground    ground   0        {vcm}
-Xnetopen   ground ground ground ground openp openn high high high high low low low
+Xnetopen   ground ground ground ground ground ground openp openn openp openn high high high high low low low
 +          low low low low high high high high high high high low low low
 +          low low low low high high high vrefp vrefn vdd vss loop_network
 XCWop      openp    vss      cparasitic c=10f

@@ -8,7 +8,7 @@ Xbias      ibias ib1 ib2 vdd vss bias
 Xint1      inp inn x1p x1n test q0 q1 q2 q3 q4 q5 q6
 +          qb0 qb1 qb2 qb3 qb4 qb5 qb6 vrefp vrefn vcm ib1 vdd vss integrator1
 
-Xint2      x1p x1n vp vn q0 q1 q2 q3 q4 q5 q6 qb0 qb1 qb2 qb3 qb4 qb5 qb6
+Xint2      x1p x1n inp inn vp vn q0 q1 q2 q3 q4 q5 q6 qb0 qb1 qb2 qb3 qb4 qb5 qb6
 +          d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6
 +          vrefp vrefn vcm ib2 vdd vss integrator2
 

@@ -728,7 +728,7 @@ proc loop::circuit_run {circuit options} {
         }
         set y [expr {$unit * (2 * $ones - ($levels - 1))}]
         set y1 [expr {$unit * ([tcl::mathop::+ 0 {*}[lrange $weights 0 $ones-1]] - [tcl::mathop::+ 0 {*}[lrange $weights $ones end]])}]
-        set state [apply $lambda {*}$state $dc $y1_previous $y1 $y_previous $y $y_previous $y]
+        set state [::apply $lambda {*}$state $dc $y1_previous $y1 $y_previous $y $y_previous $y]
         set y1_previous $y1
         set y_previous $y
         if {$n >= 0} {
@@ -761,7 +761,7 @@ proc loop::circuit_pulse_response {circuit count} {
     set previous 0.0
     for {set n 0} {$n < $count} {incr n} {
         set y [expr {$n == 0 ? $level : 0.0}]
-        set state [apply $lambda {*}$state 0.0 $previous $y $previous $y $previous $y]
+        set state [::apply $lambda {*}$state 0.0 $previous $y $previous $y $previous $y]
         set previous $y
         lappend response [expr {-[lindex $state $iv] / $range}]
     }
@@ -840,7 +840,7 @@ proc loop::ota2_open_loop {circuit} {
     set pi [expr {acos(-1.0)}]
     set g3 [expr {7.0 / $ru3}]
     set load [expr {$c2 + $cout + $cq + $cv}]
-    set gain_at [list apply {{gm go load ra g3 cgt fnd fnd2 f} {
+    set gain_at [list ::apply {{gm go load ra g3 cgt fnd fnd2 f} {
         set w [expr {2.0 * acos(-1.0) * $f}]
         # branch through Ra into node g: 1/(ra + 1/(g3 + j w cgt))
         set yre $g3

@@ -426,3 +426,223 @@ proc synthesize::circuit_stf {circuit ntf frequency} {
     set gain [expr {[dict get $circuit full_scale] / [dict get $circuit quantizer_range]}]
     return [expr {$gain * hypot($hre, $him) * hypot($nre, $nim)}]
 }
+
+# ------------------------------------------------------------------------------
+# Input feedforward
+# ------------------------------------------------------------------------------
+# ku = Cu/C2 and kr = 1/(Ru C2 fs) are chosen for a flat STF: the largest
+# departure of |STF| from one in the band, plus any out-of-band |STF| above
+# the in-band one, is minimised by a simplex search.
+proc synthesize::stf_flatness {circuit {band 2e6}} {
+    set ntf [dict get [circuit_ntf $circuit] ntf]
+    set inband 0.0
+    foreach fraction {0.1 0.3 0.5 0.7 0.85 1.0} {
+        set gain [circuit_stf $circuit $ntf [expr {$fraction * $band}]]
+        set inband [expr {max($inband, abs($gain - 1.0))}]
+    }
+    set outband 0.0
+    foreach frequency {3e6 4e6 6e6 8e6 12e6 16e6 24e6 31e6} {
+        set outband [expr {max($outband, [circuit_stf $circuit $ntf $frequency])}]
+    }
+    return [dict create inband $inband outband $outband]
+}
+
+proc synthesize::feedforward {circuit start {evaluations 60}} {
+    set cost [list ::apply {{circuit vector} {
+        lassign $vector ku kr
+        if {$ku < 0.0} { return 1e6 }
+        set coefficients [dict merge [loop::coefficients $circuit] [dict create ku $ku kr $kr]]
+        set trial [loop::circuit_from_coefficients $coefficients $circuit]
+        if {[catch {synthesize::stf_flatness $trial} flatness]} { return 1e6 }
+        return [expr {[dict get $flatness inband] + 0.3 * max([dict get $flatness outband] - 1.0, 0.0)}]
+    }} $circuit]
+    lassign [simplex $cost $start {0.1 0.1} $evaluations] best
+    return $best
+}
+
+# Nelder-Mead simplex with a fixed number of evaluations.
+proc synthesize::simplex {cost start steps evaluations} {
+    set size [llength $start]
+    set points [list $start]
+    for {set i 0} {$i < $size} {incr i} {
+        set point $start
+        lset point $i [expr {[lindex $point $i] + [lindex $steps $i]}]
+        lappend points $point
+    }
+    set costs [lmap point $points {{*}$cost $point}]
+    set count [llength $points]
+    while {$count < $evaluations} {
+        set order [lsort -real -indices $costs]
+        set points [lmap i $order {lindex $points $i}]
+        set costs [lmap i $order {lindex $costs $i}]
+        set centroid [lrepeat $size 0.0]
+        foreach point [lrange $points 0 end-1] {
+            set centroid [lmap c $centroid x $point {expr {$c + $x / double($size)}}]
+        }
+        set worst [lindex $points end]
+        set reflected [lmap c $centroid w $worst {expr {2.0 * $c - $w}}]
+        set reflected_cost [{*}$cost $reflected]
+        incr count
+        if {$reflected_cost < [lindex $costs 0]} {
+            set expanded [lmap c $centroid w $worst {expr {3.0 * $c - 2.0 * $w}}]
+            set expanded_cost [{*}$cost $expanded]
+            incr count
+            if {$expanded_cost < $reflected_cost} {
+                lset points end $expanded
+                lset costs end $expanded_cost
+            } else {
+                lset points end $reflected
+                lset costs end $reflected_cost
+            }
+        } elseif {$reflected_cost < [lindex $costs end-1]} {
+            lset points end $reflected
+            lset costs end $reflected_cost
+        } else {
+            set contracted [lmap c $centroid w $worst {expr {0.5 * ($c + $w)}}]
+            set contracted_cost [{*}$cost $contracted]
+            incr count
+            if {$contracted_cost < [lindex $costs end]} {
+                lset points end $contracted
+                lset costs end $contracted_cost
+            } else {
+                set best [lindex $points 0]
+                for {set i 1} {$i <= $size} {incr i} {
+                    lset points $i [lmap b $best x [lindex $points $i] {expr {0.5 * ($b + $x)}}]
+                    lset costs $i [{*}$cost [lindex $points $i]]
+                    incr count
+                }
+            }
+        }
+    }
+    set order [lsort -real -indices $costs]
+    return [list [lindex $points [lindex $order 0]] [lindex $costs [lindex $order 0]]]
+}
+
+# ------------------------------------------------------------------------------
+# Robust refinement
+# ------------------------------------------------------------------------------
+# The fit holds only the first samples, and the NTF it leaves is sensitive
+# to c1 and kh. A simplex search from the fit then minimises the worse of the
+# in-band NTF power at nominal RC (plus margin, dB) and at the slow RC, while
+# every corner of RC and delay must stay linearly stable and below its peak.
+# limits: list of {rc td peak}; inband: list of {rc td margin_db}.
+proc synthesize::robust_cost {base held vector inband limits kf_max} {
+    lassign $vector c1 c2 kh
+    if {$c1 <= 0.0 || $c2 <= 0.0 || $c2 * [dict get $held tau1] > $kf_max} { return 1e6 }
+    if {[catch {circuit_point $base $held $c1 $c2 $kh} circuit]} { return 1e6 }
+    set cost -1e9
+    foreach condition $inband {
+        lassign $condition rc td margin
+        set figures [circuit_ntf [dict replace $circuit rc $rc td $td]]
+        if {![dict get $figures settled]} { return [unsettled_cost $figures] }
+        set cost [expr {max($cost, 10.0 * log10([dict get $figures inband]) + $margin)}]
+    }
+    foreach condition $limits {
+        lassign $condition rc td peak
+        set figures [circuit_ntf [dict replace $circuit rc $rc td $td]]
+        if {![dict get $figures settled]} { return [unsettled_cost $figures] }
+        set excess [expr {[dict get $figures peak] - $peak}]
+        if {$excess > 0.0} { set cost [expr {$cost + 100.0 * $excess * $excess}] }
+    }
+    return $cost
+}
+
+# An unstable loop costs more the faster its NTF impulse grows, which leaves
+# the simplex a slope back to stable ground.
+proc synthesize::unsettled_cost {figures} {
+    set tail 0.0
+    foreach h [lrange [dict get $figures ntf] end-15 end] { set tail [expr {$tail + abs($h)}] }
+    return [expr {1e3 + 10.0 * log10(max($tail, 1e-3))}]
+}
+
+proc synthesize::refine {base held start inband limits kf_max {evaluations 90}} {
+    set cost [list ::apply {{base held inband limits kf_max vector} {
+        synthesize::robust_cost $base $held $vector $inband $limits $kf_max
+    }} $base [dict remove $held kf] $inband $limits $kf_max]
+    set steps [lmap value $start {expr {0.1 * max(abs($value), 0.01)}}]
+    return [simplex $cost $start $steps $evaluations]
+}
+
+# ------------------------------------------------------------------------------
+# Design point
+# ------------------------------------------------------------------------------
+# choices: target_peak, fit_delay, fit_samples (early samples weighted 1,
+# later ones 0), tau1, p, c2_units, cg_units (r = cg_units/c2_units - 1), kf
+# (held in the fit, the most the refinement may use), cu_units (of C2's unit)
+# and kr for the feedforward, and the refinement's inband and limits. The fit
+# runs at the fit corner's amplifiers in base; the result keeps base's delays.
+proc synthesize::design {base choices} {
+    dict with choices {}
+    set r [expr {double($cg_units) / $c2_units - 1.0}]
+    set ku [expr {double($cu_units) / $c2_units}]
+    set held [dict create tau1 $tau1 p $p r $r kf $kf ku $ku kr $kr]
+    # the target's cutoff is searched on a long impulse, then cut to the fit
+    set target [loop_of_ntf [target $target_peak 64] [expr {$fit_samples + 1}]]
+    set fit [circuit_fit [dict replace $base td $fit_delay] $held $target $fit_samples {}]
+    set start [list [dict get $fit c1] [dict get $fit c2] [dict get $fit kh]]
+    lassign [refine $base $held $start $inband $limits $kf $evaluations] vector cost
+    lassign $vector c1 c2 kh
+    set circuit [circuit_point $base [dict remove $held kf] $c1 $c2 $kh]
+    return [dict create circuit $circuit fit $start refined $vector cost $cost r $r]
+}
+
+# ------------------------------------------------------------------------------
+# Components
+# ------------------------------------------------------------------------------
+# rppd of the kit at tt: 260 ohm/sq over w + 12 nm, plus 35 ohm um / w at
+# each head. Each end carries 0.09 fF/um2 over half the body and head and
+# 0.025 fF/um of their perimeter. cap_cmim: 1.5 fF/um2 and 0.04 fF/um.
+proc synthesize::rppd_length {resistance width} {
+    set heads [expr {2.0 * 35.0 / $width}]
+    return [expr {($resistance - $heads) * ($width + 0.012) / 260.0}]
+}
+
+proc synthesize::rppd_end_capacitance {length width} {
+    set area [expr {0.5 * ($length + 0.86) * $width}]
+    set perimeter [expr {$length + 0.86 + $width}]
+    return [expr {(0.09 * $area + 0.025 * $perimeter) * 1e-15}]
+}
+
+proc synthesize::cmim_side {capacitance} {
+    # 1.5 w^2 + 0.16 w = C in fF
+    set c [expr {$capacitance * 1e15}]
+    return [expr {(-0.16 + sqrt(0.0256 + 6.0 * $c)) / 3.0}]
+}
+
+# Netlist values of a circuit point, per side. DAC units are unit_resistance
+# each, and the shared resistor makes up the weight (7 Rshared + Runit).
+# Resistors are split into segments of at most segment_max.
+proc synthesize::components {circuit {unit_resistance 35e3} {width 0.5} {segment_max 50e3}} {
+    dict with circuit {}
+    set result [dict create]
+    foreach {name value} [list r2 $r2 ra $ra ru $ru] {
+        if {$value <= 0.0} continue
+        set segments [expr {max(1, int(ceil($value / $segment_max)))}]
+        dict set result $name [dict create resistance $value segments $segments \
+            length [rppd_length [expr {$value / $segments}] $width]]
+    }
+    foreach {name weight} [list dac2 $ru2 dac3 $ru3] {
+        set shared [expr {($weight - $unit_resistance) / 7.0}]
+        if {$shared <= 0.0} { error "synthesize: $name weight [expr {$weight / 1e3}] k is below one unit" }
+        set segments [expr {max(1, int(ceil($shared / $segment_max)))}]
+        dict set result $name [dict create weight $weight shared $shared segments $segments \
+            length [rppd_length [expr {$shared / $segments}] $width] \
+            unit_length [rppd_length [expr {$unit_resistance / 6.0}] $width]]
+    }
+    dict set result cff [dict create capacitance $cff side [cmim_side $cff]]
+    return $result
+}
+
+# Parasitic capacitance the resistors add at VG2, v and node g (one end each).
+proc synthesize::resistor_parasitics {components {width 0.5}} {
+    set end [dict create]
+    foreach name {r2 ra ru dac2 dac3} {
+        if {[dict exists $components $name]} {
+            dict set end $name [rppd_end_capacitance [dict get $components $name length] $width]
+        } else {
+            dict set end $name 0.0
+        }
+    }
+    dict with end {}
+    return [dict create vg [expr {$r2 + $ru + $dac2}] v $ra g [expr {$ra + $dac3}]]
+}
