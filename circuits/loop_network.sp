@@ -12,7 +12,7 @@
 * Integrator
 * ------------------------------------------------------------------------------
 * side p
-Xr2p       x1p      vg2p     vss      rppd         w=0.5u l=49.54u        $ R2 25.3 k, tau2 = R2 C2 fs
+Xr2p       x1p      vg2p     vss      rppd         w=0.5u l=49.55u        $ R2 25.3 k, tau2 = R2 C2 fs
 Xcffp      vg2p     x1p               cap_cmim     w=28.77u l=28.77u      $ Cff = 1.25 pF, bottom plate on x1, within opamp1's load
 Xc2p0      vg2p     vn                cap_cmim     w=5.74u  l=5.74u       $ C2 unit of 50 fF, 13 of them, bottom plate on v
 Xc2p1      vg2p     vn                cap_cmim     w=5.74u  l=5.74u       $ C2 unit of 50 fF, 13 of them, bottom plate on v
@@ -29,7 +29,7 @@ Xc2p11     vg2p     vn                cap_cmim     w=5.74u  l=5.74u       $ C2 u
 Xc2p12     vg2p     vn                cap_cmim     w=5.74u  l=5.74u       $ C2 unit of 50 fF, 13 of them, bottom plate on v
 
 * side n
-Xr2n       x1n      vg2n     vss      rppd         w=0.5u l=49.54u        $ R2 25.3 k, tau2 = R2 C2 fs
+Xr2n       x1n      vg2n     vss      rppd         w=0.5u l=49.55u        $ R2 25.3 k, tau2 = R2 C2 fs
 Xcffn      vg2n     x1n               cap_cmim     w=28.77u l=28.77u      $ Cff = 1.25 pF, bottom plate on x1, within opamp1's load
 Xc2n0      vg2n     vp                cap_cmim     w=5.74u  l=5.74u       $ C2 unit of 50 fF, 13 of them, bottom plate on v
 Xc2n1      vg2n     vp                cap_cmim     w=5.74u  l=5.74u       $ C2 unit of 50 fF, 13 of them, bottom plate on v
@@ -296,9 +296,9 @@ Xdac2p6_3  dac2p6_2 dac2p6_3 vss      rppd         w=0.5u l=11.21u        $ unit
 Xdac2p6_4  dac2p6_3 dac2p6_4 vss      rppd         w=0.5u l=11.21u        $ unit 35 k in 6, carries the DAC timing
 Xdac2p6_5  dac2p6_4 dac2p6_5 vss      rppd         w=0.5u l=11.21u        $ unit 35 k in 6, carries the DAC timing
 Xdac2p6_6  dac2p6_5 dac2sump vss      rppd         w=0.5u l=11.21u        $ unit 35 k in 6, carries the DAC timing
-Xdac2sharedp_1 dac2sump dac2sharedp_1 vss      rppd         w=0.5u l=91.42u        $ shared 46.6 k in 3, unit weight 1013 k
-Xdac2sharedp_2 dac2sharedp_1 dac2sharedp_2 vss      rppd         w=0.5u l=91.42u        $ shared 46.6 k in 3, unit weight 1013 k
-Xdac2sharedp_3 dac2sharedp_2 vg2p     vss      rppd         w=0.5u l=91.42u        $ shared 46.6 k in 3, unit weight 1013 k
+Xdac2sharedp_1 dac2sump dac2sharedp_1 vss      rppd         w=0.5u l=91.40u        $ shared 46.6 k in 3, unit weight 1013 k
+Xdac2sharedp_2 dac2sharedp_1 dac2sharedp_2 vss      rppd         w=0.5u l=91.40u        $ shared 46.6 k in 3, unit weight 1013 k
+Xdac2sharedp_3 dac2sharedp_2 vg2p     vss      rppd         w=0.5u l=91.40u        $ shared 46.6 k in 3, unit weight 1013 k
 XCWdac2p   dac2sump vss               cparasitic   c=3f                   $ summing node routing
 
 * side n, switches gated by d_k
@@ -358,9 +358,9 @@ Xdac2n6_3  dac2n6_2 dac2n6_3 vss      rppd         w=0.5u l=11.21u        $ unit
 Xdac2n6_4  dac2n6_3 dac2n6_4 vss      rppd         w=0.5u l=11.21u        $ unit 35 k in 6, carries the DAC timing
 Xdac2n6_5  dac2n6_4 dac2n6_5 vss      rppd         w=0.5u l=11.21u        $ unit 35 k in 6, carries the DAC timing
 Xdac2n6_6  dac2n6_5 dac2sumn vss      rppd         w=0.5u l=11.21u        $ unit 35 k in 6, carries the DAC timing
-Xdac2sharedn_1 dac2sumn dac2sharedn_1 vss      rppd         w=0.5u l=91.42u        $ shared 46.6 k in 3, unit weight 1013 k
-Xdac2sharedn_2 dac2sharedn_1 dac2sharedn_2 vss      rppd         w=0.5u l=91.42u        $ shared 46.6 k in 3, unit weight 1013 k
-Xdac2sharedn_3 dac2sharedn_2 vg2n     vss      rppd         w=0.5u l=91.42u        $ shared 46.6 k in 3, unit weight 1013 k
+Xdac2sharedn_1 dac2sumn dac2sharedn_1 vss      rppd         w=0.5u l=91.40u        $ shared 46.6 k in 3, unit weight 1013 k
+Xdac2sharedn_2 dac2sharedn_1 dac2sharedn_2 vss      rppd         w=0.5u l=91.40u        $ shared 46.6 k in 3, unit weight 1013 k
+Xdac2sharedn_3 dac2sharedn_2 vg2n     vss      rppd         w=0.5u l=91.40u        $ shared 46.6 k in 3, unit weight 1013 k
 XCWdac2n   dac2sumn vss               cparasitic   c=3f                   $ summing node routing
 
 * ------------------------------------------------------------------------------

@@ -791,9 +791,10 @@ proc loop::coefficients {circuit} {
         kr [expr {$ru > 0.0 ? $ru_sign / ($ru * $c2 * $fs) : 0.0}]]
 }
 
-# Components from normalised coefficients. C2, Rin, the node parasitics and
-# the amplifiers come from base; the local loop gain is set to exactly one
-# (Cg = (1 + r) C2) and Ra places the node g pole at p with Cpg included.
+# Components from normalised coefficients. C2, Rin, Ru1, the node parasitics
+# and the amplifiers come from base, and C1 follows tau1 on DAC1's units; the
+# local loop gain is set to exactly one (Cg = (1 + r) C2) and Ra places the
+# node g pole at p with Cpg included.
 # ku = Cu/C2 and kr = 1/(Ru C2 fs) set the input feedforward; a negative
 # one is fed from the other input pin.
 proc loop::circuit_from_coefficients {coefficients base} {
@@ -801,15 +802,14 @@ proc loop::circuit_from_coefficients {coefficients base} {
     dict with coefficients {}
     set fs  [dict get $base fs]
     set c2  [dict get $base c2]
-    set rin [dict get $base rin]
+    set ru1 [dict get $base ru1]
     set cpg [dict get $base cpg]
     set cg  [expr {(1.0 + abs($r)) * $c2}]
     set gsum [expr {$p * $fs * ($cg + $cpg)}]
     set ga  [expr {$gsum / (1.0 + abs($r))}]
     set gb  [expr {$gsum - $ga}]
     return [dict merge $base [dict create \
-        c1  [expr {$tau1 / ($rin * $fs)}] \
-        ru1 [expr {7.0 * $rin}] \
+        c1  [expr {7.0 * $tau1 / ($ru1 * $fs)}] \
         r2  [expr {$tau2 / ($c2 * $fs)}] \
         cff [expr {$kf * $c2}] \
         ru2 [expr {7.0 / (abs($kh) * $c2 * $fs)}] \

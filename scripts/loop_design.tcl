@@ -31,7 +31,7 @@ puts [format "  local loop gain error %.1e" [dict get $coefficients gain_error]]
 set unit $point::unit_cap
 puts ""
 puts "Components per side"
-puts [format "  Rin   %8.2f kohm, Ru1 %.2f kohm (input_network)" [expr {[dict get $circuit rin] / 1e3 - 0.05}] [expr {[dict get $circuit ru1] / 1e3}]]
+puts [format "  Rin   %8.2f kohm with the 50 ohm source, Ru1 %.2f kohm (input_network)" [expr {[dict get $circuit rin] / 1e3}] [expr {[dict get $circuit ru1] / 1e3}]]
 puts [format "  C1    %8.3f pF (input_network)" [expr {[dict get $circuit c1] * 1e12}]]
 puts [format "  C2    %8.3f pF, %d units of %.2f fF" [expr {[dict get $circuit c2] * 1e12}] $c2_units [expr {$unit * 1e15}]]
 puts [format "  Cg    %8.3f pF, %d units" [expr {[dict get $circuit cg] * 1e12}] $cg_units]
@@ -56,14 +56,12 @@ puts [format "  node g parasitic %.1f fF, VG2 %.1f fF (wires and rppd ends)" \
 # ota2 against its deck
 # ------------------------------------------------------------------------------
 puts ""
-puts "ota2 open loop with its real load: loaded gain and unity-gain frequency"
+puts "ota2 open loop with its real load, ota2_params against the model"
 foreach corner {tt slow_hot} {
     set deck [dict get $point::ota2 $corner]
-    set committed [loop::ota2_open_loop [point::at [loop::circuit_defaults] $corner]]
     set model [loop::ota2_open_loop [point::at $circuit $corner]]
-    puts [format "  %-8s deck %5.1f dB %4.0f MHz, model %5.1f dB %4.0f MHz (network of the deck run), model %5.1f dB %4.0f MHz (this network)" \
-        $corner [dict get $deck loaded_gain_db] [dict get $deck ugf_mhz] \
-        [dict get $committed gain_db] [expr {[dict get $committed ugf_hz] / 1e6}] \
+    puts [format "  %-8s deck %5.1f dB %4.0f MHz, model %5.1f dB %4.0f MHz" $corner \
+        [dict get $deck loaded_gain_db] [dict get $deck ugf_mhz] \
         [dict get $model gain_db] [expr {[dict get $model ugf_hz] / 1e6}]]
 }
 

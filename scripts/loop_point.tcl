@@ -9,16 +9,16 @@ namespace eval point {}
 # ------------------------------------------------------------------------------
 # Amplifiers as measured
 # ------------------------------------------------------------------------------
-# ota2 from ota2_params (schematic, no mismatch) and opamp1 from opamp1_loop
-# (schematic, no mismatch); the deck is rerun with
+# ota2 from ota2_params (schematic, no mismatch, with this loop network) and
+# opamp1 from opamp1_loop (schematic, no mismatch); the deck is rerun with
 #   tclsh scripts/ota2_params.tcl CORNER FOLDER
 set point::ota2 [dict create \
     tt       {gm_ms 2.69895 go_us 6.06285 cin_ff 241.057 cout_ff 60.6024
               gm_lag_deg 34.6942 gm_droop 0.907247 quantizer_cin_ff 187.739
-              loaded_gain_db 44.1606 ugf_mhz 422.648} \
+              loaded_gain_db 38.0462 ugf_mhz 422.797} \
     slow_hot {gm_ms 2.21762 go_us 8.7468 cin_ff 226.446 cout_ff 64.9818
               gm_lag_deg 36.3696 gm_droop 0.900798 quantizer_cin_ff 181.213
-              loaded_gain_db 41.5664 ugf_mhz 329.769}]
+              loaded_gain_db 36.2963 ugf_mhz 330.036}]
 set point::opamp1 [dict create \
     tt       {a1 304.6 gbw1 156.95e6} \
     slow_hot {a1 225.4 gbw1 119.28e6}]

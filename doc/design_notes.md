@@ -15,10 +15,15 @@ opamp1 uses W = 100 µm, L = 1 µm per side at 176 µA (slow_cold), where Vgs = 
 
 ## 2 Loop design
 
-The loop design is described in the loop synthesis document. Two failures met on the way are kept here.
+The loop design is described in the loop synthesis document. The failures met on the way are kept here.
 
 1. An exact fit of the Butterworth target needs a negative DAC3 ratio (r ≈ -0.3) with DAC2 adding to the loop. Such loops are only conditionally stable. In the model, a tone that starts in overload drives the quantizer to one end, and the G1 integrator then runs away with nothing to stop it. The fix was to keep r small and positive and accept an approximate fit, judged by the realised NTF and by time-domain runs from rest.
 2. A target with the enhancement pole written into the DT NTF, (1 - z^-1)/(1 - P·z^-1) times a second-order NTF, is not what the circuit makes. The continuous-time coupling of v through Ra forms a unity local loop, not a sampled-data factor, and fitting to that target gave loops that diverged at once. The target was changed to a plain third-order response with three zeros at DC.
+3. With ota2 carried as a transconductor in the model, a least-squares fit of the first 24 pulse-response samples ran away (Cff of 10 to 19 times C2, or loops unstable at nominal RC). Because the G1 loop cancels C2's feedback at low frequency, ota2 leaves the third integrator lossy, and the late samples of the real loop grow about linearly where the target's grow quadratically, so no coefficients match them. The fit now holds kf, weights only the first four samples, and a robust search over RC and delay follows it (loop synthesis document, Section 4).
+4. The first fits of the weighted scheme gave unstable loops at random, because the target NTF's cutoff was searched on an impulse response cut to the five samples of the fit, which misstates its peak. The cutoff is now searched on a 64-sample impulse response and the loop filter is cut afterwards.
+5. Fitted without a feedforward, every stable point had an STF of 1.4 to 2.4 at 1 to 2 MHz (model, ota2 at tt), so a -6 dBFS tone near the band edge asks for more than the DAC's full scale and overloads the quantizer (review V10). A capacitor Cu from the same pin and a resistor Ru from the other pin into VG2 flatten the STF to within 3 % of one up to 2 MHz.
+6. The refitted loop relies on ota2's measured speed. With an ideal ota2 the same coefficients overload the quantizer (peak |v| of 0.52 V, 18 % of clocks beyond 0.25 V, model at nominal RC). A redesigned ota2 therefore needs ota2_params rerun and the loop refitted with its figures before the two are combined.
+7. The committed point's linear model runs away on a DC step of 40 % of full scale from rest, since it has no amplifier limits, which is the overload of review V3 in the model. The model's DC tests use 20 % of full scale. The refitted point converts a 40 % step (Section 5 of the loop synthesis document).
 
 ## 3 First integrator
 

@@ -2,83 +2,170 @@
 
 ## 1 Loop equations
 
-The loop is described in differential volts with time normalised to the clock period Ts = 15.625 ns. The first integrator takes the input u and DAC1's level ya, the second takes x1 through R2 and Cff and DAC2's retimed level yb, and node g of G1 takes the quantizer input v through Ra and DAC3's level ya through the DAC3 units.
+The loop is described in differential volts with time normalised to the clock period Ts = 15.625 ns. The first integrator takes the input u and DAC1's level ya, the second takes x1 through R2 and Cff, DAC2's retimed level yb and the input through the feedforward Cu and Ru, and node g of G1 takes the quantizer input v through Ra and DAC3's level ya through the DAC3 units. With ideal amplifiers:
 
 ```
-x1' = (u - ya) / tau1                         tau1 = Rin·C1·fs
-x2' = x1 / tau2 - kh·yb                       tau2 = R2·C2·fs,  kh = 7 / (Ru2·C2·fs)
+x1' = (u - ya) / tau1                         tau1 = Ru1·C1·fs/7
+x2' = x1 / tau2 - kh·yb + kr·u                tau2 = R2·C2·fs,  kh = ±7/(Ru2·C2·fs),  kr = ±1/(Ru·C2·fs)
 g'  = p·(a·v - b·ya - g)                      p = (Ga + Gb) / ((Cg + Cpar)·fs)
-v   = x2 + kf·x1 + K·g                        kf = Cff/C2,  K = Cg/C2
+v   = x2 + kf·x1 + ku·u + K·g                 kf = Cff/C2,  ku = Cu/C2,  K = Cg/C2
 a = Ga/(Ga + Gb),  b = ±Gb/(Ga + Gb),  r = ±Gb/Ga,  Ga = 1/Ra,  Gb = 7/Ru3
 ```
 
-The sign of b and r is that of DAC3's bits. ya and yb are NRZ levels of ±(2n - 7)/7 × 0.5 V for n ones out of seven, and the quantizer thresholds lie at (2k - 6) × 35.7 mV on v. ya changes td after the sampling edge, and yb changes half a period plus td2 = 0.05 Ts after it, because DAC2 is driven by bits retimed on the falling clock edge.
+The sign of b, r and kh is that of the DAC's bits, and that of kr is negative when Ru is fed from the other pin. ya and yb are NRZ levels of ±(2n - 7)/7 × 0.5 V for n ones out of seven, and the quantizer thresholds lie at (2k - 6) × 35.7 mV on v, so the quantizer gain is 2.
 
-With K·a = 1 the path v → Ra → g → Cg → VG2 → v is positive feedback with a low-frequency gain of exactly one. Substituting v into g' then gives g' = p·(a·(x2 + kf·x1) - b·ya), so g is a third integrator and the NTF gains a third zero at DC. A loop-gain shortfall ε, from ota2's finite gain or from parasitic capacitance at VG2, moves that zero to about ε·p. The model carries it as `gain_error`, which scales K.
+With K·a = 1 the path v → Ra → g → Cg → VG2 → v is positive feedback with a low-frequency gain of exactly one. Substituting v into g' gives g' = p·(a·(x2 + kf·x1 + ku·u) - b·ya), so g is a third integrator and the NTF gains a third zero at DC.
 
-ota2's closed-loop bandwidth is modelled as a first-order lag on v with the normalised corner wc = β·2π·f_u/fs, where β = C2/(C2 + Cg + Cff + Cp) is its feedback factor.
+## 2 Circuit model
 
-## 2 Discretisation
+The equations above hold only where ota2 keeps VG2 a virtual ground. It does not in this loop. The G1 loop cancels C2's feedback at low frequency, so ota2's feedback admittance at VG2 is only s·C2·s/(s + p), and its finite gain and bandwidth turn the two integrations of integrator2 and G1 into lossy ones with poles near 1 MHz. The model in `scripts/loop.tcl` therefore writes the loop node by node in physical units, one side of the differential circuit with differential volts:
 
-Between two DAC edges every input is constant, so each of the three intervals of a period (0 to td, td to 0.5 + td2, 0.5 + td2 to 1) is stepped exactly with the matrix exponential of the augmented system [[A, B], [0, 0]]. The input tone is held over each period, which filters the signal but adds no noise. `scripts/loop.tcl` holds the model, and a run of 8192 clocks takes about three seconds in tclsh.
+```
+x1  : x1' = w1·vg1 - (w1/a1)·x1                                     opamp1, one pole
+vg1 : (C1 + Cp1)·vg1' + C1·x1' = (u - vg1)/Rin + G1·(-ya - vg1)
+vg  : (C2 + Cff + Cg + Cu + Cvg + Cin)·vg' + C2·v' - Cff·x1' - Cg·g' - su·Cu·u'
+      = (x1 - vg)/R2 + G2·(-s2·yb - vg) + Gu·(su·u - vg)
+v   : (C2 + Cout + Cq + Cv)·v' + C2·vg' = gm·vy - (go + Ga)·v + Ga·g
+g   : (Cg + Cpg)·g' - Cg·vg' = Ga·(v - g) + G3·(-s3·ya - g)
+vx, vy : vx' = wa·(vg - vx), vy' = wb·(vx - vy)                     the two poles of ota2's gm
+```
 
-## 3 Synthesis
+C2 and Cg return to the other side, so they enter with -v and -vg. Each DAC is a Thevenin source of its unit weight (G = 7/weight) that switches at its own delay after the sampling edge: DAC1 at td, DAC3 at td + td3 and DAC2 at 0.5 Ts + td2. DAC1's level is built from seven unit weights, so the mismatch of its units can be given. The RC scale of the specification's rows multiplies every resistor and every passive capacitor by its square root, which moves every RC product by the scale and leaves the transistor capacitances and gm alone.
 
-The target NTF has three zeros at z = 1 and the poles of a third-order highpass Butterworth response through the bilinear map. Its cutoff is searched until the peak gain ||NTF||∞ equals the chosen value. The quantizer-referred loop filter of the target is l = 1/NTF - 1, expanded as a series.
+The parameters are those of one side, in ohm, farad and siemens, and the netlist values map straight in. The table below lists the amplifier parameters at tt. ota2's come from `benches/ota2_params.sp` (schematic, no mismatch), run by `tclsh scripts/ota2_params.tcl CORNER FOLDER`, and opamp1's from `opamp1_loop` (schematic, no mismatch).
 
-For a fixed r the model's pulse response is linear in c1 = 1/(tau1·tau2), c2 = kf/tau1 and kh, even with the lag of ota2 included. These three come from least squares on the first 24 samples of the pulse response, which is computed by the exact discretisation at the design delay. tau1 is then chosen for the swing of x1, and tau2 = 1/(c1·tau1) and kf = c2·tau1 follow. With r free, an exact fit exists for every target, but it needs r < 0, and such loops run away once the quantizer saturates at start-up. The design therefore keeps r small and positive, so the fit is close but not exact, and the realised NTF is evaluated directly from the model's pulse response.
+| Parameter | Meaning | tt | slow_hot |
+|---|---|---|---|
+| gm | ota2 transconductance | 2.70 mS | 2.22 mS |
+| go | ota2 output conductance | 6.06 µS | 8.75 µS |
+| Cin, Cout | ota2 input and output capacitance per side | 241 fF, 60.6 fF | 226 fF, 65.0 fF |
+| wa, wb | poles of gm, from its lag and droop at 400 MHz | 1.05 GHz, 1.63 GHz | 1.06 GHz, 1.42 GHz |
+| Cq | quantizer input capacitance per side, CLK low | 188 fF | 181 fF |
+| a1, w1/2π | opamp1 loaded DC gain and GBW | 49.7 dB, 157 MHz | 47.1 dB, 119 MHz |
 
-## 4 Choice of the design point
+A single pole matched to gm's phase at 400 MHz (578 MHz at tt) overstates its droop, and the model's unity-gain frequency then falls 8 % short of the deck's. The two poles match the deck's phase of gm within 2° from 100 MHz to 800 MHz at tt.
 
-The point was chosen by time-domain runs of the model at -6 dBFS, stepping the RC scale from x0.72 to x1.40 and the loop delay from 0.05 Ts to 0.20 Ts, and keeping only points that stayed stable at every combination. `make sweep` regenerates the record in `doc/loop_sweep.txt` (2048-clock records with an ideal ota2 lag of wc = 20, so single figures scatter by about 2 dB). Among the stable points, the nominal SQNR hardly differs, and the point below keeps x1 within ±180 mV per side.
+The model was checked against the deck on ota2's loaded open loop (virtual grounds and x1 held, the loop network and the quantizer as load). On the committed network at tt the deck reads 44.2 dB and 423 MHz and the model 44.2 dB and 422 MHz. On the network of Section 6 the deck reads 38.0 dB and 423 MHz (tt) and 36.3 dB and 330 MHz (slow_hot), and the model 38.0 dB and 420 MHz, and 35.6 dB and 353 MHz. With ideal amplifiers the circuit model reproduces the coefficient model of Section 1 within 2·10⁻⁴ on the pulse response, which `tests/model.test` checks.
 
-The point was first fitted with an ideal ota2 and DAC2 at a quarter-period retiming delay. The first transistor runs showed ota2's closed-loop corner near 100 MHz (wc ≈ 10), a local-loop shortfall of about 2 % and a DAC2 delay of 1.4 ns, which together cost about 3 dB in the model. The coefficients were therefore fitted again with wc = 10 and td2 = 0.09 Ts, keeping p and r. In the model, with wc = 9 and a 2 % shortfall, that refit gives 62.8 dB at nominal RC against 60.9 dB for the first fit, and it stays stable at every RC scale and delay of the sweep. Including the 2 % shortfall in the fit itself gave loops that diverged.
+## 3 Discretisation
 
-The table below gives the chosen point. `make design` prints it with the SQNR over the sweep conditions.
+Between two DAC edges every input is constant, so each interval of a period is stepped exactly with the matrix exponential of the augmented system, and the whole period is folded into one map x(n+1) = Φ·x(n) + Γ·(inputs). The tone is carried as two oscillator states, so the input and its derivative (which Cu needs) are exact sinusoids rather than held samples. The period map is compiled into one Tcl expression per state, and a run of 8192 clocks takes about 0.3 s.
 
-| Parameter | Value |
+## 4 Model against transistors at the committed point
+
+The committed point (R2 86.4 kΩ, Cff 2.06 pF, Ru2 427 kΩ, Cg 14 units, no feedforward) was run on transistors and in the circuit model with the same start: integrators at rest, the tone starting at zero half a period before the first rising clock edge, 32 settling clocks and one 512-clock record with the tone in bin 3 (375 kHz). The table below compares the two.
+
+| Source | Run | SNDR |
+|---|---|---|
+| Transistors | `tone`, tt, no mismatch, 32 + 512 clocks, schematic | 60.2 dB |
+| Model, same start and record | circuit model, ota2 and opamp1 as measured at tt | 66.3 dB |
+| Model, later 512-clock records | same run, clocks 544 to 4128 (the record repeats exactly) | 62.0 dB |
+| Model, long record | circuit model, tt, 8192 clocks, tone in bin 47 | 61.1 dB |
+
+The model reads 6.1 dB above the transistors on the same record and 1.8 dB above them against its own settled records, where the first record after the reset is the quieter one. Both spectra are shaped alike above the band. The average power per bin of the two records, relative to the same tone, is given below in dB.
+
+| Bins | 5 to 8 | 9 to 12 | 13 to 16 | 17 to 32 | 33 to 64 | 65 to 128 |
+|---|---|---|---|---|---|---|
+| Transistors | -24.0 | -23.3 | -11.1 | 1.8 | 17.5 | 23.4 |
+| Model, same record | -27.6 | -19.3 | -21.2 | 2.8 | 15.9 | 23.9 |
+| Model, settled record | -32.8 | -23.6 | -12.9 | 3.1 | 16.9 | 23.4 |
+
+The transistors carry about 9 dB more noise in the lowest band bins than the model's settled record, and the rise toward the band edge is common to both. The first is not explained by the loop model, and is in line with the low-frequency floor of review V8.
+
+## 5 Synthesis
+
+The fit runs with ota2 and opamp1 as measured at slow_hot, the worst corner for ota2, at RC nominal. The target NTF has three zeros at z = 1 and the poles of a third-order highpass Butterworth response through the bilinear map, with its cutoff searched on a 64-sample impulse response until its peak gain is 2.0. The quantizer-referred loop filter of the target, l = 1/NTF - 1, is matched by the circuit model's pulse response at a design delay of 0.2 Ts on the first four samples only, by damped Gauss-Newton steps in c1 = 1/(tau1·tau2) and kh, with kf held. The later samples are left out because the real loop's third integrator is lossy (Section 2), so they grow about linearly where the target's grow quadratically, and matching them drives Cff past ten times C2.
+
+The NTF left by that fit is sensitive to c1 and kh, so a simplex search from it in c1, kf and kh then minimises the worse of the in-band NTF power at nominal RC (plus 4 dB) and at RC x1.22, subject to linear stability and a peak gain of at most 3.0 at nominal RC and 4.0 at RC x0.75 and x1.35 with delays of 0.05 Ts and 0.2 Ts. kf is held at 2.0 at most, which keeps Cff below its present 2.06 pF load on opamp1.
+
+The input feedforward, Cu = 3/13·C2 from the same pin and Ru from the other pin (kr = -0.31), was chosen by a simplex search for an STF within 3 % of one up to 2 MHz and below 1.5 outside the band. Without it every stable point had an STF of 1.4 to 2.4 between 1 MHz and 2 MHz, so a -6 dBFS tone near the band edge asked the loop for more than the DAC's full scale. The feedforward also takes the signal off x1, whose peak falls from 0.37 V to 0.07 V, and lets the loop convert a DC step of 50 % of full scale from rest.
+
+A negative DAC3 ratio was not used, because a loop with DAC3 feeding back positively runs away once the quantizer saturates, and it would need an overload reset. The DAC3 ratio is r = 3/13 (Cg of 16 units against C2 of 13), and the two passes of the design take the rppd ends of the first pass's resistors into the parasitics at VG2, v and node g.
+
+## 6 Design point
+
+`make design` regenerates `doc/loop_design.txt`, from which every model figure in this section comes. The coefficients are listed below.
+
+| Coefficient | Value |
 |---|---|
-| Target ||NTF||∞ | 2.2 |
-| Design delay td | 0.20 Ts |
-| DAC2 delay td2 in the fit | 0.09 Ts |
-| ota2 corner wc in the fit | 10 |
-| p = \|Sp\|·Ts | 3.5 |
-| r = Gb/Ga, DAC3 bits direct | 1/13 |
-| tau1 | 6.00 |
-| tau2 | 3.593 |
-| kf | 3.169 |
-| kh, DAC2 bits swapped | -0.394 |
+| tau1 | 6.000 |
+| tau2 | 1.060 |
+| kf | 1.904 |
+| kh, DAC2 bits swapped | -0.165 |
+| r, DAC3 bits direct | 3/13 |
+| p = \|Sp\|·Ts at tt, node g's parasitic included | 3.50 |
+| ku, from the same pin | 3/13 |
+| kr, from the other pin | -0.310 |
 
-The components per side follow from Rin = 10 kΩ, C2 = 13 units of 50 fF (0.65 pF), Cg = 14 units (K = 14/13) and 15 fF estimated at node g.
+The components per side follow, with cap_cmim units of 5.74 µm square (50.34 fF) and rppd 0.5 µm wide.
 
-| Component | Value |
-|---|---|
-| Rin, Ru1 | 10 kΩ, 70 kΩ |
-| C1 | 9.375 pF |
-| R2 | 86.4 kΩ |
-| C2 | 0.650 pF |
-| Cff | 2.060 pF |
-| Ru2 (unit weight) | 427.3 kΩ |
-| Cg | 0.700 pF |
-| Ra | 6.72 kΩ |
-| Ru3 (unit weight) | 611.9 kΩ |
+| Component | Value | Realisation |
+|---|---|---|
+| Rin, Ru1, C1 | 10 kΩ, 70 kΩ, 9.375 pF | input_network, unchanged |
+| R2 | 25.30 kΩ | one segment, 49.55 µm |
+| Cff | 1.246 pF | one cap_cmim, 28.77 µm square |
+| C2 | 0.654 pF | 13 units |
+| Cg | 0.805 pF | 16 units |
+| Cu | 0.151 pF | 3 units, INP to VG2P |
+| Ru | 77.0 kΩ | two segments of 75.56 µm, INN to VG2P |
+| Ra | 6.73 kΩ | one segment, 12.98 µm |
+| DAC3 unit weight | 204.1 kΩ | 35 kΩ units in 6 segments, shared 24.16 kΩ in one |
+| DAC2 unit weight | 1012.7 kΩ | 35 kΩ units in 6 segments, shared 139.7 kΩ in three |
+| Node g parasitic | 11.0 fF | 8 fF wire and the rppd ends of Ra and DAC3 |
 
-The model's SQNR at that point is listed below over the sweep conditions, with ota2 as fitted (wc = 10, exact local loop) and as measured at tt (wc = 9, 2 % local-loop shortfall). The figures come from `make design` (`doc/loop_design.txt`), behavioural model, 8192-clock records.
+The realised NTF matches the in-band attenuation of the ideal NTF of the same peak at nominal RC, where the committed point was 7 to 10 dB above it. The table gives both (model, ota2 at tt).
 
-| RC scale | td / Ts | SQNR, ota2 as fitted (dB) | SQNR, ota2 as measured (dB) | peak v, as measured (V, diff.) |
+| RC scale | td / Ts | Realised peak | Realised in-band | Ideal in-band, same peak |
 |---|---|---|---|---|
-| 1.00 | 0.10 | 62.9 | 62.6 | 0.224 |
-| 1.00 | 0.05 | 62.9 | 62.9 | 0.216 |
-| 1.00 | 0.20 | 63.5 | 62.3 | 0.241 |
-| 0.72 | 0.05 | 64.8 | 68.4 | 0.421 |
-| 0.72 | 0.20 | diverged | 64.4 | 0.574 |
-| 0.80 | 0.10 | 68.4 | 67.1 | 0.285 |
-| 0.85 | 0.10 | 67.3 | 66.8 | 0.277 |
-| 1.15 | 0.10 | 60.7 | 61.7 | 0.198 |
-| 1.22 | 0.10 | 58.8 | 59.4 | 0.200 |
-| 1.40 | 0.05 | 57.8 | 56.9 | 0.192 |
-| 1.40 | 0.20 | 57.7 | 56.7 | 0.193 |
+| 1.00 | 0.07 | 2.66 | -54.0 dB | -53.8 dB |
+| 1.22 | 0.10 | 2.17 | -51.5 dB | -49.2 dB |
+| 0.75 | 0.20 | 5.15 | -56.2 dB | -63.0 dB |
 
-With ota2 as fitted, the point diverges at RC x0.72 with a 0.20 Ts delay, so the stability requirement of the plan is met only with the measured local-loop shortfall, which slows the third integrator. That corner is unmet on the ideal model and stands in the pending list.
+|STF| is 1.00, 1.00, 1.01 and 1.02 at 0.5, 1, 1.5 and 2 MHz, and at most 1.12 outside the band. The SQNR at -6 dBFS is listed below (model, 8192 clocks, tone in bin 47 at 367 kHz, ota2 and opamp1 as measured at tt unless noted). The delays at tt are td = 0.07 Ts for DAC1, td3 = -0.02 Ts for DAC3 and td2 = 0.064 Ts after the falling edge for DAC2, estimated from the in-loop bit edges and the distributed RC of each DAC's units.
 
-The nominal SQNR of about 63 dB is well below the 70 dB that the plan's white-noise estimate gave for ||NTF||∞ = 2.8. More aggressive targets (2.3 to 2.5) reach 64 to 67 dB nominally but diverge at RC x0.72 with a 0.20 Ts delay (exploration runs of the model with 8192-clock records, not kept in the sweep record), so they fail the stability requirement. At RC x0.72 the quantizer input reaches about ±0.35 V per side and overloads the quantizer without losing the loop.
+| RC scale | td / Ts | SQNR | Peak \|v\| | Clocks beyond 0.25 V | Target |
+|---|---|---|---|---|---|
+| 1.00 | 0.07 | 66.9 dB | 0.203 V | 0 | 66 dB (stretch 68 dB) |
+| 1.00 | 0.10 | 66.2 dB | 0.196 V | 0 | |
+| 1.22 | 0.10 | 64.8 dB | 0.193 V | 0 | 62 dB |
+| 0.85 | 0.10 | 68.1 dB | 0.220 V | 0 | 60 dB |
+| 1.15 | 0.10 | 65.3 dB | 0.197 V | 0 | 60 dB |
+| 0.75 | 0.20 | 69.5 dB | 0.284 V | 0.21 % | |
+| 1.35 | 0.05 | 63.2 dB | 0.188 V | 0 | |
+| 1.00 (slow_hot amplifiers) | 0.07 | 63.1 dB | 0.196 V | 0 | |
+| 1.00 (ideal amplifiers) | 0.07 | 69.1 dB | 0.536 V | 17 % | |
+
+The 68 dB stretch row is not met. Single 8192-clock figures scatter by about 1 dB between neighbouring delays. With ideal amplifiers the same coefficients overload the quantizer, so a faster ota2 needs the deck rerun and the loop refitted before the two are combined.
+
+`make sweep` regenerates `doc/loop_sweep.txt`. Its first part runs the design point from rest with a -6 dBFS tone switched on at its zero crossing and at its peak, at nine tone frequencies from 94 kHz to 1.97 MHz, RC scales of x0.75, x0.85, x1.0, x1.22 and x1.35 and delays of 0.05, 0.1 and 0.2 Ts (2048-clock stability screens, whose SNDR scatters by a few dB). None of the 270 runs diverged. The quantizer's range is taken as ±0.25 V differential, its seven thresholds plus half a step, beyond which it is overloaded. Peak |v| stays inside it at RC x1.0 and above, and reaches 0.292 V at RC x0.75, with at most 0.93 % of the clocks beyond 0.25 V. The second part fits and judges the neighbouring design points (target peak, Cg units and peak limit).
+
+## 7 Transistor runs of the design point
+
+The design point is carried in `circuits/loop_network.sp`. The table below lists the block figures on it (schematic, no mismatch).
+
+| Figure | tt | slow_cold | slow_hot | fast | Run |
+|---|---|---|---|---|---|
+| sp_magnitude (enhancement_pole, at least 2.5) | 3.39 | 2.84 | 2.79 | 4.18 | `g1_pole` |
+| Node g pole seen from v | 3.49 | 2.91 | 2.87 | 4.32 | `g1_pole` |
+| In-loop pole, G1 with ota2 in place | 2.56 | 2.21 | 2.05 | 3.21 | `g1_pole` |
+| Local loop gain error at DC | -0.13 % | 0.05 % | 0.05 % | -0.36 % | `g1_pole` |
+| DAC3 RC delay | 0.14 ns | 0.15 ns | 0.15 ns | 0.12 ns | `g1_pole` |
+| ota2 loaded gain, unity-gain frequency | 38.0 dB, 423 MHz | | 36.3 dB, 330 MHz | | `ota2_params` |
+| ota2 phase margin, CM phase margin | 121.8°, 61.7° | | | | `ota2_loop` deck with the new ports |
+
+The local loop gain error at fast lies outside ±0.2 %, as it did on the committed network (-0.34 %, `g1_pole`, fast), and it is not trimmed out because the two slow corners would then leave the window. The `ota2_loop` figures come from a copy of its deck with the loop network's new ports tied (pins to VCM through 50 Ω, Ra's end to v), run in plain ngspice with the tt models, because the committed deck predates those ports. DAC2's distributed RC delay, 0.65 ns at tt, was read once from an AC run of the loop network with VG2 held, outside the benches.
+
+The whole modulator was run at tt on the design point and compared with the model at the same start and record as in Section 4.
+
+| Source | Run | SNDR |
+|---|---|---|
+| Transistors | `tone`, tt, no mismatch, 32 + 512 clocks, schematic | 67.7 dB, 3.02 mW |
+| Model, same start and record | circuit model, ota2 and opamp1 as measured at tt | 68.5 dB |
+| Model, long record | circuit model, tt, 8192 clocks, tone in bin 48 (375 kHz) | 66.6 dB |
+
+The model now reads 0.8 dB above the transistors on the same record, against 6.1 dB at the committed point, and the band powers agree within 4 dB in every band.
+
+| Bins | 5 to 8 | 9 to 12 | 13 to 16 | 17 to 32 | 33 to 64 | 65 to 128 |
+|---|---|---|---|---|---|---|
+| Transistors | -25.8 | -22.8 | -23.0 | -3.3 | 16.5 | 22.0 |
+| Model, same record | -29.6 | -23.9 | -22.7 | -4.4 | 17.0 | 21.1 |
