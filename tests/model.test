@@ -197,3 +197,35 @@ harness::test "model: six DAC1 weights fail" {
 harness::test "model: a delay past the period fails" {
     harness::fails { loop::circuit_pulse_response [dict replace [loop::circuit_defaults] td2 0.6] 4 }
 } 1
+
+# ------------------------------------------------------------------------------
+# Synthesis helpers
+# ------------------------------------------------------------------------------
+# Kit answers at tt from ngspice: rppd 0.5 um x 84.77 um reads 43.19 k and
+# 8.16 fF to the substrate in all; cap_cmim 37 um square reads 2.059 pF.
+harness::test "synthesize: rppd length of a resistance" {
+    format %.2f [synthesize::rppd_length 43187.3 0.5]
+} 84.77
+
+harness::test "synthesize: rppd end capacitance" {
+    format %.2f [expr {2e15 * [synthesize::rppd_end_capacitance 84.77 0.5]}]
+} 8.16
+
+harness::test "synthesize: cap_cmim side of a capacitance" {
+    format %.1f [synthesize::cmim_side 2.0594e-12]
+} 37.0
+
+# The weighted fit must find c1 and kh of a circuit whose own pulse
+# response is the target, starting from the ideal-amplifier fit.
+harness::test "synthesize: circuit fit recovers a realisable loop" {
+    set held [dict create tau1 6.0 p 3.5 r 0.2 kf 2.0 ku 0.0 kr 0.0]
+    set base [loop::circuit_defaults]
+    set truth [synthesize::circuit_point $base $held 0.12 [expr {2.0 / 6.0}] -0.2]
+    set target [loop::circuit_pulse_response $truth 6]
+    set fit [synthesize::circuit_fit $base $held $target 5 {}]
+    list [format %.3f [dict get $fit c1]] [format %.3f [dict get $fit kh]]
+} {0.120 -0.200}
+
+harness::test "synthesize: a negative fit weight fails" {
+    harness::fails { synthesize::lambda_weights {1 -1} 4 }
+} 1

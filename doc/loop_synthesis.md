@@ -152,8 +152,11 @@ The design point is carried in `circuits/loop_network.sp`. The table below lists
 | DAC3 RC delay | 0.14 ns | 0.15 ns | 0.15 ns | 0.12 ns | `g1_pole` |
 | ota2 loaded gain, unity-gain frequency | 38.0 dB, 423 MHz | | 36.3 dB, 330 MHz | | `ota2_params` |
 | ota2 phase margin, CM phase margin | 121.8°, 61.7° | | | | `ota2_loop` deck with the new ports |
+| opamp1 loaded gain | 48.9 dB | 48.8 dB | 46.3 dB | 50.8 dB | `opamp1_loop` deck with the new ports |
+| opamp1 phase margin, CM phase margin | 73.5°, 70.5° | 70.2°, 77.0° | 78.9°, 72.9° | 67.9°, 66.6° | `opamp1_loop` deck with the new ports |
+| opamp1 GBW | 181 MHz | 198 MHz | 137 MHz | 232 MHz | `opamp1_loop` deck with the new ports |
 
-The local loop gain error at fast lies outside ±0.2 %, as it did on the committed network (-0.34 %, `g1_pole`, fast), and it is not trimmed out because the two slow corners would then leave the window. The `ota2_loop` figures come from a copy of its deck with the loop network's new ports tied (pins to VCM through 50 Ω, Ra's end to v), run in plain ngspice with the tt models, because the committed deck predates those ports. DAC2's distributed RC delay, 0.65 ns at tt, was read once from an AC run of the loop network with VG2 held, outside the benches.
+The local loop gain error at fast lies outside ±0.2 %, as it did on the committed network (-0.34 %, `g1_pole`, fast), and it is not trimmed out because the two slow corners would then leave the window. The `ota2_loop` and `opamp1_loop` figures come from copies of their decks with the loop network's new ports tied (pins to VCM through 50 Ω or to the held VCM node, Ra's end to v), run in plain ngspice with the corner's models, because the committed decks predate those ports. R2 and Cff now load opamp1 with 25.3 kΩ and 1.25 pF per side in place of 86.4 kΩ and 2.06 pF, which costs 0.8 dB of loaded gain and raises its GBW and phase margin. The fit used opamp1's figures with the committed network as load. With the new figures at tt (48.9 dB, 181 MHz) the model gives 66.9, 63.9, 68.8 and 64.4 dB at RC x1.0, x1.22, x0.85 and x1.15 (8192 clocks, as in Section 6), and peak |v| of 0.30 V at RC x0.75 with a 0.2 Ts delay, so the next refit should take them. DAC2's distributed RC delay, 0.65 ns at tt, was read once from an AC run of the loop network with VG2 held, outside the benches.
 
 The whole modulator was run at tt on the design point and compared with the model at the same start and record as in Section 4.
 
