@@ -172,3 +172,13 @@ The model now reads 0.8 dB above the transistors on the same record, against 6.1
 |---|---|---|---|---|---|---|
 | Transistors | -25.8 | -22.8 | -23.0 | -3.3 | 16.5 | 22.0 |
 | Model, same record | -29.6 | -23.9 | -22.7 | -4.4 | 17.0 | 21.1 |
+
+The band-edge tone (bin 15 of 512, 1.875 MHz) was run in the same way. The committed point's linear model diverges on it, and its transistors fell into a full-scale limit cycle (review V10).
+
+| Source | Run | SNDR |
+|---|---|---|
+| Transistors | `tone_edge`, tt, no mismatch, 32 + 512 clocks, schematic | 66.3 dB, 3.02 mW |
+| Model, same start and record | circuit model, ota2 and opamp1 as measured at tt | 74.6 dB |
+| Model, long record | circuit model, tt, 8192 clocks, tone in bin 240 (1.875 MHz) | 68.2 dB |
+
+The transistors meet the band-edge row (at least 62 dB) with the quantizer input inside its range in the model (peak |v| 0.198 V). Their in-band floor between bins 7 and 12 (0.9 to 1.5 MHz) lies 6 to 15 dB above the model's on the same record, which the linear model, whose only nonlinearity is the quantizer, cannot show.
