@@ -48,7 +48,8 @@ Xintegrator inp inn x1p x1n low high high high q3 low low low
 * ota2's virtual grounds and outputs are held at VCM by the bench, because
 * integrator2 has no DC operating point outside the modulator loop.
 Vground2   ground2  0        {vcm}
-Xload      x1p x1n ground2 ground2 ground2 ground2 low low low low low low low
+Xload      x1p x1n inp inn ground2 ground2 ground2 ground2 ground2 ground2
++          low low low low low low low
 +          high high high high high high high low low low low low low low
 +          high high high high high high high vrefp vrefn vdd vss loop_network
 

@@ -62,7 +62,8 @@ Iproben    0        x1n      DC 0 AC 0
 * ota2's virtual grounds and outputs are held at VCM by the bench, because
 * integrator2 has no DC operating point outside the modulator loop.
 Vground2   ground2  0        {vcm}
-Xload      x1p x1n ground2 ground2 ground2 ground2 low low low low low low low
+Xload      x1p x1n inp inn ground2 ground2 ground2 ground2 ground2 ground2
++          low low low low low low low
 +          high high high high high high high low low low low low low low
 +          high high high high high high high vrefp vrefn vdd vss loop_network
 

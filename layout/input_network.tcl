@@ -75,6 +75,11 @@ proc draw_resistor_array {name x0 ybottom columns} {
                     set ya [expr {$y0 + $j * $rowpitch + $length + 0.24}]
                     lay::wire m2 $x $ya $x [expr {$ya + $rowpitch - $length - 0.48}] 0.5
                 }
+
+                # The joint below the top segment is named as in the
+                # schematic, so quantizer_delay can read the unit's current
+                # at its virtual-ground end in the extracted netlist.
+                lay::name ${net}_6 m2 $x [expr {$ya + 0.5 * ($rowpitch - $length - 0.48)}]
                 set heads [list $pad0 $net $top $side]
             }
             R {

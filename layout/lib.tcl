@@ -54,6 +54,13 @@ proc lay::label {net layer x1 y1 x2 y2} {
     uplevel #0 {port make}
 }
 
+# Names an inner net on metal already drawn, without making it a port.
+proc lay::name {net layer x y} {
+    box values [um [expr {$x - 0.1}]]um [um [expr {$y - 0.1}]]um \
+        [um [expr {$x + 0.1}]]um [um [expr {$y + 0.1}]]um
+    uplevel #0 [list label $net c $layer]
+}
+
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
