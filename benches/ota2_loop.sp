@@ -35,7 +35,8 @@ Vlow       low      0        0
 * Input servo
 * ------------------------------------------------------------------------------
 * The servo holds v balanced at DC, and its 1000 s time constant keeps it out
-* of every AC run. The 50 ohm sources stand for opamp1's output.
+* of every AC run. The 50 ohm sources stand for opamp1's output, and the
+* input pins that feed the feedforward sit at VCM through 50 ohm.
 Berror     error    0        V = -{servo}*(v(vp) - v(vn))
 Rservo     error    drive    1meg
 Cservo     drive    0        1m
@@ -43,6 +44,9 @@ Bsourcep   sourcep  0        V = {vcm} + 0.5*v(drive)
 Bsourcen   sourcen  0        V = {vcm} - 0.5*v(drive)
 Rsourcep   sourcep  x1p      50
 Rsourcen   sourcen  x1n      50
+Vpins      pins     0        {vcm}
+Rpinp      pins     inp      50
+Rpinn      pins     inn      50
 
 * ------------------------------------------------------------------------------
 * Second integrator
@@ -50,9 +54,11 @@ Rsourcen   sourcen  x1n      50
 Vddota     vddota   0        {vdd}
 * wiring and wire loads as in integrator2, with ota2 on a supply of its own
 Xota       vg2p vg2n outp outn vcm ib vddota vss ota2
-Xnetwork   x1p x1n vg2p vg2n vp vn high high high high low low low
+Xnetwork   x1p x1n inp inn vg2p vg2n vp vn vp vn high high high high low low low
 +          low low low low high high high high high high high low low low
 +          low low low low high high high vrefp vrefn vdd vss loop_network
+XCWinp     inp      vss      cparasitic c=20f
+XCWinn     inn      vss      cparasitic c=20f
 XCWvg2p    vg2p     vss      cparasitic c=5f
 XCWvg2n    vg2n     vss      cparasitic c=5f
 XCWvp      vp       vss      cparasitic c=10f
@@ -101,7 +107,8 @@ Vddopen    vddopen  0        {vdd}
 Xotaopen   openinp openinn openp openn vcm ib2 vddopen vss ota2
 Ibias2     vddopen  ib2      20u
 Vground    ground   0        {vcm}
-Xnetopen   ground ground ground ground openp openn high high high high low low low
+Xnetopen   ground ground ground ground ground ground openp openn openp openn
++          high high high high low low low
 +          low low low low high high high high high high high low low low
 +          low low low low high high high vrefp vrefn vdd vss loop_network
 XCWop      openp    vss      cparasitic c=10f
@@ -134,7 +141,8 @@ Vhvg2p     hvg2p    0        {vcm} AC 0
 Vhvg2n     hvg2n    0        {vcm} AC 0
 Vhvp       hvp      0        {vcm} AC 0
 Vhvn       hvn      0        {vcm} AC 0
-Xnetheld   ground ground hvg2p hvg2n hvp hvn high high high high low low low
+Xnetheld   ground ground ground ground hvg2p hvg2n hvp hvn hvp hvn
++          high high high high low low low
 +          low low low low high high high high high high high low low low
 +          low low low low high high high vrefp vrefn vdd vss loop_network
 XCWhvg2p   hvg2p    vss      cparasitic c=5f
