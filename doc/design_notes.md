@@ -43,34 +43,34 @@ The op-amp's white noise meets its budget (4.9 nV/√Hz at 2 MHz, tt), but 1/f n
 
 ota2 is a folded cascode with an NMOS input pair and continuous-time CMFB. The input pair was characterised at slow_cold before sizing: at L = 0.5 µm and gm/Id 14 it needs Vgs = 0.445 V at 5.8 µA/µm. The second cut raises the unity-gain frequency with the real load from 422 MHz to 717 MHz at tt. Each input device carries 440 µA at W = 100 µm, each cascode branch carries 185 µA, and the fixed top sources carry 60 % of the folding current with the CMFB trim sources carrying the rest. The tail keeps 0.175 V at slow_cold.
 
-The table below gives the figures of `ota2_loop` at each corner (schematic, no mismatch). The unity-gain frequency (`gbw_mhz`) is that of an open-loop copy of ota2 driving a copy of the network with its virtual grounds held, with the quantizer as load. The loop gain and margins are those of ota2 in integrator2 with C2 and G1 in place. gm, the output conductance and the capacitances are per side, from a third copy with v and VG2 held by sources. beta is C2 over all the capacitance at VG2 at 3 MHz (C2, Cg, Cff, ota2's input and wiring), and wc = beta·2π·f_u/fs.
+The table below gives the figures of `ota2_loop` at each corner in the refitted loop network (schematic, no mismatch). The unity-gain frequency (`gbw_mhz`) is that of an open-loop copy of ota2 driving a copy of the network with its virtual grounds held, with the quantizer as load. The loop gain and margins are those of ota2 in integrator2 with C2 and G1 in place. gm, the output conductance and the capacitances are per side, from a third copy with v and VG2 held by sources, and do not depend on the network. beta is C2 over all the capacitance at VG2 at 3 MHz (C2, Cg, Cff, the feedforward, ota2's input and wiring), and wc = beta·2π·f_u/fs.
 
 | Figure | tt | slow_cold | slow_hot | fast |
 |---|---|---|---|---|
 | Unity-gain frequency, loaded | 717 MHz | 710 MHz | 562 MHz | 893 MHz |
-| Loaded DC gain | 45.5 dB | 44.6 dB | 42.2 dB | 47.3 dB |
-| Loop gain at 2 MHz | 1.5 dB | 2.8 dB | 0.6 dB | 0.8 dB |
-| Loop crossover | 175 MHz | 179 MHz | 134 MHz | 220 MHz |
-| Phase margin | 111.9° | 109.3° | 115.5° | 109.8° |
-| CM phase margin | 70.7° | 75.4° | 74.5° | 68.8° |
-| beta | 0.171 | 0.172 | 0.173 | 0.168 |
-| Closed-loop corner wc | 12.0 | 12.0 | 9.5 | 14.7 |
+| Loaded DC gain | 41.2 dB | 41.0 dB | 38.7 dB | 42.5 dB |
+| Loop gain at 2 MHz | -3.8 dB | -1.4 dB | -3.4 dB | -5.5 dB |
+| Loop crossover | 238 MHz | 243 MHz | 185 MHz | 294 MHz |
+| Phase margin | 103.3° | 101.1° | 106.9° | 101.1° |
+| CM phase margin | 73.2° | 77.7° | 77.0° | 71.3° |
+| beta | 0.200 | 0.202 | 0.203 | 0.196 |
+| Closed-loop corner wc | 14.1 | 14.1 | 11.2 | 17.1 |
 | gm | 4.97 mS | 5.16 mS | 4.06 mS | 5.97 mS |
 | gm phase at -45° | 836 MHz | 851 MHz | 764 MHz | 905 MHz |
 | Output conductance | 15.9 µS | 20.1 µS | 21.9 µS | 13.9 µS |
 | Input capacitance | 396 fF | 396 fF | 379 fF | 418 fF |
 | Output capacitance | 119 fF | 121 fF | 128 fF | 115 fF |
 | Supply current | 1.39 mA | 1.30 mA | 1.35 mA | 1.44 mA |
-| Output common mode | 0.604 V | 0.590 V | 0.613 V | 0.599 V |
-| Tail voltage | 0.232 V | 0.175 V | 0.213 V | 0.255 V |
+| Output common mode | 0.604 V | 0.591 V | 0.613 V | 0.599 V |
+| Tail voltage | 0.232 V | 0.174 V | 0.212 V | 0.255 V |
 
-The first cut, read by the same bench, gave 422 MHz, 44.2 dB, -1.1 dB at 2 MHz, wc 7.4, gm 2.69 mS, 6.0 µS, 241 fF, 61 fF and 0.81 mA at tt, and 329 MHz, 41.6 dB, -1.4 dB, wc 5.8, gm 2.21 mS, 8.7 µS, 226 fF and 65 fF at slow_hot. Its differential margins read 126.7° to 141.6° and its CM margins 65.8° to 68.7° over the corners.
+The refitted network loads v with about 36 kΩ, against 94 kΩ before, so the loaded gain is 4 dB lower than in the first network, where the same ota2 read 45.5 dB, +1.5 dB at 2 MHz, 111.9° and wc 12.0 at tt, and 42.2 dB, 115.5° and wc 9.5 at slow_hot. The first ota2 cut, read by the same bench in the first network, gave 422 MHz, 44.2 dB, -1.1 dB at 2 MHz, wc 7.4, gm 2.69 mS, 6.0 µS, 241 fF, 61 fF and 0.81 mA at tt, and 329 MHz, 41.6 dB, -1.4 dB, wc 5.8, gm 2.21 mS, 8.7 µS, 226 fF and 65 fF at slow_hot. Its differential margins read 126.7° to 141.6° and its CM margins 65.8° to 68.7° over the corners.
 
 ### 4.1 Reading the loop phase
 
 The differential loop gain has no DC path through C2 or G1, and below 0.2 MHz it is held near -29 dB by coupling through the references' 10 Ω source, which DAC2 and DAC3 share (with a 1 mΩ source it falls to -58 dB at 1 kHz). The C2 and G1 feedback rises at 40 dB per decade and cancels that term near 0.22 MHz, where |T| dips to -46 dB and the phase falls through -180° at 0.26 MHz with |T| = -36 dB. A sweep of 2000 points a decade shows the locus passing below the origin there, so the unwrapped phase keeps that turn. |T| then rises through 0 dB at 2.5 MHz (-300°), peaks at 2.5 dB, and falls through 0 dB at 82 MHz with -406° (first cut, tt). Because the turn happens where |T| is below 0.02, it does not encircle -1. The critical phase for the band where |T| ≥ 1 is -540°, and the margin is 134°, the figure that the fold of the crossover phase had given.
 
-The deck now reads the margin from the unwrapped phase with a shared control fragment (`benches/loop_margin.inc`, tested on loops of known margin). It takes the band that ends at the last 0 dB crossing, takes as critical phase the odd multiple of -180° just below the phase where that band starts, and reports the least distance above it anywhere in the band. A loop whose phase passes the critical phase while |T| ≥ 1 therefore reads negative, where the fold would read a large margin. The sweep has 100 points a decade, and a phase step of more than 45° between two points below the crossover stops the reading. With the second cut the band starts at 1.7 MHz (-270°, tt), the peak is 7.0 dB, and the crossover lies at 175 MHz with -428°.
+The deck now reads the margin from the unwrapped phase with a shared control fragment (`benches/loop_margin.inc`, tested on loops of known margin). It takes the band that ends at the last 0 dB crossing, takes as critical phase the odd multiple of -180° just below the phase where that band starts, and reports the least distance above it anywhere in the band. A loop whose phase passes the critical phase while |T| ≥ 1 therefore reads negative, where the fold would read a large margin. The sweep has 100 points a decade, and a phase step of more than 45° between two points below the crossover stops the reading. With the second cut in the refitted network the band starts at 2.7 MHz (-258°, tt) and the crossover lies at 238 MHz with -437°, so the critical phase is again -540°.
 
 The common-mode margin was read from out/(vcm - out) of a run driven from vcm, folded the same way. That ratio is not the CMFB's return ratio: the pairs' tail follows vcm, the outputs follow vcm with a gain of 1.08 at DC (second cut, tt), and the ratio starts at -180°. The deck now takes the return ratio as minus the product of the transfer from pctl to the outputs (vcm run) and the transfer from the outputs to pctl (a run with a common current into v). It reads 32 dB at DC for the first cut, where the old ratio read 23 dB, and margins 5° to 8° higher than the old figures.
 
