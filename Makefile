@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tone test unit signoff layout png design sweep crossings clean
+.PHONY: all tone test unit signoff layout png design sweep crossings floor clean
 
 # ------------------------------------------------------------------------------
 # Main job: whole modulator at tt
@@ -73,6 +73,19 @@ crossings: layout
 	    test_short --corner $(CROSSINGS) --out build/crossings/blocks
 	$(SIGNOFF) sim benches/crossings.toml tone --samples 0 \
 	    --corner slow_hot_fast_rc,fast_hot_low --out build/crossings/tone
+
+# ------------------------------------------------------------------------------
+# In-band floor on 2048-clock records (about 90 minutes of CPU a run)
+# ------------------------------------------------------------------------------
+# One run without mismatch, then two mismatch samples side by side. The
+# figures go into the design notes by hand; CI never runs these.
+FLOOR_SETTLE ?= 32
+
+floor: layout
+	$(SIGNOFF) sim signoff/rotdsm.toml tone_long --corner tt --samples 0 \
+	    --at settle=$(FLOOR_SETTLE) --out build/floor/nominal
+	$(SIGNOFF) sim signoff/rotdsm.toml tone_long --corner tt --samples 2 -j 2 \
+	    --at settle=$(FLOOR_SETTLE) --out build/floor/mismatch
 
 clean:
 	rm -rf build
