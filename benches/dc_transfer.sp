@@ -16,6 +16,8 @@
 .param offset=0.1
 
 Vvdd       vdd     0       {vdd}
+Vrst       rst_src 0       0                       $ the logic's reset low; the integrators start from reset by .ic
+Rrst       rst_src rst     1k
 Vinp       inp_src 0       {vcm+offset}
 Vinn       inn_src 0       {vcm-offset}
 

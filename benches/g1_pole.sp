@@ -38,7 +38,7 @@ Vlow       low      0        0
 * ------------------------------------------------------------------------------
 Xnetwork   x1p x1n inp inn vg2p vg2n vp vn vp vn high high high high low low low
 +          low low low low high high high high high high high low low low
-+          low low low low high high high vrefp vrefn vdd vss loop_network
++          low low low low high high high vrefp vrefn 0 vdd vss loop_network
 Vholdp     vg2p     0        {vcm}
 Vholdn     vg2n     0        {vcm}
 Vdrivep    vp       0        {vcm} AC 0
@@ -67,7 +67,7 @@ Xota       loopvgp loopvgn loopvp loopvn vcm ib vddota vss ota2
 Xloopnet   loopx1p loopx1n loopinp loopinn loopvgp loopvgn loopvp loopvn g1p g1n
 +          high high high high low low low low low low low high high high
 +          high high high high low low low low low low low high high high
-+          vrefp vrefn vdd vss loop_network
++          vrefp vrefn 0 vdd vss loop_network
 XCWloopgp  loopvgp  vss      cparasitic c=5f
 XCWloopgn  loopvgn  vss      cparasitic c=5f
 XCWloopvp  loopvp   vss      cparasitic c=10f

@@ -43,7 +43,7 @@ Rsourcen   sourcen  inn      50
 * First integrator and its load
 * ------------------------------------------------------------------------------
 Xintegrator inp inn x1p x1n low high high high q3 low low low
-+          low low low qb3 high high high vrefp vrefn vcm ib vdd vss integrator1
++          low low low qb3 high high high vrefp vrefn vcm ib 0 vdd vss integrator1
 
 * ota2's virtual grounds and outputs are held at VCM by the bench, because
 * integrator2 has no DC operating point outside the modulator loop.
@@ -51,7 +51,7 @@ Vground2   ground2  0        {vcm}
 Xload      x1p x1n inp inn ground2 ground2 ground2 ground2 ground2 ground2
 +          low low low low low low low
 +          high high high high high high high low low low low low low low
-+          high high high high high high high vrefp vrefn vdd vss loop_network
++          high high high high high high high vrefp vrefn 0 vdd vss loop_network
 
 .control
 set num_threads=1

@@ -46,7 +46,7 @@ Rsourcen   sourcen  inn      50
 * ------------------------------------------------------------------------------
 Xopamp     vgp vgn outp outn vcm ib vdd vss opamp1
 Xnetwork   inp inn vgp vgn x1p x1n low high high high low low low low
-+          low low low high high high high vrefp vrefn vdd vss input_network
++          low low low high high high high vrefp vrefn 0 vdd vss input_network
 XCWx1p     x1p vss cparasitic c=30f
 XCWx1n     x1n vss cparasitic c=30f
 
@@ -65,7 +65,7 @@ Vground2   ground2  0        {vcm}
 Xload      x1p x1n inp inn ground2 ground2 ground2 ground2 ground2 ground2
 +          low low low low low low low
 +          high high high high high high high low low low low low low low
-+          high high high high high high high vrefp vrefn vdd vss loop_network
++          high high high high high high high vrefp vrefn 0 vdd vss loop_network
 
 .control
 set num_threads=1

@@ -56,7 +56,7 @@ Vddota     vddota   0        {vdd}
 Xota       vg2p vg2n outp outn vcm ib vddota vss ota2
 Xnetwork   x1p x1n inp inn vg2p vg2n vp vn vp vn high high high high low low low
 +          low low low low high high high high high high high low low low
-+          low low low low high high high vrefp vrefn vdd vss loop_network
++          low low low low high high high vrefp vrefn 0 vdd vss loop_network
 XCWinp     inp      vss      cparasitic c=20f
 XCWinn     inn      vss      cparasitic c=20f
 XCWvg2p    vg2p     vss      cparasitic c=5f
@@ -110,7 +110,7 @@ Vground    ground   0        {vcm}
 Xnetopen   ground ground ground ground ground ground openp openn openp openn
 +          high high high high low low low
 +          low low low low high high high high high high high low low low
-+          low low low low high high high vrefp vrefn vdd vss loop_network
++          low low low low high high high vrefp vrefn 0 vdd vss loop_network
 XCWop      openp    vss      cparasitic c=10f
 XCWon      openn    vss      cparasitic c=10f
 Xquantopen openp openn clk vrefp vrefn oq0 oq1 oq2 oq3 oq4 oq5 oq6 oqb0 oqb1 oqb2
@@ -144,7 +144,7 @@ Vhvn       hvn      0        {vcm} AC 0
 Xnetheld   ground ground ground ground hvg2p hvg2n hvp hvn hvp hvn
 +          high high high high low low low
 +          low low low low high high high high high high high low low low
-+          low low low low high high high vrefp vrefn vdd vss loop_network
++          low low low low high high high vrefp vrefn 0 vdd vss loop_network
 XCWhvg2p   hvg2p    vss      cparasitic c=5f
 XCWhvg2n   hvg2n    vss      cparasitic c=5f
 
@@ -193,9 +193,9 @@ let ia = i(vprobep) - i(vproben)
 let ti = ia/(1 - ia)
 let loop = ({$voltageplot}.tv*ti - 1)/({$voltageplot}.tv + ti + 2)
 let loopdb = db(loop)
-let loop_gain_2mhz_db = 0
-meas ac loop_gain_2mhz_db find loopdb at=2e6
-set loop_gain_2mhz_db = "$&loop_gain_2mhz_db"
+let lg2mhz = 0
+meas ac lg2mhz find loopdb at=2e6
+set loop_gain_2mhz_db = "$&lg2mhz"
 let margin_db        = loopdb
 let margin_phase     = 180/pi*cph(loop)
 let margin_frequency = real(frequency)

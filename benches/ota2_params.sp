@@ -74,7 +74,7 @@ Xotaopen   openinp openinn openp openn vcm ib2 vddopen vss ota2
 Vground    ground   0        {vcm}
 Xnetopen   ground ground ground ground ground ground openp openn openp openn high high high high low low low
 +          low low low low high high high high high high high low low low
-+          low low low low high high high vrefp vrefn vdd vss loop_network
++          low low low low high high high vrefp vrefn 0 vdd vss loop_network
 XCWop      openp    vss      cparasitic c=10f
 XCWon      openn    vss      cparasitic c=10f
 Xquantopen openp openn clk vrefp vrefn oq0 oq1 oq2 oq3 oq4 oq5 oq6 oqb0 oqb1 oqb2

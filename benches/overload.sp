@@ -7,6 +7,7 @@
 .include circuits/quantizer.sp
 .include circuits/rotdsm.sp
 .include benches/rotdsm_fixture.inc
+.include benches/logic_reset.inc
 
 * Solver settings of the tone testbench.
 .option klu reltol=1e-3
@@ -17,6 +18,7 @@
 .param overload=0.3 amplitude=0.125 tone={3*fs/512} release={48*ts}
 
 Vvdd       vdd     0       {vdd}
+Vrstn      rstn_src 0      {vdd}                   $ RST_N high; the integrators start from reset by .ic, the logic resets them after an overload
 
 * input: common mode, overload step and tone in series on each side
 * The tone source holds its offset of -amplitude plus its value at 90

@@ -76,11 +76,11 @@ Vtest      test     0        0
 Xquant     vp vn clk vrefp vrefn q0 q1 q2 q3 q4 q5 q6 qb0 qb1 qb2 qb3 qb4 qb5 qb6
 +          d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 vdd vss quantizer
 Xdac1      inp inn vgp vgn hx1p hx1n test q0 q1 q2 q3 q4 q5 q6
-+          qb0 qb1 qb2 qb3 qb4 qb5 qb6 vrefp vrefn vdd vss input_network
++          qb0 qb1 qb2 qb3 qb4 qb5 qb6 vrefp vrefn 0 vdd vss input_network
 Xdac23     hx1p hx1n inp inn hvg2p hvg2n vp vn vp vn
 +          q0 q1 q2 q3 q4 q5 q6 qb0 qb1 qb2 qb3 qb4 qb5 qb6
 +          d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6
-+          vrefp vrefn vdd vss loop_network
++          vrefp vrefn 0 vdd vss loop_network
 
 * The comparators' latches are bistable; these starting values keep the
 * operating point away from their metastable balance.

@@ -1,7 +1,8 @@
 * ==============================================================================
 * rotdsm_fixture.inc        Sources and loads around the whole modulator
 * ==============================================================================
-* The including deck drives vdd, inp_src and inn_src.
+* The including deck drives vdd, inp_src and inn_src, and rst: either the
+* logic's gates of benches/logic_reset.inc from RST_N, or a held level.
 
 .param vcm=0.6 fs=64e6 ts={1/fs}
 
@@ -31,7 +32,7 @@ Rtest      test_src test   1k
 * ------------------------------------------------------------------------------
 * Modulator and logic load
 * ------------------------------------------------------------------------------
-Xdut       inp inn vrefp vrefn vcm ibias clk test q0 q1 q2 q3 q4 q5 q6 vdd 0 rotdsm
+Xdut       inp inn vrefp vrefn vcm ibias clk test rst q0 q1 q2 q3 q4 q5 q6 vdd 0 rotdsm
 Cq0        q0 0 8f
 Cq1        q1 0 8f
 Cq2        q2 0 8f

@@ -7,6 +7,7 @@
 .include circuits/quantizer.sp
 .include circuits/rotdsm.sp
 .include benches/rotdsm_fixture.inc
+.include benches/logic_reset.inc
 
 * KLU, a relaxed reltol and a 200 ps step limit cut the run time of the whole
 * modulator by three to five (16-clock trials at tt), with gear kept.
@@ -15,6 +16,8 @@
 .param offset=0.1
 
 Vvdd       vdd     0       pwl(0 0 100n {vdd})
+* RST_N is held low until 50 ns after the ramp, as a power-on reset would.
+Vrstn      rstn_src 0      pwl(0 0 150n 0 150.05n {vdd})
 Vinp       inp_src 0       {vcm+offset}
 Vinn       inn_src 0       {vcm-offset}
 

@@ -37,7 +37,7 @@ Rsourcen   sourcen  inn      50
 * Input network at DAC1 code 3, ideal virtual grounds
 * ------------------------------------------------------------------------------
 Xnetwork   inp inn vgp vgn x1p x1n test high high high low low low low
-+          low low low high high high high vrefp vrefn vdd vss input_network
++          low low low high high high high vrefp vrefn 0 vdd vss input_network
 Vgroundp   vgp      0        {vcm}
 Vgroundn   vgn      0        {vcm}
 Voutp      x1p      0        {vcm}

@@ -19,6 +19,8 @@
 .csparam settle={settle}
 
 Vvdd       vdd     0       {vdd}
+Vrst       rst_src 0       0                       $ the logic's reset low; the integrators start from reset by .ic
+Rrst       rst_src rst     1k
 Vinp       inp_src 0       sin({vcm} {amplitude} {tone} 0)
 Vinn       inn_src 0       sin({vcm} {-amplitude} {tone} 0)
 

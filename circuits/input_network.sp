@@ -2,7 +2,7 @@
 * input_network.sp        Input resistors, TEST short, DAC1 and C1
 * ==============================================================================
 .subckt input_network inp inn vgp vgn x1p x1n test
-+ q0 q1 q2 q3 q4 q5 q6 qb0 qb1 qb2 qb3 qb4 qb5 qb6 vrefp vrefn vdd vss
++ q0 q1 q2 q3 q4 q5 q6 qb0 qb1 qb2 qb3 qb4 qb5 qb6 vrefp vrefn rst vdd vss
 
 * ------------------------------------------------------------------------------
 * Input resistors
@@ -26,6 +26,15 @@ Xshortn    tapp     test     tapn     vss  sg13_lv_nmos w=200u  l=1u    ng=20   
 Xshortp    tapp     testb    tapn     vdd  sg13_lv_pmos w=40u   l=1u    ng=4    $ L rule; weak at 0.6 V, helps at fast
 Xtestbp    testb    test     vdd      vdd  sg13_lv_pmos w=2u    l=0.13u         $ static, drives 0.4 pF
 Xtestbn    testb    test     vss      vss  sg13_lv_nmos w=1u    l=0.13u         $ static, drives 0.4 pF
+
+* ------------------------------------------------------------------------------
+* Integrator reset
+* ------------------------------------------------------------------------------
+* rst (from the logic: RST_N low, or an overload) shorts C1 with opamp1 as a
+* follower. Both ends sit near the common mode, so an NMOS alone serves; L is
+* 0.5 um because short channels have the higher threshold in this kit.
+Xrstp      x1n      rst      vgp      vss  sg13_lv_nmos w=16u   l=0.5u  ng=2    $ about 0.6 k at slow_cold, C1 cleared in 2 clocks
+Xrstn      x1p      rst      vgn      vss  sg13_lv_nmos w=16u   l=0.5u  ng=2    $ about 0.6 k at slow_cold, C1 cleared in 2 clocks
 
 * ------------------------------------------------------------------------------
 * DAC1

@@ -3,7 +3,7 @@
 * ==============================================================================
 .subckt loop_network x1p x1n inp inn vg2p vg2n vp vn g1p g1n q0 q1 q2 q3 q4 q5 q6
 + qb0 qb1 qb2 qb3 qb4 qb5 qb6 d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6
-+ vrefp vrefn vdd vss
++ vrefp vrefn rst vdd vss
 
 * C2's bottom plates take vp and vn, and Ra takes g1p and g1n; the parent ties
 * them together, and g1_pole keeps them apart to open the G1 loop.
@@ -362,6 +362,16 @@ Xdac2sharedn_1 dac2sumn dac2sharedn_1 vss      rppd         w=0.5u l=91.40u     
 Xdac2sharedn_2 dac2sharedn_1 dac2sharedn_2 vss      rppd         w=0.5u l=91.40u        $ shared 46.6 k in 3, unit weight 1013 k
 Xdac2sharedn_3 dac2sharedn_2 vg2n     vss      rppd         w=0.5u l=91.40u        $ shared 46.6 k in 3, unit weight 1013 k
 XCWdac2n   dac2sumn vss               cparasitic   c=3f                   $ summing node routing
+
+* ------------------------------------------------------------------------------
+* Integrator reset
+* ------------------------------------------------------------------------------
+* rst shorts C2 and Cg with ota2 as a follower, together with C1 in
+* integrator1, so the loop restarts from rest after RST_N or an overload.
+Xrstc2p    vn       rst      vg2p     vss  sg13_lv_nmos w=2u    l=0.5u          $ about 5 k at slow_cold, C2 cleared in 1 clock
+Xrstc2n    vp       rst      vg2n     vss  sg13_lv_nmos w=2u    l=0.5u          $ about 5 k at slow_cold, C2 cleared in 1 clock
+Xrstcgp    gp       rst      vg2p     vss  sg13_lv_nmos w=2u    l=0.5u          $ about 5 k at slow_cold, Cg cleared in 1 clock
+Xrstcgn    gn       rst      vg2n     vss  sg13_lv_nmos w=2u    l=0.5u          $ about 5 k at slow_cold, Cg cleared in 1 clock
 
 * ------------------------------------------------------------------------------
 * Wire loads

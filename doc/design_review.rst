@@ -101,3 +101,68 @@ The plan was reviewed before circuit design by reviewers who had only the specif
      - Major
      - The frame is to carry a read/write bit, the window is updated only by a complete write, the result is latched when CS_N falls, and a valid bit is cleared when a test starts.
      - Pending: the logic is not built yet.
+
+2 Findings on the first transistor cut
+======================================
+
+The first whole-modulator cut was reviewed after it converted at tt. Two reviewers read every netlist and testbench, ran short block testbenches at tt and the slow corners, and rebuilt the loop in an independent state-space model from the committed component values. The table below keeps each finding in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - V1
+     - ota2 has almost no loop gain in band (-1.1 dB at 2 MHz at tt), and the loop model carried only a DC shortfall, so it missed 1 to 1.5 dB of SQNR.
+     - Major
+     - ota2_loop now also prints the loaded unity-gain frequency, the loaded DC gain, the loop gain at 2 MHz and wc, and the loop model carries ota2 as a transconductor with its measured gm, output conductance, capacitances and the two poles of its gm. A second ota2 cut at 717 MHz and 1.39 mA was built and the loop refitted to it (about 1 dB more in the model); on transistors that pair read 62.8 dB at tt against 67.7 dB for the first cut in its own loop, so the first cut stays. Its wc is 8.7 at tt and 6.9 at slow_hot, below the 8 that the revision asks at slow_hot.
+     - ``ota2_loop`` at every corner (design notes, Section 4); the tone runs of both pairs (design notes, Section 2, note 8); ``tests/model.test`` (the ideal-ota2 limit reproduces the coefficient model).
+   * - V2
+     - The synthesis pays for an NTF peak of 3 to 4 and gets the in-band attenuation of a peak-2.1 NTF.
+     - Major
+     - Refitted with the circuit model at slow_hot's ota2, weighting the first four pulse-response samples, then a search over RC scale and delay; a signal feedforward into VG2 (Cu from the same pin, Ru from the other). At nominal RC and 0.07 Ts the realised NTF (peak 2.66) reaches -54.0 dB in band against -53.8 dB for the ideal NTF of the same peak.
+     - ``make design`` (``doc/loop_design.txt``) and ``make sweep`` (``doc/loop_sweep.txt``), loop synthesis document, Sections 5 and 6.
+   * - V3
+     - Overload recovery was never tested, and the linear loop model runs away from a 0.25 V step.
+     - Major
+     - The ``overload`` bench with the project row ``overload_recovery`` (at most 64 clocks at tt and slow_hot). The amplifiers' own clipping recovered the design point in 101 clocks at tt and 36 at slow_hot, and the start from a supply ramp at fast fell into a full-scale limit cycle. The integrators now have NMOS reset switches across C1, C2 and Cg, driven by rst, which the logic raises for two clocks after eight full-scale codes in a row and holds while RST_N is low. The transistor benches carry that part of the logic as XSPICE gates until the logic is built. Recovery is now 5 clocks at tt and 9 at slow_hot.
+     - ``overload`` at tt and slow_hot and ``startup`` at every corner (schematic, integrator1 extracted; design notes, Section 8).
+   * - V4
+     - opamp1's phase margin at fast (56.5°) leaves no room for extraction against the 55° row.
+     - Medium
+     - Miller capacitors raised from 1.6 pF to 1.9 pF with the 650 Ω zero resistor kept; 63.3° at fast on the schematic.
+     - ``opamp1_loop`` at every corner, schematic and extracted (design notes, Sections 3 and 7).
+   * - V5
+     - ``g1_pole`` held v and VG2 with ideal sources, and the loop was fitted at a faster ota2 than measured.
+     - Medium
+     - ``g1_pole`` keeps the held-node fit and adds a second copy of the network with ota2 and the quantizer in place, which gives the in-loop pole. The refit takes ota2 and opamp1 as measured at slow_hot.
+     - ``g1_pole`` at every corner; loop synthesis document, Sections 5 and 7.
+   * - V6
+     - ``quantizer_delay`` drove v from an ideal 50 Ω source, whose tail after a -0.5 V step made comparator 3 decide wrong.
+     - Medium
+     - v is driven through ota2's closed-loop output resistance (1.5 kΩ per side) and loaded by the loop network; the source levels are trimmed until v meets each target at its edge; a +1 mV decision follows a -0.5 V one.
+     - ``quantizer_delay`` at slow_cold and slow_hot (1.96 and 1.94 ns, schematic; 1.85 and 1.82 ns after the large step).
+   * - V7
+     - The SNDR script left out band bins 0 and 1, and with them the slow leaks after the start.
+     - Medium
+     - The window-weighted mean is removed before the FFT and bin 1 counts as noise; a tone's side bin may not be bin 1.
+     - ``tests/spectrum.test`` (a bin-1 tone reads as noise, a large offset does not leak into bin 1).
+   * - V8
+     - The in-band floor between 0.6 and 1.5 MHz sits 10 to 17 dB above the loop model's, and 512-clock records cannot tell why.
+     - Major
+     - ``tone_long`` runs 2048-clock records (``make floor``) and prints the mean floor per bin from 0.6 to 1.5 MHz with the harmonics left out, hd2, hd3 and the reference ripple. On the refitted point the floor reads -84 to -85 dBc without mismatch in four runs, each with one change (a node shunt, reference decoupling, stiff references), against about -72 dBc in the first cut's mismatch samples; the band's noise is set by the rise toward the band edge, not by a floor.
+     - ``make floor`` (design notes, Section 9).
+   * - V9
+     - The model stacked the corner's RC shift onto the measured G1 pole.
+     - Medium
+     - The circuit model takes the component values, and its RC scale moves every resistor and passive capacitor once; no measured pole is scaled in it. The model bench, which divides the G1 pole measured at a corner by that corner's RC factor, comes with the SystemVerilog model.
+     - Pending in part: the model bench is not built yet.
+   * - V10
+     - A -6 dBFS tone at 1.875 MHz drives the loop into a full-scale limit cycle (32.6 dB at tt, ``tone_edge``, schematic).
+     - Blocking
+     - A signal feedforward from the input into VG2 (Cu from the same pin, Ru from the other) flattens the STF to the band edge, and the design point is judged by a model sweep of tone frequency from 94 kHz to 1.97 MHz from rest, over RC x0.75 to x1.35 and td 0.05 to 0.20 Ts (270 screens, none diverged; peak |v| reaches 0.29 V at RC x0.75 only). The project row ``tone_edge_sndr`` (at least 62 dB at tt) judges the transistors.
+     - ``make sweep`` (``doc/loop_sweep.txt``); ``tone_edge`` at tt, 66.3 dB (schematic, integrator1 extracted, no mismatch).

@@ -135,6 +135,9 @@ proc draw_input_network {{pins 1}} {
     lappend nsegments [dict create gen $nmos w 10 l 1 nf 20 regions $regions \
         gates [lrepeat 20 test]]
     lappend nsegments [dict create gen $nmos w 1 l 0.13 nf 1 regions {vss testb} gates {test}]
+    # integrator reset: C1 shorted from x1 to the virtual ground, one per side
+    lappend nsegments [dict create gen $nmos w 8 l 0.5 nf 2 regions {x1n vgp x1n} gates {rst rst}]
+    lappend nsegments [dict create gen $nmos w 8 l 0.5 nf 2 regions {x1p vgn x1p} gates {rst rst}]
     lappend psegments [dict create gen $pmos w 10 l 1 nf 4 \
         regions {tapp tapn tapp tapn tapp} gates [lrepeat 4 testb]]
     lappend psegments [dict create gen $pmos w 2 l 0.13 nf 1 regions {vdd testb} gates {test}]
@@ -189,7 +192,7 @@ proc draw_input_network {{pins 1}} {
     # --------------------------------------------------------------------------
     # Trunks
     # --------------------------------------------------------------------------
-    set nets {vss vdd vrefp vrefn test testb tapp tapn inp inn vgp vgn x1p x1n}
+    set nets {vss vdd vrefp vrefn test testb rst tapp tapn inp inn vgp vgn x1p x1n}
     foreach unit $order {lappend nets dac$unit}
     foreach k {0 1 2 3 4 5 6} {lappend nets q$k qb$k}
     set places {}
@@ -201,7 +204,7 @@ proc draw_input_network {{pins 1}} {
     lay::trunks $places [concat {nswitches pswitches array} $rows]
 
     if {$pins} {
-        foreach net {inp inn vgp vgn x1p x1n test vrefp vrefn vdd vss} {
+        foreach net {inp inn vgp vgn x1p x1n test rst vrefp vrefn vdd vss} {
             lay::pin $net
         }
         foreach k {0 1 2 3 4 5 6} {

@@ -29,7 +29,7 @@ proc draw_integrator1 {} {
     # Ports
     # --------------------------------------------------------------------------
     set ports {}
-    foreach net {inp inn x1p x1n test vrefp vrefn vdd vss} {
+    foreach net {inp inn x1p x1n test rst vrefp vrefn vdd vss} {
         lappend ports $net input_network $net
     }
     foreach k {0 1 2 3 4 5 6} {

@@ -24,6 +24,7 @@ The loop design is described in the loop synthesis document. The failures met on
 5. Fitted without a feedforward, every stable point had an STF of 1.4 to 2.4 at 1 to 2 MHz (model, ota2 at tt), so a -6 dBFS tone near the band edge asks for more than the DAC's full scale and overloads the quantizer (review V10). A capacitor Cu from the same pin and a resistor Ru from the other pin into VG2 flatten the STF to within 3 % of one up to 2 MHz.
 6. The refitted loop relies on ota2's measured speed. With an ideal ota2 the same coefficients overload the quantizer (peak |v| of 0.52 V, 18 % of clocks beyond 0.25 V, model at nominal RC). A redesigned ota2 therefore needs ota2_params rerun and the loop refitted with its figures before the two are combined.
 7. The committed point's linear model runs away on a DC step of 40 % of full scale from rest, since it has no amplifier limits, which is the overload of review V3 in the model. The model's DC tests use 20 % of full scale. The refitted point converts a 40 % step (Section 5 of the loop synthesis document).
+8. A second refit was made for ota2's second cut (717 MHz at tt, Section 4): the refit's coefficients diverged with that ota2 at RC x0.75 with a 0.2 Ts delay, since they had relied on ota2's lag. The new point (R2 44.0 kΩ, Cff 1.19 pF, Cg of 15 units, Ru 85.7 kΩ, DAC2 weight 846 kΩ, DAC3 weight 305 kΩ) read 67.9 dB at nominal RC and 63.2 dB at RC x1.22 in the model (8192 clocks, tt figures), about 1 dB above the committed point. On transistors (`tone`, no mismatch, integrator1 extracted, 32 + 512 clocks) the pair read 62.8, 61.9, 61.9 and 69.3 dB at tt, slow_cold, slow_hot and fast, against 67.7, 62.8, 62.3 and 69.6 dB for the committed point with the first cut, and 68.4 dB against 66.3 dB on `tone_edge` at tt. Its transistor record at tt lay 4 to 8 dB above the model's on the same start and record in every in-band group of bins (0.6 to 2 MHz), and 5 dB below the model's figure, where the committed point agrees with its model within 1 dB. The cause was not found in the time given. The committed point and ota2's first cut were kept, and the second refit is kept only in this note.
 
 ## 3 First integrator
 
@@ -41,36 +42,34 @@ The op-amp's white noise meets its budget (4.9 nV/√Hz at 2 MHz, tt), but 1/f n
 
 ## 4 Second integrator
 
-ota2 is a folded cascode with an NMOS input pair and continuous-time CMFB. The input pair was characterised at slow_cold before sizing: at L = 0.5 µm and gm/Id 14 it needs Vgs = 0.445 V at 5.8 µA/µm. The second cut raises the unity-gain frequency with the real load from 422 MHz to 717 MHz at tt. Each input device carries 440 µA at W = 100 µm, each cascode branch carries 185 µA, and the fixed top sources carry 60 % of the folding current with the CMFB trim sources carrying the rest. The tail keeps 0.175 V at slow_cold.
+ota2 is a folded cascode with an NMOS input pair and continuous-time CMFB. The input pair was characterised at slow_cold before sizing: at L = 0.5 µm and gm/Id 15 it needs Vgs = 0.43 V. Each input device carries 275 µA at W = 52 µm, each cascode branch 60 µA, and the fixed top sources carry the bulk of the folding current with the CMFB trim sources carrying the rest (0.81 mA in all at tt).
 
-The table below gives the figures of `ota2_loop` at each corner in the refitted loop network (schematic, no mismatch). The unity-gain frequency (`gbw_mhz`) is that of an open-loop copy of ota2 driving a copy of the network with its virtual grounds held, with the quantizer as load. The loop gain and margins are those of ota2 in integrator2 with C2 and G1 in place. gm, the output conductance and the capacitances are per side, from a third copy with v and VG2 held by sources, and do not depend on the network. beta is C2 over all the capacitance at VG2 at 3 MHz (C2, Cg, Cff, the feedforward, ota2's input and wiring), and wc = beta·2π·f_u/fs.
+The table below gives the figures of `ota2_loop` at each corner in the loop network of the design point (schematic, no mismatch, runs `signoff sim signoff/rotdsm.toml ota2_loop --corner C --samples 0`). The unity-gain frequency (`gbw_mhz`) is that of an open-loop copy of ota2 driving a copy of the network with its virtual grounds held, with the quantizer as load. The loop gain and margins are those of ota2 in integrator2 with C2 and G1 in place. gm, the output conductance and the capacitances are per side, from a third copy with v and VG2 held by sources, and do not depend on the network. beta is C2 over all the capacitance at VG2 at 3 MHz (C2, Cg, Cff, the feedforward, ota2's input and wiring), and wc = beta·2π·f_u/fs.
 
 | Figure | tt | slow_cold | slow_hot | fast |
 |---|---|---|---|---|
-| Unity-gain frequency, loaded | 717 MHz | 710 MHz | 562 MHz | 893 MHz |
-| Loaded DC gain | 41.2 dB | 41.0 dB | 38.7 dB | 42.5 dB |
-| Loop gain at 2 MHz | -3.8 dB | -1.4 dB | -3.4 dB | -5.5 dB |
-| Loop crossover | 238 MHz | 243 MHz | 185 MHz | 294 MHz |
-| Phase margin | 103.3° | 101.1° | 106.9° | 101.1° |
-| CM phase margin | 73.2° | 77.7° | 77.0° | 71.3° |
-| beta | 0.200 | 0.202 | 0.203 | 0.196 |
-| Closed-loop corner wc | 14.1 | 14.1 | 11.2 | 17.1 |
-| gm | 4.97 mS | 5.16 mS | 4.06 mS | 5.97 mS |
-| gm phase at -45° | 836 MHz | 851 MHz | 764 MHz | 905 MHz |
-| Output conductance | 15.9 µS | 20.1 µS | 21.9 µS | 13.9 µS |
-| Input capacitance | 396 fF | 396 fF | 379 fF | 418 fF |
-| Output capacitance | 119 fF | 121 fF | 128 fF | 115 fF |
-| Supply current | 1.39 mA | 1.30 mA | 1.35 mA | 1.44 mA |
-| Output common mode | 0.604 V | 0.591 V | 0.613 V | 0.599 V |
-| Tail voltage | 0.232 V | 0.174 V | 0.212 V | 0.255 V |
+| Unity-gain frequency, loaded | 422 MHz | 416 MHz | 329 MHz | 528 MHz |
+| Loaded DC gain | 38.0 dB | 38.6 dB | 36.3 dB | 39.0 dB |
+| Loop gain at 2 MHz | -7.0 dB | -4.1 dB | -6.1 dB | -9.0 dB |
+| Loop crossover | 128 MHz | 136 MHz | 95 MHz | 163 MHz |
+| Phase margin | 121.8° | 115.9° | 127.7° | 118.5° |
+| CM phase margin | 68.6° | 69.3° | 71.0° | 68.1° |
+| beta | 0.210 | 0.211 | 0.212 | 0.206 |
+| Closed-loop corner wc | 8.7 | 8.6 | 6.9 | 10.7 |
+| gm | 2.69 mS | 2.77 mS | 2.21 mS | 3.20 mS |
+| gm phase at -45° | 537 MHz | 547 MHz | 509 MHz | 561 MHz |
+| Output conductance | 6.0 µS | 7.3 µS | 8.7 µS | 5.1 µS |
+| Input capacitance | 241 fF | 242 fF | 226 fF | 258 fF |
+| Output capacitance | 61 fF | 62 fF | 65 fF | 59 fF |
+| Tail voltage | 0.226 V | 0.169 V | 0.205 V | 0.250 V |
 
-The refitted network loads v with about 36 kΩ, against 94 kΩ before, so the loaded gain is 4 dB lower than in the first network, where the same ota2 read 45.5 dB, +1.5 dB at 2 MHz, 111.9° and wc 12.0 at tt, and 42.2 dB, 115.5° and wc 9.5 at slow_hot. The first ota2 cut, read by the same bench in the first network, gave 422 MHz, 44.2 dB, -1.1 dB at 2 MHz, wc 7.4, gm 2.69 mS, 6.0 µS, 241 fF, 61 fF and 0.81 mA at tt, and 329 MHz, 41.6 dB, -1.4 dB, wc 5.8, gm 2.21 mS, 8.7 µS, 226 fF and 65 fF at slow_hot. Its differential margins read 126.7° to 141.6° and its CM margins 65.8° to 68.7° over the corners.
+wc stays below 8 at slow_hot (6.9). A second cut raised the unity-gain frequency to 717 MHz at tt (1.39 mA: input devices of 100 µm at 440 µA, cascode branches of 185 µA), with wc of 14.1, 14.1, 11.2 and 17.1 and phase margins of 101° to 107° over the corners in the same network. The loop was refitted to it (Section 2, note 8), and the pair converted worse on transistors than the first cut in its own loop, so the first cut is kept. The second cut is kept in the history of `circuits/ota2.sp`.
 
 ### 4.1 Reading the loop phase
 
 The differential loop gain has no DC path through C2 or G1, and below 0.2 MHz it is held near -29 dB by coupling through the references' 10 Ω source, which DAC2 and DAC3 share (with a 1 mΩ source it falls to -58 dB at 1 kHz). The C2 and G1 feedback rises at 40 dB per decade and cancels that term near 0.22 MHz, where |T| dips to -46 dB and the phase falls through -180° at 0.26 MHz with |T| = -36 dB. A sweep of 2000 points a decade shows the locus passing below the origin there, so the unwrapped phase keeps that turn. |T| then rises through 0 dB at 2.5 MHz (-300°), peaks at 2.5 dB, and falls through 0 dB at 82 MHz with -406° (first cut, tt). Because the turn happens where |T| is below 0.02, it does not encircle -1. The critical phase for the band where |T| ≥ 1 is -540°, and the margin is 134°, the figure that the fold of the crossover phase had given.
 
-The deck now reads the margin from the unwrapped phase with a shared control fragment (`benches/loop_margin.inc`, tested on loops of known margin). It takes the band that ends at the last 0 dB crossing, takes as critical phase the odd multiple of -180° just below the phase where that band starts, and reports the least distance above it anywhere in the band. A loop whose phase passes the critical phase while |T| ≥ 1 therefore reads negative, where the fold would read a large margin. The sweep has 100 points a decade, and a phase step of more than 45° between two points below the crossover stops the reading. With the second cut in the refitted network the band starts at 2.7 MHz (-258°, tt) and the crossover lies at 238 MHz with -437°, so the critical phase is again -540°.
+The deck now reads the margin from the unwrapped phase with a shared control fragment (`benches/loop_margin.inc`, tested on loops of known margin). It takes the band that ends at the last 0 dB crossing, takes as critical phase the odd multiple of -180° just below the phase where that band starts, and reports the least distance above it anywhere in the band. A loop whose phase passes the critical phase while |T| ≥ 1 therefore reads negative, where the fold would read a large margin. The sweep has 100 points a decade, and a phase step of more than 45° between two points below the crossover stops the reading. In the loop network of the design point the band starts at 4.1 MHz (tt) and the crossover lies at 128 MHz with -418°, so the critical phase is again -540°.
 
 The common-mode margin was read from out/(vcm - out) of a run driven from vcm, folded the same way. That ratio is not the CMFB's return ratio: the pairs' tail follows vcm, the outputs follow vcm with a gain of 1.08 at DC (second cut, tt), and the ratio starts at -180°. The deck now takes the return ratio as minus the product of the transfer from pctl to the outputs (vcm run) and the transfer from the outputs to pctl (a run with a common current into v). It reads 32 dB at DC for the first cut, where the old ratio read 23 dB, and margins 5° to 8° higher than the old figures.
 
@@ -82,11 +81,13 @@ The common-mode margin was read from out/(vcm - out) of a run driven from vcm, f
 4. The PMOS cascode entered triode at slow_hot with +150 mV of output swing, and was widened.
 5. g1_pole first read 2.38 at tt. DAC3 units of 140 kΩ and the summing node added 1.8 ns of distributed RC delay, which the fit from the switch nodes folds into the pole. Single rppd units of the full DAC2 and DAC3 weight (0.5 to 1.2 MΩ) would spread their current over several clock periods. Each DAC now feeds seven 35 kΩ units into a summing node that reaches its target through one shared resistor, so a unit weighs 7·Rshared + Runit and the delay falls to 0.35 ns (DAC3) and 1.35 ns (DAC2, six segments a unit).
 6. Every operating point with the real quantizer as load fell from Newton to gmin stepping, from singular matrices at the internal nodes of the poly resistors, and the latches sat near metastability. The testbenches set nodesets on the latches.
-7. The first cut passed only 74 % of the input pair's signal current to the output. Its cascode branches carried 60 µA (gm 0.87 mS) against 0.31 mS of conductance at the fold node, and it measured 2.69 mS against a device gm of 3.52 mS. The branches now carry 185 µA and pass 83 %.
-8. The first scaled cut (tail 870 µA, tops at their old share) left the output common mode at 0.42 V at tt and 0.15 V at slow_cold, because the trim sources reached their limit before the tops matched the tail and sinks. The fixed tops were cut to 60 % of the folding current and the trims widened to five times the CMFB diode.
-9. Sinks at L = 1 µm, mirrored from the L = 0.5 µm bias diode, carried 355 µA where 200 µA was meant. Every NMOS mirror keeps the diode's L.
-10. The same total width of fixed tops in 19 µm fingers in place of 12.4 µm fingers lowered the output common mode by 90 mV (0.51 V at tt), because the mirror ratio to the 13 µm bias diode follows the finger width too. The fingers stay at 12.4 µm.
-11. PMOS cascodes at L = 0.4 µm raised the loaded gain by 0.7 dB but added 18 fF at the output and cost 35 MHz. They stay at L = 0.3 µm, since gain above about 50 dB buys nothing and 45 dB is already above the first cut.
+Notes 7 to 11 were met on the second cut, which is not in the design (Section 4).
+
+7. The first cut passed only 74 % of the input pair's signal current to the output. Its cascode branches carried 60 µA (gm 0.87 mS) against 0.31 mS of conductance at the fold node, and it measured 2.69 mS against a device gm of 3.52 mS. The second cut's branches carry 185 µA and pass 83 %.
+8. The first scaled cut (tail 870 µA, tops at their old share) left the output common mode at 0.42 V at tt and 0.15 V at slow_cold, because the trim sources reached their limit before the tops matched the tail and sinks. The second cut's fixed tops were cut to 60 % of the folding current and the trims widened to five times the CMFB diode.
+9. Sinks at L = 1 µm, mirrored from the L = 0.5 µm bias diode, carried 355 µA where 200 µA was meant. Every NMOS mirror of the second cut keeps the diode's L.
+10. The same total width of fixed tops in 19 µm fingers in place of 12.4 µm fingers lowered the output common mode by 90 mV (0.51 V at tt), because the mirror ratio to the 13 µm bias diode follows the finger width too. The second cut's fingers stay at 12.4 µm.
+11. PMOS cascodes at L = 0.4 µm raised the loaded gain by 0.7 dB but added 18 fF at the output and cost 35 MHz. The second cut's stay at L = 0.3 µm, since gain above about 50 dB buys nothing and 45 dB is already above the first cut.
 
 ## 5 Quantizer
 
@@ -213,17 +214,39 @@ Two versions of the layout that differed only in the pitch of the capacitor buse
 11. With the capacitors split and the buses still at 1 µm pitch, vgp and vgn rose to 310 fF and 314 fF (154 fF between them) and x1p and x1n to 308 fF (127 fF between them), and the extracted phase margin at fast fell to 56.5° (CM 52.4°). The C1 buses now stand at 3.5 µm and the Miller buses at 2 µm, which brings the nodes back to the figures of Section 7.2 and the margin at fast to 58.1°.
 12. The planted Miller fault of the modulator configuration cut the capacitors in the opamp1 schematic only. Once opamp1 was simulated from its layout, the extracted netlist no longer saw the cut, so the fault could not move opamp1_phase_margin. The fault now sizes the Miller units at 11 µm (a fifth of the area) in both the schematic and the layout script, and its entry rebuilds the layout. On a copy of the project with it applied, `make layout` passed its checks and `opamp1_loop` at tt (extracted, no mismatch) read a phase margin of 17.5° and a CM margin of 18.9°.
 
-## 8 Overload recovery
+## 8 Overload recovery and reset
 
 The overload testbench (`overload`) drives the whole modulator from reset with +0.6 V differential, 120 % of full scale, through the 50 Ω sources for 48 clocks, then with the -6 dBFS tone of the tone testbench, switched on at its positive peak so that the input steps from +0.6 V to +0.25 V. Its figure is the number of clocks from the last code decided under overload (clock 48) to the last code of the last run of four full-scale codes (+7 or -7). A record that still ends in such a run, or is short or garbled, gives no figure. The project row `overload_recovery` allows 64 clocks at tt and slow_hot.
 
-The amplifiers' own clipping recovers the loop. During the overload ota2's output clips near ±0.57 V per side and x1 winds up by about 65 mV per clock. After the release the codes stay at +7 while x1 runs down, swing through one run of -7, sometimes a short run of +7, and then convert normally. The table below gives the runs (`signoff sim`, no mismatch, 304 clocks, today's loop with the second ota2, every block but integrator1 from its schematic). Clock numbers count from the start, and the release follows clock 48.
+With the first-cut loop network and ota2's second cut, the amplifiers' own clipping recovered the loop in 42 to 48 clocks at tt and slow_hot. During the overload ota2's output clips near ±0.57 V per side and x1 winds up by about 65 mV per clock, and after the release the codes stay at +7 while x1 runs down, swing through one run of -7 and then convert. The refitted design point does not recover so: the table below gives the runs (`signoff sim`, no mismatch, 304 clocks, integrator1 extracted, every other block from its schematic).
 
-| Corner | Integrator1 | Full-scale runs after the release | Recovery | CPU |
-|---|---|---|---|---|
-| tt | schematic | +7 to 79, -7 from 81 to 90, +7 from 92 to 94 | 42 clocks | 469 s |
-| slow_hot | schematic | +7 to 82, -7 from 83 to 96 | 48 clocks | 432 s |
-| tt | extracted | +7 to 80, -7 from 81 to 91, +7 from 93 to 96 | 48 clocks | 657 s |
-| slow_hot | extracted | +7 to 82, -7 from 83 to 96, +7 at 99 and 100 | 48 clocks | 681 s |
+| Loop | Corner | Recovery | CPU |
+|---|---|---|---|
+| design point, ota2's first cut, no reset | tt | 101 clocks | 1111 s |
+| design point, ota2's first cut, no reset | slow_hot | 36 clocks | 1052 s |
+| design point, ota2's second cut, no reset | tt | 102 clocks | 812 s |
+| design point, ota2's second cut, no reset | slow_hot | 42 clocks | 753 s |
+| design point, ota2's first cut, with reset | tt | 5 clocks | 1847 s |
+| design point, ota2's first cut, with reset | slow_hot | 9 clocks | 1749 s |
 
-No reset is needed for this loop. The refitted loop is judged again by the same row once it is in place.
+The start-up testbench showed the same at fast: from the supply ramp the loop fell into a full-scale limit cycle (runs of seven to ten +7 codes and three to five -7 codes, about 14 clocks a period) and never settled in the 3 µs run, with either loop point (2.72 µs and 3.03 µs read, both at the run's end). The loop has a second, large-signal state, and its amplifiers do not clip it out.
+
+Trials with ideal switches in scratch copies of the testbenches showed what must be reset. At the overload's release (ota2's second cut, tt), shorting C2 and Cg left 91 clocks and shorting C1 alone 92, while shorting C1, C2 and Cg for two clocks left none. From the supply ramp at fast, shorting all three until 200 ns settled the loop in 0.17 µs, while C2 and Cg alone (3.03 µs) or C1 alone (2.77 µs) did not.
+
+The integrators therefore have NMOS reset switches across C1 (16 µm, L = 0.5 µm a side, in input_network and drawn) and across C2 and Cg (2 µm each, in loop_network), driven by a new port rst. The logic raises rst for two clocks after eight full-scale codes in a row, registered on the falling CLK edge, and holds it while RST_N is low. Until the logic is built, `benches/logic_reset.inc` carries that part of it as XSPICE digital gates in the overload and start-up testbenches. The gates' events add about 60 % to a run's time points (a 51-clock tone at tt: 11908 against 7497), so the tone and DC testbenches hold rst low; in their runs at every corner no two full-scale codes follow each other. With the reset the start-up testbench, RST_N held low until 50 ns after the ramp, settles at fast in 0.125 µs (`startup`, fast, no mismatch).
+
+## 9 In-band floor on long records
+
+`tone_long` runs the tone testbench's -6 dBFS tone (12 cycles, 375 kHz) over 32 settling and 2048 recorded clocks, and `make floor` runs it once without mismatch and on two mismatch samples. Its post script gives the SNDR in 2 MHz (bins 1 to 64), the mean power per bin from bin 20 to bin 48 (0.625 MHz to 1.5 MHz, the range of review V8) against the tone with the harmonics' bins left out (floor_dbc), hd2 and hd3, and the peak-to-peak ripple across VREFP and VREFN. One run costs about 90 minutes of CPU.
+
+The first runs were made on the design point with ota2's second cut (tt, no mismatch, integrator1 extracted), one change at a time.
+
+| Run | Change | SNDR | Floor | hd2 | hd3 | Reference ripple |
+|---|---|---|---|---|---|---|
+| 1 | none | 63.5 dB | -85.1 dBc | -79.6 dBc | -78.4 dBc | 19.7 mV |
+| 2 | a 1 TΩ shunt at every node (KLU's singular DAC3 node) | 63.8 dB | -84.3 dBc | -84.9 dBc | -78.8 dBc | 19.7 mV |
+| 3 | 2 x 7.35 pF across VREFP and VREFN and 3.75 pF from each to VSS | 58.4 dB | -85.1 dBc | -80.6 dBc | -80.4 dBc | 7.3 mV |
+| 4 | references through 0.1 Ω in place of 10 Ω, with the shunt | 59.7 dB | -84.3 dBc | -82.0 dBc | -71.3 dBc | 0.2 mV |
+
+The floor between 0.6 and 1.5 MHz lies near -85 dBc per bin in every run, 13 dB below the -72 dBc of the first cut's mismatch samples, and does not follow the reference ripple. The SNDR moves by 5 dB between runs that leave the floor alone, since it is set by the noise that rises toward the band edge (bins 48 to 64), whose level changes from record to record. Decoupling the references is therefore not taken into the design; the capacitors' netlist of run 3 was a scratch file and is not kept.
+
