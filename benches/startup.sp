@@ -16,8 +16,10 @@
 .param offset=0.1
 
 Vvdd       vdd     0       pwl(0 0 100n {vdd})
-* RST_N is held low until 50 ns after the ramp, as a power-on reset would.
-Vrstn      rstn_src 0      pwl(0 0 150n 0 150.05n {vdd})
+* RST_N is held low until 300 ns after the ramp, as a power-on reset would.
+* Released 50 ns after the ramp, the loop rang through full-scale codes for
+* about 70 clocks at slow_cold; released 300 ns after, it settled at once.
+Vrstn      rstn_src 0      pwl(0 0 400n 0 400.05n {vdd})
 Vinp       inp_src 0       {vcm+offset}
 Vinn       inn_src 0       {vcm-offset}
 

@@ -30,7 +30,7 @@ The table below lists every row of the specification with its present figure and
 | tone_edge_sndr (project row) | ≥ 62 dB at tt | 66.3 dB | `tone_edge`, tt, `--samples 0` |
 | power | ≤ 7 mW | 3.02 mW (tt), 2.57 mW (slow_hot) | `tone`, as above |
 | overload_recovery (project row) | ≤ 64 clocks at tt and slow_hot | 5 clocks (tt), 9 clocks (slow_hot) | `overload`, `--samples 0` |
-| startup | ≤ 1 µs | 0.125 µs at fast | `startup`, fast, `--samples 0` |
+| startup | ≤ 1 µs | 0.469 µs at slow_cold, RST_N released 300 ns after the ramp | `startup`, slow_cold, `--samples 0` |
 | ota2_phase_margin | ≥ 55° | 121.9° (tt) | `ota2_loop`, tt |
 | ota2_cm_phase_margin | ≥ 45° | 68.5° (tt) | `ota2_loop`, tt |
 | opamp1_loop_gain | ≥ 40 dB | 48.9 dB (tt) | `opamp1_loop`, tt |

@@ -233,7 +233,16 @@ The start-up testbench showed the same at fast: from the supply ramp the loop fe
 
 Trials with ideal switches in scratch copies of the testbenches showed what must be reset. At the overload's release (ota2's second cut, tt), shorting C2 and Cg left 91 clocks and shorting C1 alone 92, while shorting C1, C2 and Cg for two clocks left none. From the supply ramp at fast, shorting all three until 200 ns settled the loop in 0.17 µs, while C2 and Cg alone (3.03 µs) or C1 alone (2.77 µs) did not.
 
-The integrators therefore have NMOS reset switches across C1 (16 µm, L = 0.5 µm a side, in input_network and drawn) and across C2 and Cg (2 µm each, in loop_network), driven by a new port rst. The logic raises rst for two clocks after eight full-scale codes in a row, registered on the falling CLK edge, and holds it while RST_N is low. Until the logic is built, `benches/logic_reset.inc` carries that part of it as XSPICE digital gates in the overload and start-up testbenches. The gates' events add about 60 % to a run's time points (a 51-clock tone at tt: 11908 against 7497), so the tone and DC testbenches hold rst low; in their runs at every corner no two full-scale codes follow each other. With the reset the start-up testbench, RST_N held low until 50 ns after the ramp, settles at fast in 0.125 µs (`startup`, fast, no mismatch).
+The integrators therefore have NMOS reset switches across C1 (16 µm, L = 0.5 µm a side, in input_network and drawn) and across C2 and Cg (2 µm each, in loop_network), driven by a new port rst. The logic raises rst for two clocks after eight full-scale codes in a row, registered on the falling CLK edge, and holds it while RST_N is low. Until the logic is built, `benches/logic_reset.inc` carries that part of it as XSPICE digital gates in the overload and start-up testbenches. The gates' events add about 60 % to a run's time points (a 51-clock tone at tt: 11908 against 7497), so the tone and DC testbenches hold rst low; in their runs at every corner no two full-scale codes follow each other. The start-up testbench holds RST_N low through the supply ramp. The table below gives its settling time for each release (`signoff sim`, no mismatch; the 150 ns row at tt, slow_cold and slow_hot comes from a sign-off run that was stopped after its start-up runs).
+
+| RST_N released at | tt | slow_cold | slow_hot | fast |
+|---|---|---|---|---|
+| 0 (high from the start) | | 0.734 µs | | 0.484 µs |
+| 100 ns (end of the ramp) | | 1.000 µs | | |
+| 150 ns | 0.109 µs | 1.234 µs | 0.547 µs | 0.125 µs |
+| 400 ns | | 0.469 µs | | |
+
+Released 50 ns after the ramp, the loop at slow_cold rang through runs of up to seven full-scale codes, one short of the detector's eight, for about 70 clocks, and at slow_hot for about 30. Released 300 ns after the ramp it settled at once at slow_cold. The release at 0 shows the detector alone catching the limit cycle at fast. The testbench releases RST_N at 400 ns, and the datasheet will ask for RST_N low until 300 ns after the supply is up.
 
 ## 9 In-band floor on long records
 
@@ -249,4 +258,24 @@ The first runs were made on the design point with ota2's second cut (tt, no mism
 | 4 | references through 0.1 Ω in place of 10 Ω, with the shunt | 59.7 dB | -84.3 dBc | -82.0 dBc | -71.3 dBc | 0.2 mV |
 
 The floor between 0.6 and 1.5 MHz lies near -85 dBc per bin in every run, 13 dB below the -72 dBc of the first cut's mismatch samples, and does not follow the reference ripple. The SNDR moves by 5 dB between runs that leave the floor alone, since it is set by the noise that rises toward the band edge (bins 48 to 64), whose level changes from record to record. Decoupling the references is therefore not taken into the design; the capacitors' netlist of run 3 was a scratch file and is not kept.
+
+## 10 Crossing corners
+
+Three crossings of the corners were run once outside the sign-off (`make crossings`, `benches/crossings.toml`, schematic with integrator1 extracted, no mismatch): slow_hot_fast_rc (ss, 1.08 V, 85 C, bcs passives: slow amplifiers in the fastest loop), fast_hot_low (ff, 1.08 V, 85 C, typical passives) and fast_cold_slow_rc (ff, 1.32 V, -20 C, wcs passives: fast amplifiers in the slowest loop). Each block's shortest bench ran at all three, and the whole-modulator tone at the first two.
+
+| Figure | slow_hot_fast_rc | fast_hot_low | fast_cold_slow_rc | Row |
+|---|---|---|---|---|
+| opamp1 loaded gain | 45.1 dB | 46.4 dB | 51.8 dB | at least 40 dB |
+| opamp1 phase margin | 65.9° | 69.5° | 60.3° | at least 55° |
+| opamp1 CM phase margin | 55.0° | 59.0° | 67.3° | at least 45° |
+| ota2 phase margin | 147.3° | 129.7° | 109.8° | at least 55° |
+| ota2 CM phase margin | 72.9° | 70.7° | 66.0° | at least 45° |
+| ota2 unity-gain frequency, wc | 372 MHz, 7.6 | 375 MHz, 7.7 | 467 MHz, 9.6 | |
+| quantizer_dac_delay | 2.13 ns | 1.55 ns | 1.32 ns | at most 2.5 ns (stated at the slow corners) |
+| enhancement_pole | 4.11 | 3.35 | 2.83 | at least 2.5 |
+| test_short_residual | 0.45 mV | 0.26 mV | 0.08 mV | at most 0.5 mV |
+
+Every block meets its rows at the crossings. The TEST short's residual at slow_hot_fast_rc, 0.45 mV, comes nearest its limit: its long-channel NMOS reads 105 Ω there.
+
+The whole-modulator tone (`tone`, 32 + 512 clocks, with the reset switches) read 62.3 dB and 2.57 mW at slow_hot_fast_rc and 65.6 dB and 2.93 mW at fast_hot_low, both above the 62 dB of transistor_sndr on a single record without mismatch. The slow amplifiers in the fastest loop come nearest the row, as slow_hot does in the sign-off's corners.
 

@@ -182,3 +182,13 @@ The band-edge tone (bin 15 of 512, 1.875 MHz) was run in the same way. The commi
 | Model, long record | circuit model, tt, 8192 clocks, tone in bin 240 (1.875 MHz) | 68.2 dB |
 
 The transistors meet the band-edge row (at least 62 dB) with the quantizer input inside its range in the model (peak |v| 0.198 V). Their in-band floor between bins 7 and 12 (0.9 to 1.5 MHz) lies 6 to 15 dB above the model's on the same record, which the linear model, whose only nonlinearity is the quantizer, cannot show.
+
+With the integrators' reset switches in place (design notes, Section 8) and opamp1 and input_network extracted, the same runs read as follows (`signoff sim`, no mismatch, 32 + 512 clocks; the first two columns carried the logic's XSPICE gates, which never raised rst).
+
+| Run | tt | slow_cold | slow_hot | fast |
+|---|---|---|---|---|
+| `tone`, with the reset switches | 64.7 dB, 3.02 mW | | 63.8 dB, 2.57 mW | |
+| `tone_edge`, with the reset switches | 66.3 dB | | | |
+| `tone`, before the reset switches | 67.7 dB | 62.8 dB, 2.32 mW | 62.3 dB, 2.57 mW | 69.6 dB, 3.54 mW |
+
+The tt record moved by 3 dB and the slow_hot record by 1.5 dB in opposite directions with the switches' few femtofarads, within the scatter of single 512-clock records.
