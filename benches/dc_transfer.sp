@@ -10,7 +10,10 @@
 
 * KLU, a relaxed reltol and a 200 ps step limit cut the run time of the whole
 * modulator by three to five (16-clock trials at tt), with gear kept.
-.option klu reltol=1e-3
+* A 1 Tohm shunt at every node: without it KLU met a singular matrix at the
+* internal node of a ladder resistor at slow_cold, and the run stopped with
+* 'timestep too small' at vrefp after 149 ns.
+.option klu reltol=1e-3 rshunt=1e12
 
 * 0.1 V per side is +0.2 V differential, 40 % of the 0.5 V peak
 .param offset=0.1

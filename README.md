@@ -22,29 +22,29 @@ INP/INN --Rin/2--+--Rin/2--+                 +--R2--+--------------------+
 
 ## 2 Results
 
-The table below lists every row of the specification with its present figure and the run that made it. Every transistor figure comes from ngspice on the hand-written netlists with estimated wire loads (schematic), except that opamp1 and input_network, which are drawn, run from their extracted layout wherever they appear. Records of 512 clocks scatter by about ±3 dB. Rows that are not met, or whose part is not built, stand in `signoff/pending` with their reason.
+The table below lists every row of the specification with its present figure and the run that made it. "Sign-off" marks figures from the `signoff run signoff/rotdsm.toml` of this design on a clean clone (no mismatch unless samples are named), and `signoff sim` marks single runs of one bench. Every transistor figure comes from ngspice on the hand-written netlists with estimated wire loads (schematic), except that opamp1 and input_network, which are drawn, run from their extracted layout wherever they appear. Records of 512 clocks scatter by about ±3 dB. Rows that are not met, or whose part is not built, stand in `signoff/pending` with their reason.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| transistor_sndr | ≥ 62 dB, mean of 4 | tt 64.7 dB, slow_hot 63.8 dB, one record each without mismatch | `tone`, `signoff sim --samples 0` |
-| tone_edge_sndr (project row) | ≥ 62 dB at tt | 66.3 dB | `tone_edge`, tt, `--samples 0` |
-| power | ≤ 7 mW | 3.02 mW (tt), 2.57 mW (slow_hot) | `tone`, as above |
-| overload_recovery (project row) | ≤ 64 clocks at tt and slow_hot | 5 clocks (tt), 9 clocks (slow_hot) | `overload`, `--samples 0` |
-| startup | ≤ 1 µs | 0.469 µs at slow_cold, RST_N released 300 ns after the ramp | `startup`, slow_cold, `--samples 0` |
-| ota2_phase_margin | ≥ 55° | 121.9° (tt) | `ota2_loop`, tt |
-| ota2_cm_phase_margin | ≥ 45° | 68.5° (tt) | `ota2_loop`, tt |
-| opamp1_loop_gain | ≥ 40 dB | 48.9 dB (tt) | `opamp1_loop`, tt |
-| opamp1_phase_margin | ≥ 55° | 66.8° (tt) | `opamp1_loop`, tt |
-| opamp1_cm_phase_margin | ≥ 45° | 58.6° (tt) | `opamp1_loop`, tt |
-| enhancement_pole | ≥ 2.5 | 3.38 (tt) | `g1_pole`, tt |
-| test_short_residual (project row) | ≤ 0.5 mV | 0.17 mV (tt) | `test_short`, tt |
-| quantizer_dac_delay | ≤ 2.5 ns | see the sign-off run | `quantizer_delay`, slow_cold and slow_hot |
-| input_offset | ≤ 8 mV, \|mean\| + 3σ | see the sign-off run | `offset`, tt, 30 samples, extracted |
-| dc_transfer | within ±1 % FS | see the sign-off run | `dc_transfer`, four corners |
+| transistor_sndr | ≥ 62 dB, mean of 4 | 63.6 dB (61.2, 63.9, 64.0, 65.2) | `tone`, tt, 4 mismatch samples, sign-off |
+| power | ≤ 7 mW | 2.99 to 3.06 mW | `tone`, tt, 4 mismatch samples, sign-off |
+| tone_edge_sndr (project row) | ≥ 62 dB at tt | 66.3 dB | `tone_edge`, tt, `signoff sim` |
+| overload_recovery (project row) | ≤ 64 clocks | 5 clocks (tt), 9 clocks (slow_hot) | `overload`, `signoff sim` |
+| startup | ≤ 1 µs | 0.391 µs (tt, slow_hot, fast) to 0.469 µs (slow_cold), RST_N released 300 ns after the ramp | `startup`, four corners, sign-off |
+| opamp1_loop_gain | ≥ 40 dB | 46.3 dB (slow_hot) to 50.8 dB (fast) | `opamp1_loop`, four corners, sign-off |
+| opamp1_phase_margin | ≥ 55° | 61.7° (fast) to 71.8° (slow_hot) | `opamp1_loop`, four corners, sign-off |
+| opamp1_cm_phase_margin | ≥ 45° | 53.5° (fast) to 66.0° (slow_cold) | `opamp1_loop`, four corners, sign-off |
+| ota2_phase_margin | ≥ 55° | 116.0° (slow_cold) to 127.7° (slow_hot) | `ota2_loop`, four corners, sign-off |
+| ota2_cm_phase_margin | ≥ 45° | 68.1° (fast) to 71.0° (slow_hot) | `ota2_loop`, four corners, sign-off |
+| quantizer_dac_delay | ≤ 2.5 ns | 2.29 ns (slow_cold), 2.24 ns (slow_hot) | `quantizer_delay`, sign-off |
+| enhancement_pole | ≥ 2.5 | 2.78 (slow_hot) to 4.17 (fast) | `g1_pole`, four corners, sign-off |
+| input_offset | ≤ 8 mV, \|mean\| + 3σ | 3.74 mV; 3.34 mV in integrator1's own sign-off | `offset`, tt, 30 samples, sign-off |
+| dc_transfer | within ±1 % FS | 0.07 % FS (tt), 0.18 % FS (slow_cold, slow_hot, fast) | `dc_transfer`, four corners, `signoff sim` with the node shunt |
+| test_short_residual (project row) | ≤ 0.5 mV | 0.10 mV (fast) to 0.37 mV (slow_hot) | `test_short`, four corners, sign-off |
 | sndr, sndr_rc, test_mode_offset, model_agreement | | not built | the SystemVerilog model comes later |
 | logic_bench, logic_reset, flow_slack, flow_violations | | not built | the logic and its flow come later |
 
-Every row is run at every corner of the specification by `signoff run signoff/rotdsm.toml`, and `signoff run signoff/integrator1.toml` judges the drawn first integrator alone (DRC, LVS and the extracted offset).
+In the sign-off run, `dc_transfer` at slow_cold stopped at 149 ns with 'timestep too small' at VREFP after a singular matrix at the internal node of a ladder resistor. Its deck now carries the 1 TΩ node shunt of the long-record deck, and `dc_transfer` alone then read 0.07 % FS (tt) and 0.18 % FS (slow_cold, slow_hot, fast) with `signoff sim`; the whole sign-off run was not repeated after that change. `signoff run signoff/integrator1.toml` passes DRC, LVS and the extracted offset (SIGNOFF PASS).
 
 ## 3 Ports
 
@@ -78,6 +78,8 @@ The project needs these tools on the path: `signoff` (the sign-off command), ngs
 | `make crossings` | runs the block benches at the crossing corners of `benches/crossings.toml`, and the tone at two of them |
 
 `make test` is the test command, and `.ci/run` calls it on a clean clone.
+
+Integration: hold RST_N low until at least 300 ns after VDD is within its range. While RST_N is low the logic holds the integrators in reset, and it resets them for two clocks after eight full-scale codes in a row, which an input beyond full scale can cause.
 
 ## 5 Files
 

@@ -107,7 +107,8 @@ In the same runs, the quantizer's thresholds move by 9 to 11 mV at ±214 mV for 
 1. The operating point of the whole modulator leaves x1 at a rail, and the loop then spends about 55 clocks in overload before it converts. The first tone run measured 54.6 dB over a record that still held that transient. The tone and DC testbenches now start the integrators from reset with initial conditions on their nodes, as the behavioural model does, and the startup testbench covers the start from a supply ramp.
 2. With the configuration's reltol of 1e-4 and the default solver, the whole modulator cost about 11 s of CPU per clock, and one run stopped with "timestep too small" at 0.5 µs. KLU, reltol = 1e-3 and a 200 ps step limit in the whole-modulator testbenches bring it to about 2.7 s per clock (24 minutes for the 544-clock tone run at tt).
 3. The DAC switch sizes first planned for DAC1 measured 2.8 % of a unit at slow_cold and were enlarged, so the q and qb drivers were enlarged to match.
-4. The whole modulator on transistors converts, but below the transistor_sndr row. Two attempts are recorded, both `tone` at tt without mismatch, schematic, 512-clock records.
+4. With the reset switches in place, `dc_transfer` at slow_cold stopped at 149 ns with 'timestep too small' at VREFP, after KLU met a singular matrix at the internal node of a ladder resistor (sign-off run of the design with the start-up hold). The deck now carries the 1 TΩ shunt at every node that the long-record deck already had, and reads 0.07 % FS at tt and 0.18 % FS at slow_cold, slow_hot and fast (`signoff sim`, no mismatch).
+5. The first cut converted on transistors, but below the transistor_sndr row. Two attempts are recorded, both `tone` at tt without mismatch, schematic, 512-clock records.
 
 | Attempt | Change | SNDR | Power |
 |---|---|---|---|
@@ -115,6 +116,8 @@ In the same runs, the quantizer's thresholds move by 9 to 11 mV at ±214 mV for 
 | 2 | coefficients fitted again with ota2's measured corner (wc = 10) and DAC2's delay (td2 = 0.09 Ts): R2 86.4 kΩ, Cff 2.06 pF, Ru2 427 kΩ | 57.2 dB | 3.01 mW |
 
 With the four mismatch samples of the sign-off run, the second point reads 59.1, 61.1, 58.5 and 57.4 dB at tt, 59.0 dB on average. The model gives about 62.6 dB at the second point with ota2 as measured, so about 5 dB is lost in the circuit beyond ota2's gain and bandwidth. In the output spectrum the noise is well shaped up to about 1.4 MHz and rises towards the band edge. Candidates not yet checked are the comparator kickback into v, the distributed delay of the DAC1 units (0.53 ns at slow_cold, over its 0.4 ns budget), the folded phase of the ota2 loop reading, and opamp1's finite bandwidth, which the model leaves out.
+
+The refitted loop (loop synthesis document, Sections 5 to 7) meets the row: 63.6 dB mean of four mismatch samples at tt (61.2, 63.9, 64.0 and 65.2 dB, sign-off run with integrator1 extracted).
 
 ## 7 First integrator layout
 
@@ -240,9 +243,9 @@ The integrators therefore have NMOS reset switches across C1 (16 µm, L = 0.5 µ
 | 0 (high from the start) | | 0.734 µs | | 0.484 µs |
 | 100 ns (end of the ramp) | | 1.000 µs | | |
 | 150 ns | 0.109 µs | 1.234 µs | 0.547 µs | 0.125 µs |
-| 400 ns | | 0.469 µs | | |
+| 400 ns | 0.391 µs | 0.469 µs | 0.391 µs | 0.391 µs |
 
-Released 50 ns after the ramp, the loop at slow_cold rang through runs of up to seven full-scale codes, one short of the detector's eight, for about 70 clocks, and at slow_hot for about 30. Released 300 ns after the ramp it settled at once at slow_cold. The release at 0 shows the detector alone catching the limit cycle at fast. The testbench releases RST_N at 400 ns, and the datasheet will ask for RST_N low until 300 ns after the supply is up.
+Released 50 ns after the ramp, the loop at slow_cold rang through runs of up to seven full-scale codes, one short of the detector's eight, for about 70 clocks, and at slow_hot for about 30. Released 300 ns after the ramp it settled at once at slow_cold. The release at 0 shows the detector alone catching the limit cycle at fast. The testbench releases RST_N at 400 ns, and the README's integration notes ask for RST_N low until 300 ns after the supply is up.
 
 ## 9 In-band floor on long records
 
@@ -258,6 +261,8 @@ The first runs were made on the design point with ota2's second cut (tt, no mism
 | 4 | references through 0.1 Ω in place of 10 Ω, with the shunt | 59.7 dB | -84.3 dBc | -82.0 dBc | -71.3 dBc | 0.2 mV |
 
 The floor between 0.6 and 1.5 MHz lies near -85 dBc per bin in every run, 13 dB below the -72 dBc of the first cut's mismatch samples, and does not follow the reference ripple. The SNDR moves by 5 dB between runs that leave the floor alone, since it is set by the noise that rises toward the band edge (bins 48 to 64), whose level changes from record to record. Decoupling the references is therefore not taken into the design; the capacitors' netlist of run 3 was a scratch file and is not kept.
+
+`make floor` was started on the committed circuit (ota2's first cut, with the reset switches) and stopped after about 100 minutes of CPU a run, before its records ended, to free the cores for the sign-off run, so no long record of the committed circuit, and none with mismatch, is on record yet.
 
 ## 10 Crossing corners
 
