@@ -89,13 +89,7 @@ proc floor::log_figure {text name} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set folder [bitstream::run_folder]
     set supply [bitstream::run_supply]
-    set log [file join $folder run.log]
-    if {![file exists $log]} {
-        error "tone_long: $log is missing"
-    }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
+    set text [bitstream::run_log $folder tone_long]
     set settle [floor::log_figure $text settle_clocks]
     if {![string is integer -strict $settle] || $settle < 0} {
         error "tone_long: settle_clocks '$settle' is not a count"

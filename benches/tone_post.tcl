@@ -21,15 +21,9 @@ set result [spectrum::sndr [lrange $levels 33 544] $tone_bin 16]
 puts [format "sndr_db = %.2f" [dict get $result sndr_db]]
 
 # supply current from the deck's own line in the log
-set log [file join $folder run.log]
-if {![file exists $log]} {
-    error "tone: $log is missing"
-}
-set handle [open $log r]
-set text [read $handle]
-close $handle
+set text [bitstream::run_log $folder tone]
 if {![regexp -line {^supply_ma = ([-0-9.eE+]+)$} $text -> supply_ma]} {
-    error "tone: no supply current in $log"
+    error "tone: no supply current in [file join $folder run.log]"
 }
 puts [format "power_mw = %.3f" [expr {$supply_ma * $supply}]]
 

@@ -106,6 +106,18 @@ proc bitstream::run_supply {} {
     return $supply
 }
 
+# Text of the run's ngspice log; a missing log is an error naming the bench.
+proc bitstream::run_log {folder bench} {
+    set log [file join $folder run.log]
+    if {![file exists $log]} {
+        error "$bench: $log is missing"
+    }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # Prints cpu_s from the run's ngspice log when the log carries it.
 proc bitstream::print_cpu {folder} {
     set seconds [analysis_seconds [file join $folder run.log]]

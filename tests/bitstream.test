@@ -99,3 +99,11 @@ harness::test "bitstream: garbled supply fails" {
     array set env $saved
     set failed
 } 1
+
+# ------------------------------------------------------------------------------
+# Run logs
+# ------------------------------------------------------------------------------
+harness::test "bitstream: a missing run log fails and names the bench" {
+    catch {bitstream::run_log [file join $cases no_such_folder] tone} message
+    string match "tone: *run.log is missing" $message
+} 1
