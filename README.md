@@ -22,13 +22,13 @@ INP/INN --Rin/2--+--Rin/2--+                 +--R2--+--------------------+
 
 ## 2 Results
 
-The table below lists every row of the specification with its present figure and the run that made it. "Sign-off" marks figures from the `signoff run signoff/rotdsm.toml` of this design on a clean clone (no mismatch unless samples are named), and `signoff sim` marks single runs of one bench. Every transistor figure comes from ngspice on the hand-written netlists with estimated wire loads (schematic), except that opamp1 and input_network, which are drawn, run from their extracted layout wherever they appear. Records of 512 clocks scatter by about ±3 dB. Rows that are not met, or whose part is not built, stand in `signoff/pending` with their reason.
+The table below lists every row of the specification with its present figure and the run that made it. "Sign-off" marks figures from one `signoff run signoff/rotdsm.toml` on a clean clone of this design, made before the `dc_transfer` deck took its node shunt and before the tone post scripts shared their log reader (no mismatch unless samples are named), and `signoff sim` marks single runs of one bench. Every transistor figure comes from ngspice on the hand-written netlists with estimated wire loads (schematic), except that opamp1 and input_network, which are drawn, run from their extracted layout wherever they appear. Records of 512 clocks scatter by about ±3 dB. Rows that are not met, or whose part is not built, stand in `signoff/pending` with their reason.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | transistor_sndr | ≥ 62 dB, mean of 4 | 63.6 dB (61.2, 63.9, 64.0, 65.2) | `tone`, tt, 4 mismatch samples, sign-off |
 | power | ≤ 7 mW | 2.99 to 3.06 mW | `tone`, tt, 4 mismatch samples, sign-off |
-| tone_edge_sndr (project row) | ≥ 62 dB at tt | 66.3 dB | `tone_edge`, tt, `signoff sim` |
+| tone_edge_sndr (project row) | ≥ 62 dB at tt | 66.5 dB | `tone_edge`, tt, sign-off |
 | overload_recovery (project row) | ≤ 64 clocks | 5 clocks (tt), 9 clocks (slow_hot) | `overload`, `signoff sim` |
 | startup | ≤ 1 µs | 0.391 µs (tt, slow_hot, fast) to 0.469 µs (slow_cold), RST_N released 300 ns after the ramp | `startup`, four corners, sign-off |
 | opamp1_loop_gain | ≥ 40 dB | 46.3 dB (slow_hot) to 50.8 dB (fast) | `opamp1_loop`, four corners, sign-off |
