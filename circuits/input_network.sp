@@ -33,8 +33,8 @@ Xtestbn    testb    test     vss      vss  sg13_lv_nmos w=1u    l=0.13u         
 * rst (from the logic: RST_N low, or an overload) shorts C1 with opamp1 as a
 * follower. Both ends sit near the common mode, so an NMOS alone serves; L is
 * 0.5 um because short channels have the higher threshold in this kit.
-Xrstp      x1n      rst      vgp      vss  sg13_lv_nmos w=16u   l=0.5u  ng=2    $ about 0.6 k at slow_cold, C1 cleared in 2 clocks
-Xrstn      x1p      rst      vgn      vss  sg13_lv_nmos w=16u   l=0.5u  ng=2    $ about 0.6 k at slow_cold, C1 cleared in 2 clocks
+Xrstp      x1n      rst      vgp      vss  sg13_lv_nmos w=16u   l=0.5u  ng=2    $ about 0.6 k at slow_cold (scaled from the TEST short), C1 cleared in 2 clocks
+Xrstn      x1p      rst      vgn      vss  sg13_lv_nmos w=16u   l=0.5u  ng=2    $ about 0.6 k at slow_cold (scaled from the TEST short), C1 cleared in 2 clocks
 
 * ------------------------------------------------------------------------------
 * DAC1

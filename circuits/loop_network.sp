@@ -368,10 +368,10 @@ XCWdac2n   dac2sumn vss               cparasitic   c=3f                   $ summ
 * ------------------------------------------------------------------------------
 * rst shorts C2 and Cg with ota2 as a follower, together with C1 in
 * integrator1, so the loop restarts from rest after RST_N or an overload.
-Xrstc2p    vn       rst      vg2p     vss  sg13_lv_nmos w=2u    l=0.5u          $ about 5 k at slow_cold, C2 cleared in 1 clock
-Xrstc2n    vp       rst      vg2n     vss  sg13_lv_nmos w=2u    l=0.5u          $ about 5 k at slow_cold, C2 cleared in 1 clock
-Xrstcgp    gp       rst      vg2p     vss  sg13_lv_nmos w=2u    l=0.5u          $ about 5 k at slow_cold, Cg cleared in 1 clock
-Xrstcgn    gn       rst      vg2n     vss  sg13_lv_nmos w=2u    l=0.5u          $ about 5 k at slow_cold, Cg cleared in 1 clock
+Xrstc2p    vn       rst      vg2p     vss  sg13_lv_nmos w=2u    l=0.5u          $ about 5 k at slow_cold (scaled from the TEST short), C2 cleared in 1 clock
+Xrstc2n    vp       rst      vg2n     vss  sg13_lv_nmos w=2u    l=0.5u          $ about 5 k at slow_cold (scaled from the TEST short), C2 cleared in 1 clock
+Xrstcgp    gp       rst      vg2p     vss  sg13_lv_nmos w=2u    l=0.5u          $ about 5 k at slow_cold (scaled from the TEST short), Cg cleared in 1 clock
+Xrstcgn    gn       rst      vg2n     vss  sg13_lv_nmos w=2u    l=0.5u          $ about 5 k at slow_cold (scaled from the TEST short), Cg cleared in 1 clock
 
 * ------------------------------------------------------------------------------
 * Wire loads
