@@ -1,13 +1,31 @@
 # ==============================================================================
-# all.tcl        Runs every test file of the project
+# all.tcl        Runs every test file of the project under tcltest
 # ==============================================================================
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tests harness.tcl]
+package require tcltest 2.5
 
-foreach file [lsort [glob -directory [file join $root tests] *.test]] {
-    if {[catch {source $file} message]} {
-        incr harness::failed
-        lappend harness::failures "[file tail $file]: $message"
+namespace eval all {
+    variable here   [file dirname [file normalize [info script]]]
+    variable passed 0
+    variable failed 0
+}
+tcltest::configure {*}$argv
+
+# Each file's counts are read as its cleanupTests starts, before they are
+# cleared, and a file that stops with an error counts as one failure.
+proc all::tally {args} {
+    variable passed
+    variable failed
+    incr passed $::tcltest::numTests(Passed)
+    incr failed $::tcltest::numTests(Failed)
+}
+trace add execution ::tcltest::cleanupTests enter all::tally
+
+foreach all::file [lsort [glob -directory $all::here *.test]] {
+    if {[catch {uplevel #0 [list source $all::file]} all::message]} {
+        puts "FAIL [file tail $all::file]: $all::message"
+        incr all::failed
     }
 }
-exit [expr {[harness::report] ? 0 : 1}]
+
+puts "$all::passed passed, $all::failed failed"
+exit [expr {$all::failed == 0 ? 0 : 1}]

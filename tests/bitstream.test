@@ -1,6 +1,7 @@
 # ==============================================================================
 # bitstream.test        Reading, levels, means and settling of outputs
 # ==============================================================================
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root scripts bitstream.tcl]
 
 set cases [file join $root tests cases]
@@ -8,80 +9,80 @@ set cases [file join $root tests cases]
 # ------------------------------------------------------------------------------
 # Levels and means
 # ------------------------------------------------------------------------------
-harness::test "bitstream: thermometer rows to levels" {
+test bitstream-1 "bitstream: thermometer rows to levels" {
     bitstream::levels [bitstream::read_table [file join $cases levels.txt]] 1.2
 } {7 -7 -1 1}
 
-harness::test "bitstream: threshold follows the supply" {
+test bitstream-2 "bitstream: threshold follows the supply" {
     bitstream::levels [bitstream::read_table [file join $cases levels.txt]] 2.5
 } {-7 -7 -7 -7}
 
-harness::test "bitstream: mean of levels in volts" {
+test bitstream-3 "bitstream: mean of levels in volts" {
     format %.6f [bitstream::mean_volts {7 7 -7 1} 0.5]
 } 0.142857
 
-harness::test "bitstream: negative mean keeps its sign" {
+test bitstream-4 "bitstream: negative mean keeps its sign" {
     format %.6f [bitstream::mean_volts {-7 -7 7 -1} 0.5]
 } -0.142857
 
-harness::test "bitstream: column by name" {
+test bitstream-5 "bitstream: column by name" {
     bitstream::column [bitstream::read_table [file join $cases levels.txt]] v(q3)
 } {1.200000e+00 1.000000e-03 2.000000e-02 1.190000e+00}
 
-harness::test "bitstream: analysis time from the log" {
+test bitstream-6 "bitstream: analysis time from the log" {
     bitstream::analysis_seconds [file join $cases ngspice_rusage.log]
 } 612.5
 
 # ------------------------------------------------------------------------------
 # Settling
 # ------------------------------------------------------------------------------
-harness::test "bitstream: settles after a start-up run" {
+test bitstream-7 "bitstream: settles after a start-up run" {
     bitstream::settle_index {-7 -7 -7 -7 3 3 3 3 3 3 3 3} 3 0.5 4
 } 4
 
-harness::test "bitstream: a late excursion moves the settling point" {
+test bitstream-8 "bitstream: a late excursion moves the settling point" {
     bitstream::settle_index {3 3 3 3 3 3 -7 3 3 3 3 3 3 3} 3 0.5 4
 } 7
 
-harness::test "bitstream: an early excursion does not" {
+test bitstream-9 "bitstream: an early excursion does not" {
     bitstream::settle_index {3 -7 3 3 3 3 3 3 3 3 3 3 3 3} 3 0.5 4
 } 2
 
-harness::test "bitstream: never settled" {
+test bitstream-10 "bitstream: never settled" {
     bitstream::settle_index {3 3 3 3 3 3 3 3 -7 -7 -7 -7} 3 0.5 4
 } -1
 
 # ------------------------------------------------------------------------------
 # Bad files
 # ------------------------------------------------------------------------------
-harness::test "bitstream: missing file fails" {
-    harness::fails {bitstream::read_table [file join $cases absent.txt]}
+test bitstream-11 "bitstream: missing file fails" {
+    fails {bitstream::read_table [file join $cases absent.txt]}
 } 1
 
-harness::test "bitstream: garbled number fails" {
-    harness::fails {bitstream::read_table [file join $cases garbled.txt]}
+test bitstream-12 "bitstream: garbled number fails" {
+    fails {bitstream::read_table [file join $cases garbled.txt]}
 } 1
 
-harness::test "bitstream: short row fails" {
-    harness::fails {bitstream::read_table [file join $cases short_row.txt]}
+test bitstream-13 "bitstream: short row fails" {
+    fails {bitstream::read_table [file join $cases short_row.txt]}
 } 1
 
-harness::test "bitstream: NaN fails" {
-    harness::fails {bitstream::read_table [file join $cases nan.txt]}
+test bitstream-14 "bitstream: NaN fails" {
+    fails {bitstream::read_table [file join $cases nan.txt]}
 } 1
 
-harness::test "bitstream: missing bit column fails" {
-    harness::fails {bitstream::levels [bitstream::read_table [file join $cases no_q3.txt]] 1.2}
+test bitstream-15 "bitstream: missing bit column fails" {
+    fails {bitstream::levels [bitstream::read_table [file join $cases no_q3.txt]] 1.2}
 } 1
 
-harness::test "bitstream: empty mean fails" {
-    harness::fails {bitstream::mean_volts {} 0.5}
+test bitstream-16 "bitstream: empty mean fails" {
+    fails {bitstream::mean_volts {} 0.5}
 } 1
 
 # ------------------------------------------------------------------------------
 # Run folder and supply
 # ------------------------------------------------------------------------------
-harness::test "bitstream: supply from the environment" {
+test bitstream-17 "bitstream: supply from the environment" {
     set saved [array get env SIGNOFF_VDD]
     set env(SIGNOFF_VDD) 1.08
     set supply [bitstream::run_supply]
@@ -91,10 +92,10 @@ harness::test "bitstream: supply from the environment" {
     list $supply $default
 } {1.08 1.2}
 
-harness::test "bitstream: garbled supply fails" {
+test bitstream-18 "bitstream: garbled supply fails" {
     set saved [array get env SIGNOFF_VDD]
     set env(SIGNOFF_VDD) 1,2
-    set failed [harness::fails {bitstream::run_supply}]
+    set failed [fails {bitstream::run_supply}]
     unset env(SIGNOFF_VDD)
     array set env $saved
     set failed
@@ -103,7 +104,9 @@ harness::test "bitstream: garbled supply fails" {
 # ------------------------------------------------------------------------------
 # Run logs
 # ------------------------------------------------------------------------------
-harness::test "bitstream: a missing run log fails and names the bench" {
+test bitstream-19 "bitstream: a missing run log fails and names the bench" {
     catch {bitstream::run_log [file join $cases no_such_folder] tone} message
     string match "tone: *run.log is missing" $message
 } 1
+
+cleanupTests

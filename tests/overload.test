@@ -1,6 +1,7 @@
 # ==============================================================================
 # overload.test        Recovery count of the overload testbench
 # ==============================================================================
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root benches overload_post.tcl]
 
 # A record of 305 codes: full scale up to and including clock saturated_to,
@@ -29,59 +30,59 @@ proc recovery {levels} {
 # ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
-harness::test "overload: saturated 12 clocks past the release" {
+test overload-1 "overload: saturated 12 clocks past the release" {
     recovery [overload_record 60]
 } 12
 
-harness::test "overload: negative full scale counts the same" {
+test overload-2 "overload: negative full scale counts the same" {
     recovery [overload_record 60 -1]
 } 12
 
-harness::test "overload: a later run of four sets the count" {
+test overload-3 "overload: a later run of four sets the count" {
     recovery [overload_record 60 1 {100 -7 101 -7 102 -7 103 -7}]
 } 55
 
-harness::test "overload: full scale of either sign makes a run" {
+test overload-4 "overload: full scale of either sign makes a run" {
     recovery [overload_record 60 1 {100 7 101 -7 102 7 103 -7}]
 } 55
 
-harness::test "overload: a run of three is not overload" {
+test overload-5 "overload: a run of three is not overload" {
     recovery [overload_record 60 1 {100 7 101 7 102 7}]
 } 12
 
-harness::test "overload: recovered before the release reads zero" {
+test overload-6 "overload: recovered before the release reads zero" {
     recovery [overload_record 30]
 } 0
 
-harness::test "overload: no full scale at all reads zero" {
+test overload-7 "overload: no full scale at all reads zero" {
     recovery [overload_record -1]
 } 0
 
 # ------------------------------------------------------------------------------
 # Records that must fail
 # ------------------------------------------------------------------------------
-harness::test "overload: a record that never recovers fails" {
-    harness::fails {recovery [overload_record 304]}
+test overload-8 "overload: a record that never recovers fails" {
+    fails {recovery [overload_record 304]}
 } 1
 
-harness::test "overload: a record ending in a full-scale run fails" {
-    harness::fails {recovery [overload_record 60 1 {300 -7 301 -7 302 -7 303 -7 304 -7}]}
+test overload-9 "overload: a record ending in a full-scale run fails" {
+    fails {recovery [overload_record 60 1 {300 -7 301 -7 302 -7 303 -7 304 -7}]}
 } 1
 
-harness::test "overload: a short record fails" {
-    harness::fails {recovery [lrange [overload_record 60] 0 150]}
+test overload-10 "overload: a short record fails" {
+    fails {recovery [lrange [overload_record 60] 0 150]}
 } 1
 
-harness::test "overload: an even code fails" {
-    harness::fails {recovery [overload_record 60 1 {200 2}]}
+test overload-11 "overload: an even code fails" {
+    fails {recovery [overload_record 60 1 {200 2}]}
 } 1
 
-harness::test "overload: a code beyond full scale fails" {
-    harness::fails {recovery [overload_record 60 1 {200 9}]}
+test overload-12 "overload: a code beyond full scale fails" {
+    fails {recovery [overload_record 60 1 {200 9}]}
 } 1
 
-harness::test "overload: a garbled code fails" {
-    harness::fails {recovery [overload_record 60 1 {200 x}]}
+test overload-13 "overload: a garbled code fails" {
+    fails {recovery [overload_record 60 1 {200 x}]}
 } 1
 
 # ------------------------------------------------------------------------------
@@ -116,14 +117,16 @@ proc overload_post_run {levels} {
     return $output
 }
 
-harness::test "overload: post script prints the count" {
+test overload-14 "overload: post script prints the count" {
     overload_post_run [overload_record 60]
 } {recovery_clocks = 12}
 
-harness::test "overload: post script fails on a short run" {
-    harness::fails {overload_post_run [lrange [overload_record 60] 0 199]}
+test overload-15 "overload: post script fails on a short run" {
+    fails {overload_post_run [lrange [overload_record 60] 0 199]}
 } 1
 
-harness::test "overload: post script fails on a missing record" {
-    harness::fails {exec env SIGNOFF_DIR=/nonexistent tclsh [file join $root benches overload_post.tcl]}
+test overload-16 "overload: post script fails on a missing record" {
+    fails {exec env SIGNOFF_DIR=/nonexistent tclsh [file join $root benches overload_post.tcl]}
 } 1
+
+cleanupTests
