@@ -48,7 +48,7 @@ module rotdsm_model #(parameter string PARAMETERS = "model.params") (
     // Loop state
     // --------------------------------------------------------------------------
     state_t     state;
-    logic [6:0] bits_before, bits_after;
+    logic [6:0] bits_after;
     real        dac1_before, dac1_after, dac2_before, dac2_after, dac3_before, dac3_after;
     real        dac1, dac2, dac3;
     real        u_start, u_slope;
@@ -282,8 +282,11 @@ module rotdsm_model #(parameter string PARAMETERS = "model.params") (
         solve_held = '{'{c_g / det, cg / det}, '{cg / det, c_vg / det}};
     endtask
 
+    // ==========================================================================
+    // Noise
+    // ==========================================================================
+    // splitmix64 of the seed, so that small seeds give unrelated streams
     function automatic void seed_noise();
-        // splitmix64 of the seed, so that small seeds give unrelated streams
         longint unsigned z = longint'(seed) + 64'h9E3779B97F4A7C15;
         z = (z ^ (z >> 30)) * 64'hBF58476D1CE4E5B9;
         z = (z ^ (z >> 27)) * 64'h94D049BB133111EB;
@@ -291,9 +294,6 @@ module rotdsm_model #(parameter string PARAMETERS = "model.params") (
         if (noise_state == 0) noise_state = 64'h1;
     endfunction
 
-    // ==========================================================================
-    // Noise
-    // ==========================================================================
     // xorshift64* and Box-Muller, so the draws repeat run to run
     function automatic real uniform();
         longint unsigned x = noise_state;
@@ -430,7 +430,6 @@ module rotdsm_model #(parameter string PARAMETERS = "model.params") (
         v_sampled  = state[V];
         x1_sampled = state[X1];
         for (int k = 0; k < UNITS; k++) bits[k] = state[V] > thresholds[k];
-        bits_before = bits_after;
         bits_after  = bits;
         dac1_before = dac1_after;
         dac2_before = dac2_after;

@@ -133,6 +133,7 @@ proc model::write_parameters {parameters path comment} {
 #   rtl/rotdsm_logic.sv) into folder/obj from scratch, and returns the binary.
 proc model::build {folder {logic ""}} {
     variable root
+    set folder [file normalize $folder]
     if {$logic eq ""} { set logic [file join $root rtl rotdsm_logic.sv] }
     set sources [list [file join $root model rotdsm_model.sv] [file join $root model model_run.sv] $logic]
     foreach source $sources {
@@ -176,6 +177,7 @@ proc model::build {folder {logic ""}} {
 # Returns a dict: run, lines ({q code v x1 rst} a clock), offset_word,
 # valid, pass.
 proc model::run {folder parameters vectors kind comment} {
+    set folder [file normalize $folder]
     set binary [file join $folder obj Vmodel_run]
     if {![file executable $binary]} {
         error "model: no model binary in $folder, model::build makes it"
@@ -403,7 +405,7 @@ proc model::sweep {folder params_path} {
     lappend lines "SNDR in 2 MHz (dB) against the RC scale and ota2's gm (its GBW moves with gm)."
     lappend lines "Tone at -6 dBFS in bin $tone_bin of $tone_clocks recorded clocks ([format %.0f [expr {$tone_bin * [dict get $parameters fs] / $tone_clocks / 1e3}]] kHz),"
     lappend lines "$tone_settle settling clocks from rest, parameters of $name,"
-    lappend lines "noise [format %.1f [expr {[dict get $parameters noise_v_rthz] * 1e9}]] nV/rtHz at the input (an estimate from .noise), seed [dict get $parameters seed]."
+    lappend lines "input noise [format %.1f [expr {[dict get $parameters noise_v_rthz] * 1e9}]] nV/rtHz, an estimate from .noise as that file gives it, seed [dict get $parameters seed]."
     lappend lines ""
     set header [format "  %-8s" "RC"]
     foreach step $gm_steps { append header [format " %8s" [format "gm %+d%%" $step]] }
