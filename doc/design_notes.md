@@ -284,3 +284,56 @@ Every block meets its rows at the crossings. The TEST short's residual at slow_h
 
 The whole-modulator tone (`tone`, 32 + 512 clocks, with the reset switches) read 62.3 dB and 2.57 mW at slow_hot_fast_rc and 65.6 dB and 2.93 mW at fast_hot_low, both above the 62 dB of transistor_sndr on a single record without mismatch. The slow amplifiers in the fastest loop come nearest the row, as slow_hot does in the sign-off's corners.
 
+
+## 11 Behavioural model
+
+`model/rotdsm_model.sv` is a real-number SystemVerilog model of the loop as `scripts/loop.tcl` describes it, one side of the differential circuit in differential volts. Each line of its `slope` function is one node equation of the loop synthesis document (Section 2): opamp1 as one pole into x1, the node currents at vg1, VG2, v and g, and ota2 as a transconductor with its output conductance and the two poles of its gm driving the real admittances at VG2, v and g. The input feedforward through Cu and Ru, and DAC1, DAC2 and DAC3 as Thevenin sources of their own unit weights, enter the same equations. DAC1 switches at td, DAC3 at td + td3 and DAC2 at 0.5 Ts + td2. Every resistor and passive capacitor is scaled by the square root of `rc`. The capacitance matrix of VG2, v and g is inverted once at start-up, together with the smaller one that is left while v is held at its swing. The parameters come from one file in the format of the model parameter interface, and the model stops with `$fatal` on a missing, repeated, unknown, garbled or non-finite entry. `model/nominal.params` holds the schematic's nominal values with the amplifier figures at tt (opamp1 at 48.9 dB and 181 MHz with the design point's network, loop synthesis document, Section 7).
+
+The state is advanced by a fixed fourth-order Runge-Kutta step of Ts/128, and a step that would straddle a DAC edge is split there. The fastest mode of the node equations lies at 180/Ts at nominal RC and at 187/Ts at RC x0.65 with gm +30 %, from ota2's gm poles against the node capacitances, so 64 steps a clock (h·λ = 2.9) would lie outside the step's stability limit of 2.78, and 128 steps give 1.46. x1 is held at ±swing1_v and v at ±swing2_v while the amplifier drives outward. While rst is high, switches of 600 Ω across C1 and 5 kΩ across C2 and Cg, the estimates of the netlists, discharge the integrators. The quantizer decides on the rising edge. vin and TEST are taken there once a clock, the offset and the noise are added, and the input is interpolated linearly over the next period, so it arrives one clock late and Cu sees a continuous signal. rst is taken at both edges, so the reset switches act half a clock after the logic's falling-edge change.
+
+`model/model_run.sv` drives the model and `rtl/rotdsm_logic.sv` from one vector file (vin, TEST and RST_N low, one line a clock) and writes one line a clock (Q, the logic's code, v and x1 at the rising edge, the logic's rst). `scripts/model.tcl` holds the procedures below, which the model bench calls.
+
+| Procedure | Does |
+|---|---|
+| `model::read_parameters path` | reads and checks a parameter file, returns a dict |
+| `model::build folder` | verilates and compiles the runner, the model and the logic into `folder/obj`, from scratch every time, and fails if a makefile or the environment sets -march |
+| `model::tone folder params_path ?options?` | -6 dBFS tone in bin 97 of 16384 clocks (379 kHz), RST_N low for the first clock, 256 settling clocks; returns codes, sndr_db (2 MHz band, bin 1 counted as noise), peaks and overload counts; options -rc, -set, -level_dbfs, -bin, -clocks, -settle, -reset, -phase |
+| `model::test_word folder params_path` | TEST high from clock 4 for 64 + 4096 clocks and 128 more, returns the logic's offset word in mV |
+| `model::dc_mean folder params_path level clocks` | DC input of level volts, 32 settling clocks, mean of Q in volts over clocks |
+
+One build takes 11 s of wall time with two compile jobs (17 s of CPU). One tone run of 16641 clocks takes 0.3 s in the binary and 1.1 s with its vector files and the SNDR.
+
+### 11.1 Noise
+
+The input noise is white, of density `noise_v_rthz`, and is an estimate from `.noise`, since the transient devices are silent. One sample is drawn a clock with rms N·√(fs/2) from a xorshift64* generator seeded from `seed` and a Box-Muller step, so the interpolated input carries a one-sided density N in band and a run repeats exactly. With 1 µV/√Hz the model reads 41.7 dB against the 41.9 dB that the density gives over 2 MHz for a -6 dBFS tone. The nominal 29.9 nV/√Hz is a hand estimate, not a run: the `.noise` estimate of opamp1 alone (7.5 nV/√Hz over the band, Section 3) doubled by its noise gain of 2, with the thermal noise of Rin and of the DAC1 units (18.3 nV/√Hz each at 27 C). At each corner the model bench takes it from `.noise` of integrator1.
+
+### 11.2 Agreement with the Tcl model
+
+The model was compared with `loop::circuit_run` at the nominal parameters without noise (`tests/model_sv.test`). No record below reached either swing. The table lists the comparisons.
+
+| Comparison | SystemVerilog model | Tcl model |
+|---|---|---|
+| v at each of 64 clocks, 0.1 V DC from rest, nominal | within 5·10⁻⁸ V, the resolution of the output file | |
+| the same with unequal DAC1 units, RC x1.3 and gm -20 % | within 5·10⁻⁸ V | |
+| mean SNDR of 8 tone phases, -6 dBFS, 379 kHz, 16384 clocks | 66.74 dB | 66.82 dB |
+| tone amplitude at 1.875 MHz, same record | 0.9996 of the Tcl model's | |
+| mean of Q at +40 % of full scale (0.2 V), 32 + 256 clocks, with noise | 0.19866 V | |
+| offset word for +3.00 mV and -1.70 mV, with noise | +2.96 mV and -1.67 mV | |
+
+The DC gain of the input is 10 kΩ / 10.05 kΩ with the 50 Ω source, so 0.2 V is expected to read 0.19900 V and the two offsets +2.985 mV and -1.692 mV. The single records of the tone scatter as shown below (same phases in both, no noise).
+
+| Tone phase (rad) | 0.0 | 0.7 | 1.4 | 2.1 | 2.8 | 3.5 | 4.2 | 4.9 |
+|---|---|---|---|---|---|---|---|---|
+| SystemVerilog model | 67.51 | 66.39 | 67.08 | 67.20 | 66.02 | 66.58 | 67.13 | 66.01 |
+| Tcl model | 65.76 | 67.18 | 66.79 | 67.61 | 66.35 | 66.29 | 67.01 | 67.56 |
+
+### 11.3 Sweeps
+
+`make rc_sweep` writes `doc/model_sweep.txt` from the model at `model/nominal.params` (tt figures, noise included, 16384 clocks). None of the 119 points from RC x0.65 to x1.45 and gm -30 % to +30 % failed: no overload reset, and the lowest SNDR is 59.5 dB at RC x1.45 with gm -30 %. At nominal gm the model reads 66.1 dB at RC x1.00, 67.3 dB at x0.85 and 63.9 dB at x1.15. SNDR rises with gm everywhere above RC x0.70, by 4 to 6 dB from -30 % to +30 %. Against the input level it rises from 12.8 dB at -60 dBFS to 66.1 dB at -6 dBFS. At 0 dBFS the loop overloads, 6017 of the record's codes are at full scale and the logic's overload reset is high for 1530 clocks, so the record reads 16.3 dB. Single runs of the same tone at -5 to -1 dBFS (outside the sweep) read 66.8 to 71.0 dB without a reset, so the loop converts up to at least -1 dBFS. These are model figures at the tt parameters only, and no corner's parameters were swept.
+
+### 11.4 Failures met
+
+1. Eight noiseless records of the -6 dBFS tone at different phases differed from the Tcl model's by up to 1.75 dB, two of them by more than 1 dB. Without noise each model locks into a periodic orbit of its own, and the inputs part in the first clock (held and interpolated against an exact sinusoid). The test now compares the mean of the eight phases, which agree within 0.08 dB, and holds each record within 2.5 dB.
+2. A model with the sign of Cu's current flipped still read within 1 dB of the Tcl model on the 379 kHz tone (66.7 dB against 67.4 dB), so the SNDR comparison alone does not see the feedforward. The band-edge tone's amplitude moved by 10.7 % with that fault, and its comparison within 1 % is now a test.
+3. A tone started with RST_N low in its first clock holds the integrators over that period, so its record is not the Tcl model's start from rest. The comparisons start without the reset (`-reset 0`), and the runs of the model bench keep it, since the logic needs it.
+4. A relative run folder broke every run after the build, because the runner starts the binary from the run's own folder. The procedures now take the folder as an absolute path.
