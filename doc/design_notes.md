@@ -287,7 +287,7 @@ The whole-modulator tone (`tone`, 32 + 512 clocks, with the reset switches) read
 
 ## 11 Behavioural model
 
-`model/rotdsm_model.sv` is a real-number SystemVerilog model of the loop as `scripts/loop.tcl` describes it, one side of the differential circuit in differential volts. Each line of its `slope` function is one node equation of the loop synthesis document (Section 2): opamp1 as one pole into x1, the node currents at vg1, VG2, v and g, and ota2 as a transconductor with its output conductance and the two poles of its gm driving the real admittances at VG2, v and g. The input feedforward through Cu and Ru, and DAC1, DAC2 and DAC3 as Thevenin sources of their own unit weights, enter the same equations. DAC1 switches at td, DAC3 at td + td3 and DAC2 at 0.5 Ts + td2. Every resistor and passive capacitor is scaled by the square root of `rc`. The capacitance matrix of VG2, v and g is inverted once at start-up, together with the smaller one that is left while v is held at its swing. The parameters come from one file in the format of the model parameter interface, and the model stops with `$fatal` on a missing, repeated, unknown, garbled or non-finite entry. `model/nominal.params` holds the schematic's nominal values with the amplifier figures at tt (opamp1 at 48.9 dB and 181 MHz with the design point's network, loop synthesis document, Section 7).
+`model/rotdsm_model.sv` is a real-number SystemVerilog model of the loop as `scripts/loop.tcl` describes it, one side of the differential circuit in differential volts. Its `slope` function holds the node equations of the loop synthesis document (Section 2), one for each node: opamp1 as one pole into x1, the node currents at vg1, VG2, v and g, and ota2 as a transconductor with its output conductance and the two poles of its gm driving the real admittances at VG2, v and g. The input feedforward through Cu and Ru, and DAC1, DAC2 and DAC3 as Thevenin sources of their own unit weights, enter the same equations. DAC1 switches at td, DAC3 at td + td3 and DAC2 at 0.5 Ts + td2. Every resistor and passive capacitor is scaled by the square root of `rc`. The capacitance matrix of VG2, v and g is inverted once at start-up, together with the smaller one that is left while v is held at its swing. The parameters come from one file in the format of the model parameter interface, and the model stops with `$fatal` on a missing, repeated, unknown, garbled or non-finite entry. `model/nominal.params` holds the schematic's nominal values with the amplifier figures at tt (opamp1 at 48.9 dB and 181 MHz with the design point's network, loop synthesis document, Section 7).
 
 The state is advanced by a fixed fourth-order Runge-Kutta step of Ts/128, and a step that would straddle a DAC edge is split there. The fastest mode of the node equations lies at 180/Ts at nominal RC and at 187/Ts at RC x0.65 with gm +30 %, from ota2's gm poles against the node capacitances, so 64 steps a clock (h·λ = 2.9) would lie outside the step's stability limit of 2.78, and 128 steps give 1.46. x1 is held at ±swing1_v and v at ±swing2_v while the amplifier drives outward. While rst is high, switches of 600 Ω across C1 and 5 kΩ across C2 and Cg, the estimates of the netlists, discharge the integrators. The quantizer decides on the rising edge. vin and TEST are taken there once a clock, the offset and the noise are added, and the input is interpolated linearly over the next period, so it arrives one clock late and Cu sees a continuous signal. rst is taken at both edges, so the reset switches act half a clock after the logic's falling-edge change.
 
@@ -329,7 +329,7 @@ The DC gain of the input is 10 kΩ / 10.05 kΩ with the 50 Ω source, so 0.2 V i
 
 ### 11.3 Sweeps
 
-`make rc_sweep` writes `doc/model_sweep.txt` from the model at `model/nominal.params` (tt figures, noise included, 16384 clocks). None of the 119 points from RC x0.65 to x1.45 and gm -30 % to +30 % failed: no overload reset, and the lowest SNDR is 59.5 dB at RC x1.45 with gm -30 %. At nominal gm the model reads 66.1 dB at RC x1.00, 67.3 dB at x0.85 and 63.9 dB at x1.15. SNDR rises with gm everywhere above RC x0.70, by 4 to 6 dB from -30 % to +30 %. Against the input level it rises from 12.8 dB at -60 dBFS to 66.1 dB at -6 dBFS. At 0 dBFS the loop overloads, 6017 of the record's codes are at full scale and the logic's overload reset is high for 1530 clocks, so the record reads 16.3 dB. Single runs of the same tone at -5 to -1 dBFS (outside the sweep) read 66.8 to 71.0 dB without a reset, so the loop converts up to at least -1 dBFS. These are model figures at the tt parameters only, and no corner's parameters were swept.
+`make rc_sweep` writes `doc/model_sweep.txt` from the model at `model/nominal.params` (tt figures, noise included, 16384 clocks). None of the 119 points from RC x0.65 to x1.45 and gm -30 % to +30 % failed (an overload reset, or SNDR under 56 dB), and the lowest SNDR is 59.5 dB at RC x1.45 with gm -30 %. At nominal gm the model reads 66.1 dB at RC x1.00, 67.3 dB at x0.85 and 63.9 dB at x1.15. From gm -30 % to +30 % SNDR rises by 2.0 to 5.8 dB at every RC scale, and neighbouring points scatter by about 1 dB. Against the input level it rises from 12.8 dB at -60 dBFS to 66.1 dB at -6 dBFS. At 0 dBFS the loop overloads, 6017 of the record's codes are at full scale and the logic's overload reset is high for 1530 clocks, so the record reads 16.3 dB. Single runs of the same tone at -5 to -1 dBFS (outside the sweep) read 66.8 to 71.0 dB without a reset, so the loop converts up to at least -1 dBFS. These are model figures at the tt parameters only, and no corner's parameters were swept.
 
 ### 11.4 Failures met
 
