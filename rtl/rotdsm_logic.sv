@@ -89,7 +89,7 @@ module rotdsm_logic #(parameter int FULL_SCALE_UV = 500000) (
     logic [1:0] reset_sync;
     logic       reset_n;
 
-    always_ff @(negedge clk or negedge rst_n)
+    always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) reset_sync <= 2'b00;
         else        reset_sync <= {reset_sync[0], 1'b1};
 
@@ -98,6 +98,9 @@ module rotdsm_logic #(parameter int FULL_SCALE_UV = 500000) (
     // -------------------------------------------------------------------------
     // Code register
     // -------------------------------------------------------------------------
+    // Q is registered on the falling edge, midway through its valid window.
+    // Only this register and the overload reset use that edge, so the rest
+    // of the logic, on the rising edge, needs no inverted clock.
     logic [2:0] ones;
     logic [2:0] ones_count;
 
@@ -150,7 +153,7 @@ module rotdsm_logic #(parameter int FULL_SCALE_UV = 500000) (
     logic [2:0] select_sync;
     logic [1:0] sdi_sync;
 
-    always_ff @(negedge clk or negedge reset_n)
+    always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             test_sync   <= 3'b000;
             sclk_sync   <= 3'b000;
@@ -214,7 +217,7 @@ module rotdsm_logic #(parameter int FULL_SCALE_UV = 500000) (
                        : whole < WORD_MIN ? 16'sh8000
                        : whole[15:0];
 
-    always_ff @(negedge clk or negedge reset_n)
+    always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             running     <= 1'b0;
             step        <= '0;
@@ -261,7 +264,7 @@ module rotdsm_logic #(parameter int FULL_SCALE_UV = 500000) (
     logic        write;
     logic        serial_out;
 
-    always_ff @(negedge clk or negedge reset_n)
+    always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             shift       <= '0;
             bit_count   <= '0;

@@ -16,9 +16,10 @@ module logic_bench #(parameter string PARAMETERS = "model.params");
     localparam longint SCALE         = 7 * 4096 * 10;
     localparam int     TOLERANCE_UV  = 1000;
 
-    // Falling edges counted from the first one that samples TEST high
-    localparam int FIRST_CODE = 67;
-    localparam int LAST_CODE  = 4162;
+    // Rising edges counted from the first one that samples TEST high; the
+    // code summed at an edge is the one registered on the falling edge before.
+    localparam int FIRST_CODE = 68;
+    localparam int LAST_CODE  = 4163;
     localparam int DONE_EDGE  = 4165;
 
     localparam int WORD_MAX = 32767;
@@ -256,8 +257,8 @@ module logic_bench #(parameter string PARAMETERS = "model.params");
         #1.0;
         test = 1'b1;
         for (int edge_count = 1; edge_count <= DONE_EDGE; edge_count++) begin
-            @(negedge clk);
             @(posedge clk);
+            #1.0;
             if (edge_count >= FIRST_CODE && edge_count <= LAST_CODE) sum += longint'(code);
             if (edge_count == 3 && dut.valid !== 1'b0)
                 fail("valid did not clear as the test started");
@@ -286,9 +287,11 @@ module logic_bench #(parameter string PARAMETERS = "model.params");
     endtask
 
     task automatic reset_logic();
+        #2.0;
         rst_n    = 1'b0;
         checking = 1'b1;
         repeat (8) @(posedge clk);
+        #2.0;
         rst_n = 1'b1;
         repeat (8) @(posedge clk);
     endtask
