@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tone test unit signoff layout png design sweep crossings floor clean
+.PHONY: all tone test unit signoff layout png design sweep crossings floor logic flow clean
 
 # ------------------------------------------------------------------------------
 # Main job: whole modulator at tt
@@ -86,6 +86,15 @@ floor: layout
 	    --at settle=$(FLOOR_SETTLE) --out build/floor/nominal
 	$(SIGNOFF) sim signoff/rotdsm.toml tone_long --corner tt --samples 2 -j 2 \
 	    --at settle=$(FLOOR_SETTLE) --out build/floor/mismatch
+
+# ------------------------------------------------------------------------------
+# Logic: testbench around the model and reset test, then the OpenROAD flow
+# ------------------------------------------------------------------------------
+logic:
+	$(SIGNOFF) sim signoff/rotdsm.toml logic --out build/logic
+
+flow:
+	$(SIGNOFF) sim signoff/rotdsm.toml flow --out build/flow
 
 clean:
 	rm -rf build
