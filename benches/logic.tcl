@@ -109,7 +109,7 @@ proc logic::main {} {
 
     # Verilator testbench
     set binary [file join $folder verilator Vlogic_bench]
-    run $folder verilator.log verilator --binary --timing -j 2 -Wno-ZERODLY \
+    run $folder verilator.log verilator --binary --timing -j 2 -Wno-ZERODLY --timescale 1ns/1ps \
         --top-module logic_bench -Mdir [file join $folder verilator] \
         -MAKEFLAGS "OBJCACHE=" -y [file join $root model] \
         [file join $root tests logic logic_bench.sv] \
@@ -128,7 +128,7 @@ proc logic::main {} {
         set run_folder [file join $folder $name]
         file mkdir $run_folder
         write_file [file join $run_folder model.params] \
-            [with_offset $parameters [expr {$offset_uv * 1e-6}]]
+            "# Copy of model/nominal.params with offset_v set by the logic testbench\n[with_offset $parameters [expr {$offset_uv * 1e-6}]]"
         set arguments [list +case=$sequence +offset_uv=$offset_uv]
         switch -- $pass {
             first  { lappend arguments +record=words.txt }

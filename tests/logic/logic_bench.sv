@@ -326,8 +326,8 @@ module logic_bench #(parameter string PARAMETERS = "model.params");
         end
 
         for (int k = 0; k < 4; k++) begin
-            case_name = $sformatf("offset %0d uV, window %0d%s", offset_uv, k,
-                                  words == "" ? ", first run" : "");
+            case_name = $sformatf("offset %0d uV, window %0d", offset_uv, k);
+            if (words == "") case_name = {case_name, ", first run"};
             if (words == "") begin
                 low  = WORD_MIN;
                 high = WORD_MAX;
