@@ -13,6 +13,9 @@ export VERILOG_FILES      = $(FLOW_FOLDER)/../rtl/rotdsm_logic.sv
 export SDC_FILE           = $(FLOW_FOLDER)/rotdsm_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# The clock leaves several nanoseconds on every path, so synthesis maps for area.
+export ABC_AREA           = 1
+
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------
