@@ -337,3 +337,104 @@ The DC gain of the input is 10 kΩ / 10.05 kΩ with the 50 Ω source, so 0.2 V i
 2. A model with the sign of Cu's current flipped still read within 1 dB of the Tcl model on the 379 kHz tone (66.7 dB against 67.4 dB), so the SNDR comparison alone does not see the feedforward. The band-edge tone's amplitude moved by 10.7 % with that fault, and its comparison within 1 % is now a test.
 3. A tone started with RST_N low in its first clock holds the integrators over that period, so its record is not the Tcl model's start from rest. The comparisons start without the reset (`-reset 0`), and the runs of the model bench keep it, since the logic needs it.
 4. A relative run folder broke every run after the build, because the runner starts the binary from the run's own folder. The procedures now take the folder as an absolute path.
+
+## 12 Test-mode logic
+
+`rtl/rotdsm_logic.sv` registers Q, drives the integrators' reset, runs the offset test and serves the serial port. Q is registered on the falling CLK edge, in the middle of its valid window, and its count of ones n gives the code 2n - 7 (-7 to +7, odd). A bubble in the thermometer therefore shifts the code by one step only. The code register and the overload reset are the only registers on the falling edge, and every other register runs on the rising edge, so the sum reads each code half a period after it is registered. RST_N clears every register at once, and its release reaches the rising-edge registers and the code register through a two-flop synchroniser.
+
+The overload reset counts the falling-edge samples in a row with q6 high (+7) and with q0 low (-7). A count of eight sets the first of two flags on the next falling edge, the second flag follows one clock later, and rst is high while either flag is set or RST_N is low. These are the gates of `benches/logic_reset.inc`, which the transistor testbenches carry, and like them the counters release with RST_N itself.
+
+### 12.1 Offset test
+
+TEST passes a two-flop synchroniser, and its rising edge clears valid and starts a test. Counting the rising CLK edges from the first that samples TEST high as edge 1, the test waits until edge 67 and then sums the 4096 codes registered on the falling edges just before edges 68 to 4163. The word is loaded at edge 4164, and pass and valid are set at edge 4165, 65.1 µs after TEST rises. If TEST falls before that, the test is abandoned and valid stays low. The offset word is
+
+    offset_word = round(S · FS / (7 · 4096 · 10 µV))
+
+with S the sum of the codes and FS = FULL_SCALE_UV (500000 µV), so one code unit is FS/7. With the default full scale this is round(S · 3125 / 1792). Halves round up, toward positive words, and the word saturates at -32768 and +32767 (S of -18792 and below, or 18792 and above). Each code adds its exact share of the word as a whole part and a fraction in 1792ths, from a table of eight pairs, so the sum needs neither a multiplier nor a divider. The fraction starts at one half, so the whole part is already rounded when the sum ends. pass is set when window_low ≤ offset_word ≤ window_high.
+
+The table below lists the registers that the testbench reads by name.
+
+| Register | Width | Reset | Written |
+|---|---|---|---|
+| offset_word | signed 16 bits, 10 µV units | 0 | at the end of a test |
+| pass | 1 bit | 0 | at the end of a test |
+| valid | 1 bit | 0 | cleared as a test starts, set at its end |
+| window_low | signed 16 bits, 10 µV units | -800 (-8 mV) | by a complete write frame |
+| window_high | signed 16 bits, 10 µV units | +800 (+8 mV) | by a complete write frame |
+
+### 12.2 Serial port
+
+SCLK, CS_N and SDI pass two-flop synchronisers in the CLK domain. The port works in SPI mode 0, MSB first: SCLK idles low, SDI is sampled on the rising SCLK edge, and SDO changes after the falling one. A frame starts when CS_N falls. The result (offset word, pass, valid) is latched then, and its first bit is on SDO before the first SCLK edge. The first bit on SDI selects the frame: 1 writes the window and 0 reads. A write frame has exactly 33 bits, and the window is loaded as CS_N rises only if exactly 33 bits were clocked, so a short or long write leaves it alone. A read frame needs 18 bits and may run longer. SDO is low between frames.
+
+The frame is given below, with bit 0 taken on the first rising SCLK edge.
+
+| Bit | SDI in a write frame | SDI in a read frame | SDO |
+|---|---|---|---|
+| 0 | 1 | 0 | offset_word[15] |
+| 1 to 15 | window_low[15:1] | ignored | offset_word[14:0] |
+| 16 | window_low[0] | ignored | pass |
+| 17 | window_high[15] | ignored | valid |
+| 18 to 32 | window_high[14:0] | ignored | 0 |
+
+The timing below holds with the 64 MHz CLK, and the testbench runs the port at these limits.
+
+| Parameter | Value |
+|---|---|
+| SCLK frequency | at most 8 MHz |
+| SCLK high and low time | at least 62.5 ns |
+| CS_N falling to the first rising SCLK edge | at least 62.5 ns |
+| last falling SCLK edge to CS_N rising | at least 62.5 ns |
+| CS_N high between frames | at least 125 ns |
+| SDI | changes only after the falling SCLK edge |
+| SDO valid after the falling SCLK edge, or after CS_N falls for bit 0 | at most 47 ns (three CLK periods) plus the output delay |
+
+At 8 MHz SDO is therefore valid at least 15 ns before the rising edge on which the tester samples it.
+
+### 12.3 Testbenches
+
+`tests/logic/logic_bench.sv` is a self-checking Verilator testbench around `model/rotdsm_model.sv` and the logic, with the model's Q delayed by 0.2 ns into the logic. A transcription of the reset gates and a model of the code register are compared with rst and the code at every rising edge throughout. Every test checks the clearing and setting of valid at edges 3 and 4165, checks the word against the sum of the codes that the testbench itself saw, checks pass against the window, and reads the result back through the port. The logic bench (`benches/logic.tcl`) runs the testbench eleven times in its run folder, each run from a fresh parameter file, and prints the number of failures with a line for each.
+
+For each of five offsets (-30, -4.2, +0.55, +3.3 and +30 mV, given to the model through a copy of `model/nominal.params` with offset_v changed) the testbench runs four tests. A first run records the four words with a window of the whole range. A second run places the window's edge on each recorded word (low edge on it, low edge just above it, high edge on it, high edge just below it) and expects pass, fail, pass and fail. This holds because the window's bits never reach the model, so the second run repeats the first run's codes, and the testbench fails if a word differs. Each word must also lie within 1 mV of the model's offset. A third kind of run checks the frames first: the window and the result after reset, a write, and writes of 32, 34 and 1 bits and a 33-bit read that must leave the window alone. It then drives Q from patterns to check a word of 0, the rounding of halves (S = ±896 gives +1563 and -1562), scrambled codes, both saturations, a read during a test, a test cut short, runs of 7, 8 and 9 full-scale codes of each sign with bubbles, and RST_N during a test. It ends with the model overloaded at ±0.6 V for 48 clocks.
+
+The words read with the nominal parameters are given below (`signoff sim signoff/rotdsm.toml logic`, model, noise included, 4096-code sums).
+
+| offset_v | Words of the four tests | In mV |
+|---|---|---|
+| -30 mV | -2982, -2982, -2982, -2982 | -29.82 |
+| -4.2 mV | -415, -419, -419, -419 | -4.15 to -4.19 |
+| +0.55 mV | 56, 52, 52, 56 | 0.52 to 0.56 |
+| +3.3 mV | 331, 328, 328, 328 | 3.28 to 3.31 |
+| +30 mV | 2982, 2982, 2982, 2982 | 29.82 |
+
+The model's input gain of 10 kΩ / 10.05 kΩ (Section 11.2) takes 30 mV to 29.85 mV. The logic bench read 0 failures and 0 unknown outputs, in 21 s of wall time including the build.
+
+`tests/logic/logic_reset_test.sv` runs the logic alone in Icarus (`iverilog -g2012`). RST_N falls after two clocks and rises after eight more, with Q at code +1, TEST low, SCLK low, CS_N high and SDI low. The test then holds those inputs for 300 clocks, runs one test and one read frame, and looks at every output bit a quarter period after each CLK edge, from 1 ns after RST_N falls. It prints the number of output bits that were ever x or z, which was 0.
+
+The planted fault `tests/faults/logic_sum_4095.patch` stops the sum one code early. Applied to a copy of the project, it gave 72 failures in the logic bench.
+
+### 12.4 Flow
+
+`flow/run.tcl` (the flow bench) runs the kit's stock OpenROAD flow scripts on rotdsm_logic in its run folder with `flow/config.mk` and `flow/rotdsm_logic.sdc`. The flow synthesises with the slang front end and the ABC area script and places at 40 % core utilisation. It times and repairs at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries together, with a hold margin of 0.1 ns, clusters of eight clock sinks and the cells' own track pitches. The SDC runs CLK at 15.625 ns with a 5 % early and late derate, 0.1 ns of setup and 0.05 ns of hold uncertainty, and buf_4 drivers with 20 fF loads. Q has an input delay of 2.5 ns (max) and 0 (min) against the rising CLK edge. SCLK, CS_N, SDI and TEST are timed against a virtual SCLK clock of 125 ns, bounded at 4 ns into their synchronisers and without a hold check, and RST_N is a false path. The outputs have 2 ns (max) and 0 (min) against CLK. After the flow, `flow/final_checks.tcl` reads the final database with its extracted parasitics at both corners and reports the worst setup and hold slack and check_antennas. The script adds the detailed router's markers and the errors of the platform's maximal KLayout deck on the final GDS, run on one thread without the density rules, which apply to a finished tile.
+
+The figures are given below (`signoff sim signoff/rotdsm.toml flow`, extracted layout, slow and fast libraries, one OpenRCX rule set for both).
+
+| Figure | Value |
+|---|---|
+| worst setup slack | 3.256 ns at slow (code register to the sum, half a period) |
+| worst hold slack | 0.098 ns at fast (TEST synchroniser, second to third stage) |
+| slack_ns | 0.098 ns |
+| router markers, antenna nets, KLayout errors | 0, 0, 0 |
+| violations | 0 |
+| synthesised cells | 1020 (15105 µm²), of which 158 registers |
+| placed instances, fill aside | 1125, 45 % utilisation |
+| die | 229.3 µm × 229.3 µm |
+| power, default switching activity | 0.82 mW at slow, 1.26 mW at fast |
+| wall time | 4 min 39 s on two cores (flow 97 s, KLayout 135 s) |
+
+The power report exceeds the 0.4 mW that the plan's power budget gives the logic. Most of it is clocking: the registers take 0.46 mW and the clock tree 0.28 mW at slow. This is a figure of the flow's default activity and no workload was simulated. The signoff command's own timing and layout checks of a digital block were not run on this layout, since the configuration is of kind models.
+
+### 12.5 Failures met
+
+1. In the first cut every register ran on the falling edge. sg13g2_stdcell has no falling-edge flip-flop, so each register took an inverted clock, and the flow's clock inverter repair placed 160 inverters beside the registers (1286 instances, and 0.34 mW of 0.87 mW in the clock tree at slow). Only the code register and the overload reset stay on the falling edge now, which leaves 15 clock inverters, 1130 instances and 0.28 mW in the clock tree.
+2. The platform's minimal KLayout deck found 14 errors on the first routed layout, every one a density rule (the global density of Activ and of Metal1 to Metal5, the 800 µm window coverage and TopMetal1 and TopMetal2). The flow's metal fill left 10 of them, since a 0.23 mm block cannot reach the global Activ density of 35 %. Density is a rule of the finished tile, so the flow now runs the maximal deck without the density rules and leaves fill to the tile. That deck found no error.
+3. The testbench's first runs judged the outputs before RST_N had ever fallen. Verilator starts every register at zero, so no reset edge had occurred and the code read -7 in place of its reset value of +1. The checks now start at the first RST_N, which the testbench gives after four clocks.
