@@ -19,11 +19,11 @@ module rotdsm_logic #(parameter int FULL_SCALE_UV = 500000) (
     // -------------------------------------------------------------------------
     // Constants
     // -------------------------------------------------------------------------
-    localparam int WAIT_CLOCKS = 64;
-    localparam int SUM_CODES   = 4096;
-    localparam int WORD_UV     = 10;
-    localparam logic [3:0] FULL_RUN = 4'd8;
-    localparam int FRAME_BITS  = 33;
+    localparam int         WAIT_CLOCKS = 64;
+    localparam int         SUM_CODES   = 4096;
+    localparam int         WORD_UV     = 10;
+    localparam int         FRAME_BITS  = 33;
+    localparam logic [3:0] FULL_RUN    = 4'd8;
 
     // One code unit is FULL_SCALE/7, so the offset word is
     // sum * FULL_SCALE_UV / (7 * SUM_CODES * WORD_UV), taken as NUMERATOR/DENOMINATOR.
