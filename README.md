@@ -64,13 +64,17 @@ The macro has the ports below.
 
 ## 4 Use
 
-The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen and KLayout, tclsh 8.6 with tcllib, and GNU make. Only a sign-off run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen and KLayout, Verilator 5, Icarus Verilog, Yosys with its slang front end, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, tclsh 8.6 with tcllib, and GNU make. `make plots` also needs ImageMagick (`magick`). Only a sign-off run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 | Command | Does |
 |---|---|
 | `make` | runs the whole modulator at tt and prints its SNDR and power |
 | `make test` | runs the project's own tests, then `signoff run` on each configuration in `signoff/` |
-| `make design` | regenerates `doc/loop_design.txt`, the loop design point from the behavioural model |
+| `make design` | regenerates `doc/loop_design.txt`, the loop design point from the Tcl loop model |
+| `make rc_sweep` | regenerates `doc/model_sweep.txt`, the SystemVerilog model's SNDR against RC scale, ota2's gm and input level (a few minutes) |
+| `make logic` | runs the logic testbench around the model and the Icarus reset test |
+| `make flow` | takes rotdsm_logic through the OpenROAD flow at the slow and fast corners (about 5 minutes) |
+| `make plots` | regenerates the datasheet's curves in `doc/` from the model sweep and the long tone record of `make floor` |
 | `make sweep` | regenerates `doc/loop_sweep.txt` (about twenty minutes) |
 | `make layout` | draws opamp1, input_network and integrator1 in Magic and writes their GDS to `build/layout/` |
 | `make png` | regenerates `doc/integrator1_layout.png` |
@@ -87,8 +91,11 @@ Integration: hold RST_N low until at least 300 ns after VDD is within its range.
 |---|---|
 | `circuits/` | one SPICE subcircuit per block; `integrator1`, `integrator2`, `quantizer` and `rotdsm` are wiring only |
 | `layout/` | Magic Tcl scripts that draw the first integrator, and the KLayout scripts for resistor marks and the picture |
-| `benches/` | ngspice testbenches and their Tcl post scripts; `logic_reset.inc` holds the logic's reset as XSPICE gates until the logic is built |
-| `scripts/` | loop model, synthesis and the measurement code shared by the benches |
+| `benches/` | ngspice testbenches, their Tcl post scripts and the command testbenches (`model`, `dc_transfer`, `logic`); `logic_reset.inc` holds the logic's integrator reset as XSPICE gates for the transistor testbenches, and the logic testbench compares the RTL with the same gates every clock |
+| `model/` | the real-number SystemVerilog model of the loop, its vector runner and the nominal parameter set |
+| `rtl/` | `rotdsm_logic`, the code register, overload reset, offset test and serial port |
+| `flow/` | the OpenROAD flow script of the logic, its configuration and SDC |
+| `scripts/` | Tcl loop model, synthesis, the SystemVerilog model's procedures, the model's parameter runs, the datasheet's plots and the measurement code shared by the benches |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the project's own measurement and model code, test cases, planted faults |
-| `doc/` | loop synthesis, design notes and the design review table |
+| `tests/` | tcltest files of the project's own measurement and model code, the logic testbenches, test cases and planted faults |
+| `doc/` | the datasheet and its curves, loop synthesis, design notes and the design review table |

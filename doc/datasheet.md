@@ -1,0 +1,144 @@
+# rotdsm datasheet
+
+## 1 Description
+
+rotdsm is a continuous-time delta-sigma modulator for the baseband of a broadband receiver on IHP SG13G2. It converts a 2 MHz band at a 64 MHz clock into a 3-bit thermometer code. The loop is second order with feedforward capacitors summed at the virtual ground of its second integrator, and first-order NTF enhancement makes it third order: the quantization error returns to that integrator through a passive high-pass G1(s) = s/(s - Sp), whose resistors are shared with the resistive DAC3. A DAC2 retimed on the falling clock edge compensates the excess loop delay. The first integrator is an active-RC integrator around a two-stage Miller op-amp, the second a folded-cascode OTA, and the quantizer seven StrongARM comparators on a resistor ladder. Every loop resistor is rppd and every loop capacitor cap_cmim, so all RC products track across corners.
+
+The digital part `rotdsm_logic` registers the code, resets the integrators after an overload, and runs an offset test that a production tester reads through a serial port. In test mode the input is shorted inside the first integrator, the logic sums 4096 codes, scales the sum to an offset word, and compares it with a pass window that the tester loads.
+
+The macro's own figures come from three sources, named with each figure: the schematic (ngspice on the hand-written netlists with estimated wire loads), the extracted layout (the first integrator, opamp1 and input_network, drawn in Magic), and the real-number SystemVerilog model, whose parameters come from block runs at the same corner. The noise of the clocked circuit is an estimate from `.noise`, since ngspice's devices are silent in transient analysis.
+
+## 2 Ports
+
+The analog macro `rotdsm` has the ports below.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 V to 1.32 V |
+| INP, INN | analog in | differential input, common mode 0.6 V, full scale 1 Vpp differential (FS = 0.5 V peak) |
+| VREFP, VREFN | analog in | 0.85 V and 0.35 V, references of the DACs and the ladder |
+| VCM | analog in | 0.6 V, common-mode reference of both CMFB loops, draws no DC current |
+| IBIAS | analog in | 10 µA into a diode-connected NMOS |
+| CLK | digital in | 64 MHz, 50 % duty cycle |
+| TEST | digital in | high shorts the input inside the first integrator |
+| RST | digital in | high discharges C1, C2 and Cg, from the logic's rst |
+| Q[6:0] | digital out | thermometer code, Q0 on the lowest threshold, valid 2.5 ns after the rising CLK edge until the next one |
+
+The logic `rotdsm_logic` (sg13g2_stdcell) has the ports below.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | CLK, 64 MHz |
+| rst_n | in | RST_N, active low, asynchronous assertion |
+| q[6:0] | in | Q from the macro, registered on the falling CLK edge |
+| test | in | TEST from the tester, synchronised |
+| sclk, cs_n, sdi | in | serial port, up to 8 MHz, synchronised |
+| sdo | out | serial data out |
+| code[3:0] | out | signed code, -7 to +7 in odd steps, changes on the falling CLK edge |
+| rst | out | to the macro's RST |
+
+## 3 Operating conditions
+
+The macro is specified over the conditions below. The sign-off corners combine them with the kit's process corners.
+
+| Parameter | Value |
+|---|---|
+| Supply VDD | 1.08 V to 1.32 V, 1.2 V typical |
+| Temperature | -20 C to 85 C |
+| Clock | 64 MHz, 50 % duty cycle |
+| Signal band | 2 MHz |
+| Input full scale | 1 Vpp differential, common mode 0.6 V |
+| Source impedance | 50 Ω per pin in every testbench |
+
+The four sign-off corners are listed below. wcs and bcs move rppd and cap_cmim by +10 % and -10 % each, so every RC product moves by about +22 % at the slow corners and -20 % at the fast one.
+
+| Corner | MOS | VDD | Temperature | Passives |
+|---|---|---|---|---|
+| tt | tt | 1.2 V | 27 C | typical |
+| slow_cold | ss | 1.08 V | -20 C | wcs |
+| slow_hot | ss | 1.08 V | 85 C | wcs |
+| fast | ff | 1.32 V | -20 C | bcs |
+
+## 4 Performance
+
+The table below gives each row of the specification with its limit and its figure. "Sign-off" marks one `signoff run signoff/rotdsm.toml` on a clean clone of the design, and `signoff sim` single runs of one testbench. Schematic figures carry opamp1 and input_network from their extracted layout wherever they appear.
+
+@RESULTS@
+
+The figures of the model rows at every corner are given below, each from one run of the `model` testbench (SystemVerilog model, parameters from fresh block runs at that corner, 16384 clocks).
+
+@MODEL@
+
+## 5 Noise
+
+@NOISE@
+
+## 6 Curves
+
+The output spectrum below is a 2048-clock record of the whole modulator on transistors at tt without mismatch (`tone_long`, `make floor`, -6 dBFS at 375 kHz, 32 settling clocks, periodic Hann window, opamp1 and input_network extracted). @SPECTRUM@
+
+![Output spectrum at tt](spectrum_tt.png)
+
+The model's SNDR against the input level (nominal parameters, tone at 379 kHz, 16384 clocks, `make rc_sweep`) rises by about 6 dB for 6 dB of input up to -6 dBFS. At 0 dBFS the loop overloads and the logic's reset acts, and single model runs convert up to -1 dBFS (design notes, Section 11.3).
+
+![SNDR against input level, model](sndr_level.png)
+
+The model's SNDR against the RC scale is given for ota2's gm at -30 %, nominal and +30 % (`make rc_sweep`, nominal parameters otherwise). Every point from x0.65 to x1.45 converts without an overload reset and reads at least 59.5 dB.
+
+![SNDR against RC scale, model](sndr_rc.png)
+
+The layout of the first integrator (opamp1, input_network and their assembly) is shown below, from `make png`.
+
+![Layout of integrator1](integrator1_layout.png)
+
+## 7 Test mode
+
+The tester raises TEST, which shorts the input inside the first integrator and starts a test in the logic. The logic waits 64 clocks, sums the next 4096 codes S, and loads the offset word
+
+    offset_word = round(S · FS / (7 · 4096 · 10 µV))
+
+in units of 10 µV, with FS = 0.5 V (the parameter FULL_SCALE_UV), halves rounded up and the word saturated to 16 bits. It then compares the word with the window (window_low ≤ offset_word ≤ window_high) and sets pass and valid, 65.1 µs after TEST rises. valid is cleared when a test starts, and a test cut short by TEST falling leaves it low. The word is the input-referred offset of the modulator, which is twice opamp1's offset plus the resistor terms. With 20 mV of DC left on the pins through 50 Ω, the short leaves at most 0.37 mV at the input (`test_short`, four corners, schematic, sign-off).
+
+The result registers are listed below.
+
+| Register | Width | Reset | Written |
+|---|---|---|---|
+| offset_word | signed 16 bits, 10 µV units | 0 | at the end of a test |
+| pass | 1 bit | 0 | at the end of a test |
+| valid | 1 bit | 0 | cleared as a test starts, set at its end |
+| window_low | signed 16 bits, 10 µV units | -800 (-8 mV) | by a complete write frame |
+| window_high | signed 16 bits, 10 µV units | +800 (+8 mV) | by a complete write frame |
+
+## 8 Serial port
+
+The port works in SPI mode 0, MSB first. SCLK idles low, SDI is sampled on the rising SCLK edge and SDO changes after the falling one. A frame starts when CS_N falls, and the result (offset word, pass and valid) is latched at that edge. The first SDI bit selects a write (1) or a read (0). A write has exactly 33 bits, and the window is loaded as CS_N rises only after exactly 33 bits, so a short or long write leaves it alone. A read needs 18 bits.
+
+The frame is given below, bit 0 on the first rising SCLK edge.
+
+| Bit | SDI in a write frame | SDI in a read frame | SDO |
+|---|---|---|---|
+| 0 | 1 | 0 | offset_word[15] |
+| 1 to 15 | window_low[15:1] | ignored | offset_word[14:0] |
+| 16 | window_low[0] | ignored | pass |
+| 17 | window_high[15] | ignored | valid |
+| 18 to 32 | window_high[14:0] | ignored | 0 |
+
+The port's timing with the 64 MHz CLK is given below.
+
+| Parameter | Value |
+|---|---|
+| SCLK frequency | at most 8 MHz |
+| SCLK high and low time | at least 62.5 ns |
+| CS_N falling to the first rising SCLK edge | at least 62.5 ns |
+| last falling SCLK edge to CS_N rising | at least 62.5 ns |
+| CS_N high between frames | at least 125 ns |
+| SDO valid after the falling SCLK edge, or after CS_N falls for bit 0 | at most 47 ns plus the output delay |
+
+## 9 Integration
+
+- Hold RST_N low until at least 300 ns after VDD is within its range. While RST_N is low the logic holds the integrators in reset, and the modulator settles within 0.47 µs of the ramp at every corner (`startup`, sign-off).
+- The logic resets the integrators for two clocks after eight full-scale codes in a row, which an input beyond full scale causes. After 48 clocks at 120 % of full scale the loop converts again within 5 clocks at tt and 9 at slow_hot (`overload`, schematic).
+- Inputs up to -6 dBFS are specified. The model converts up to -1 dBFS at tt, and 0 dBFS overloads the loop.
+- VREFP and VREFN drive the DACs and the ladder. Each DAC1 unit draws the same current from each reference for every code, so the references carry only the switching edges.
+- Q changes within 2.5 ns after the rising CLK edge (`quantizer_delay`, slow corners, schematic: 2.29 ns), and the logic registers it on the falling edge, so the wiring from Q to the logic must stay within the remaining half period.
+- The logic's flow gives 0.82 mW at slow and 1.26 mW at fast with the flow's default switching activity, beside the macro's 3.0 mW. No workload was simulated for that figure.
