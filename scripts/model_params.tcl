@@ -112,17 +112,22 @@ proc modelparams::cpu_seconds {text} {
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-# The run's header and netlist follow the title line. Parents are included
-# from the project, because only leaf cells stand in the netlist.
+# The run's header and netlist follow the title line. Parents and bench
+# fixtures are included from the project, because only leaf cells stand in
+# the netlist.
 proc modelparams::compose {deck header netlist} {
     variable root
-    set handle [open [file join $root benches $deck.sp] r]
+    set path [file join $root benches $deck.sp]
+    if {![file exists $path]} {
+        error "$deck: no deck $path"
+    }
+    set handle [open $path r]
     set lines [split [read $handle] \n]
     close $handle
     set text [list [lindex $lines 0] ".include $header" ".include $netlist"]
     foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.include\s+(circuits/\S+)\s*$} $line -> path]} {
-            set line ".include [file join $root $path]"
+        if {[regexp {^\.include\s+((circuits|benches)/\S+)\s*$} $line -> include]} {
+            set line ".include [file join $root $include]"
         }
         lappend text $line
     }
@@ -190,13 +195,15 @@ proc modelparams::rc_corner {figures} {
 }
 
 # Node g's pole, measured with v and VG2 held, carries the corner's RC
-# shift. Divided by the corner's RC factor it sets cpg, so Ra, Cg and DAC3
-# keep their nominal values and the local loop gain K*Ga/(Ga + Gb) is left
-# alone. DAC3's own RC delay is in td3, which is why the node pole and not
-# the pole seen from DAC3's switches is taken.
+# shift: an RC product larger by the corner's RC factor makes the pole lower
+# by the same factor, so the pole is multiplied by it (its time constant
+# divided). The normalised pole then sets cpg, which leaves Ra, Cg and DAC3
+# at their nominal values and the local loop gain K*Ga/(Ga + Gb) alone.
+# DAC3's own RC delay is in td3, which is why the node pole and not the pole
+# seen from DAC3's switches is taken.
 proc modelparams::g1_pole {circuit figures rc_corner} {
     dict with circuit {}
-    set pole [expr {[dict get $figures sp_node_magnitude] / $rc_corner}]
+    set pole [expr {[dict get $figures sp_node_magnitude] * $rc_corner}]
     if {$pole <= 0.0} {
         error "g1_pole: node pole $pole is not positive"
     }
@@ -433,4 +440,40 @@ proc modelparams::report {result} {
     }
     lappend lines [format "parameter_cpu_s = %.4g" $total]
     return $lines
+}
+
+# ------------------------------------------------------------------------------
+# Model figures
+# ------------------------------------------------------------------------------
+# The lower of the two SNDRs, each a finite number.
+proc modelparams::worst_sndr {first second} {
+    foreach value [list $first $second] {
+        if {![string is double -strict $value] || $value != $value || abs($value) > 1e30} {
+            error "model: SNDR '$value' is not a finite number"
+        }
+    }
+    return [expr {min($first, $second)}]
+}
+
+# Test-mode word (mV) against the offset given to the model (V), in mV.
+proc modelparams::word_error_mv {word_mv offset_v} {
+    foreach value [list $word_mv $offset_v] {
+        if {![string is double -strict $value] || $value != $value || abs($value) > 1e30} {
+            error "model: offset '$value' is not a finite number"
+        }
+    }
+    return [expr {abs($word_mv - 1e3 * $offset_v)}]
+}
+
+# Model mean against the transistors' mean, % of the full-scale peak.
+proc modelparams::agreement_pct {model transistors full_scale} {
+    foreach value [list $model $transistors $full_scale] {
+        if {![string is double -strict $value] || $value != $value || abs($value) > 1e30} {
+            error "model: mean '$value' is not a finite number"
+        }
+    }
+    if {$full_scale <= 0.0} {
+        error "model: full scale $full_scale is not positive"
+    }
+    return [expr {100.0 * ($model - $transistors) / $full_scale}]
 }
