@@ -8,7 +8,8 @@ namespace eval modelparams {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
     # Design point per side, as make design prints it (loop synthesis,
-    # Section 6). cpg is refitted to the measured G1 pole in every run.
+    # Section 6). Ra and Ru3 are refitted to the measured G1 pole in every
+    # run.
     variable design [dict create \
         fs      64e6       full_scale 0.5       quantizer_range 0.25  levels 8 \
         rin     10.05e3    ru1     70.0e3       c1      9.375e-12     cp1    40e-15 \
@@ -43,6 +44,11 @@ namespace eval modelparams {
         model_noise     {noise_nv_rthz}
         model_swing     {swing1_mv swing2_mv}
     }
+
+    # Under mismatch the operating points of these two fell back to a
+    # transient op (86 s and 44 s at tt, sample 1); KLU with the node shunt of
+    # the whole-modulator benches gives the same figures in 9 s and 33 s.
+    variable solver_decks {ota2_params g1_pole}
 
     # Keys of the parameter file after those of loop::circuit_defaults
     variable extra_keys {weights2 weights3 thresholds offset_v noise_v_rthz
@@ -117,6 +123,7 @@ proc modelparams::cpu_seconds {text} {
 # the netlist.
 proc modelparams::compose {deck header netlist} {
     variable root
+    variable solver_decks
     set path [file join $root benches $deck.sp]
     if {![file exists $path]} {
         error "$deck: no deck $path"
@@ -125,6 +132,9 @@ proc modelparams::compose {deck header netlist} {
     set lines [split [read $handle] \n]
     close $handle
     set text [list [lindex $lines 0] ".include $header" ".include $netlist"]
+    if {$deck in $solver_decks} {
+        lappend text ".option klu rshunt=1e12"
+    }
     foreach line [lrange $lines 1 end] {
         if {[regexp {^\.include\s+((circuits|benches)/\S+)\s*$} $line -> include]} {
             set line ".include [file join $root $include]"
@@ -179,10 +189,16 @@ proc modelparams::opamp1 {figures} {
     return [dict create a1 [expr {10.0 ** ($loop_gain_db / 20.0)}] gbw1 [expr {1e6 * $gbw_mhz}]]
 }
 
-# The offset bench prints the input that holds x1 balanced, and the model
-# adds its offset at the input, so the two differ in sign.
-proc modelparams::offset {figures} {
-    return [dict create offset_v [expr {-1e-3 * [dict get $figures input_offset_mv]}]]
+# The offset bench prints the input that holds x1 balanced at DAC1 codes 3
+# and 4, and the model adds its offset at the input, so the two differ in
+# sign. That input also holds DAC1's unit errors at midscale, the mean of
+# the two codes' levels, which the model takes again from the unit weights;
+# they are taken out of offset_v so that the model's balance at codes 3 and
+# 4 lands on the bench's.
+proc modelparams::offset {figures weights full_scale} {
+    lassign $weights w0 w1 w2 w3 w4 w5 w6
+    set midscale [expr {$full_scale / 7.0 * ($w0 + $w1 + $w2 - $w4 - $w5 - $w6)}]
+    return [dict create offset_v [expr {-1e-3 * [dict get $figures input_offset_mv] + $midscale}]]
 }
 
 proc modelparams::rc_corner {figures} {
@@ -197,22 +213,21 @@ proc modelparams::rc_corner {figures} {
 # Node g's pole, measured with v and VG2 held, carries the corner's RC
 # shift: an RC product larger by the corner's RC factor makes the pole lower
 # by the same factor, so the pole is multiplied by it (its time constant
-# divided). The normalised pole then sets cpg, which leaves Ra, Cg and DAC3
-# at their nominal values and the local loop gain K*Ga/(Ga + Gb) alone.
-# DAC3's own RC delay is in td3, which is why the node pole and not the pole
-# seen from DAC3's switches is taken.
+# divided). Ra and the DAC3 units are then scaled together until the design
+# makes that pole, which leaves the local loop gain K*Ga/(Ga + Gb) and
+# DAC3's share alone; cpg, a few femtofarads, would go negative under the
+# pole's mismatch. DAC3's own RC delay is in td3, which is why the node pole
+# and not the pole seen from DAC3's switches is taken.
 proc modelparams::g1_pole {circuit figures rc_corner} {
     dict with circuit {}
     set pole [expr {[dict get $figures sp_node_magnitude] * $rc_corner}]
     if {$pole <= 0.0} {
         error "g1_pole: node pole $pole is not positive"
     }
-    set conductance [expr {1.0 / $ra + 7.0 / $ru3}]
-    set parasitic [expr {$conductance / ($pole * $fs) - $cg}]
-    if {$parasitic < 0.0} {
-        error "g1_pole: node pole [format %.3f $pole] needs a negative node capacitance"
-    }
-    return [dict create cpg $parasitic pole $pole]
+    set design [expr {(1.0 / $ra + 7.0 / $ru3) / (($cg + $cpg) * $fs)}]
+    set factor [expr {$pole / $design}]
+    return [dict create ra [expr {$ra / $factor}] ru3 [expr {$ru3 / $factor}] \
+        pole $pole factor $factor]
 }
 
 proc modelparams::weights {figures dac} {
@@ -323,8 +338,10 @@ proc modelparams::assemble {figures cpu seed} {
     set circuit [dict merge $circuit [delays [dict get $figures model_delay]]]
     set rc [rc_corner [dict get $figures model_dac]]
     set pole [g1_pole $circuit [dict get $figures g1_pole] $rc]
-    dict set circuit cpg [dict get $pole cpg]
+    dict set circuit ra [dict get $pole ra]
+    dict set circuit ru3 [dict get $pole ru3]
     dict set circuit weights [weights [dict get $figures model_dac] dac1]
+    set offset [offset [dict get $figures offset] [dict get $circuit weights] [dict get $circuit full_scale]]
     set params [dict merge $circuit [dict create \
         weights2     [weights [dict get $figures model_dac] dac2] \
         weights3     [weights [dict get $figures model_dac] dac3] \
@@ -332,8 +349,7 @@ proc modelparams::assemble {figures cpu seed} {
         noise_v_rthz [noise [dict get $figures model_noise]] \
         rc_corner    $rc \
         seed         $seed] \
-        [offset [dict get $figures offset]] \
-        [swings [dict get $figures model_swing]]]
+        $offset [swings [dict get $figures model_swing]]]
     check $params
     return [dict create params $params figures $figures cpu $cpu pole $pole]
 }
@@ -433,6 +449,7 @@ proc modelparams::report {result} {
     set measured [dict get $result figures g1_pole sp_node_magnitude]
     lappend lines [format "sp_node_measured = %.6g" $measured]
     lappend lines [format "sp_node_nominal_rc = %.6g" [dict get $result pole pole]]
+    lappend lines [format "g1_conductance_scale = %.6g" [dict get $result pole factor]]
     set total 0.0
     dict for {deck seconds} [dict get $result cpu] {
         lappend lines [format "%s_cpu_s = %.3g" $deck $seconds]
@@ -445,13 +462,17 @@ proc modelparams::report {result} {
 # ------------------------------------------------------------------------------
 # Model figures
 # ------------------------------------------------------------------------------
+proc modelparams::finite {name value} {
+    if {![string is double -strict $value] || $value != $value || abs($value) > 1e30} {
+        error "model: $name '$value' is not a finite number"
+    }
+    return $value
+}
+
 # The lower of the two SNDRs, each a finite number.
 proc modelparams::worst_sndr {first second} {
-    foreach value [list $first $second] {
-        if {![string is double -strict $value] || $value != $value || abs($value) > 1e30} {
-            error "model: SNDR '$value' is not a finite number"
-        }
-    }
+    finite SNDR $first
+    finite SNDR $second
     return [expr {min($first, $second)}]
 }
 

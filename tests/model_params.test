@@ -131,9 +131,20 @@ test model_params-15 "opamp1: no unity-gain crossing fails" {
 } 1
 
 test model_params-16 "offset: the nulling input changes sign at the model's input" {
-    list [dict get [modelparams::offset {input_offset_mv 2.5}] offset_v] \
-         [dict get [modelparams::offset {input_offset_mv -1.25}] offset_v]
+    set ideal {1 1 1 1 1 1 1}
+    list [dict get [modelparams::offset {input_offset_mv 2.5} $ideal 0.5] offset_v] \
+         [dict get [modelparams::offset {input_offset_mv -1.25} $ideal 0.5] offset_v]
 } {-0.0025 0.00125}
+
+# Units 0 and 6 apart by 1.4 % move the midscale level by 0.5/7*0.014 = 1 mV.
+test model_params-16a "offset: DAC1's midscale error is taken out once, either sign" {
+    set low [modelparams::offset {input_offset_mv 2.5} {1.007 1 1 1 1 1 0.993} 0.5]
+    set high [modelparams::offset {input_offset_mv 2.5} {0.993 1 1 1 1 1 1.007} 0.5]
+    set middle [modelparams::offset {input_offset_mv 2.5} {1 1 1 1.03 1 1 1} 0.5]
+    list [close_to [dict get $low offset_v] -0.0015 1e-12] \
+         [close_to [dict get $high offset_v] -0.0035 1e-12] \
+         [close_to [dict get $middle offset_v] -0.0025 1e-12]
+} {1 1 1}
 
 test model_params-17 "RC factor: Rin*C1 against 10 kohm times 9.375 pF" {
     list [close_to [modelparams::rc_corner {rin_c1_ns 103.125}] 1.1 1e-12] \
@@ -141,19 +152,22 @@ test model_params-17 "RC factor: Rin*C1 against 10 kohm times 9.375 pF" {
          [fails {modelparams::rc_corner {rin_c1_ns 0}}]
 } {1 1 1}
 
-test model_params-18 "G1 pole: the RC factor is taken out before cpg is set" {
+# The design's own pole is (1/6.73k + 7/204.143k)/((805.44 + 10.983) fF*64 MHz)
+# = 3.4999.
+test model_params-18 "G1 pole: the RC factor is taken out, then Ra and Ru3 scale together" {
     set circuit $modelparams::design
     set slow [modelparams::g1_pole $circuit {sp_node_magnitude 2.8688524590163933} 1.22]
-    set nominal [modelparams::g1_pole $circuit {sp_node_magnitude 3.5} 1.0]
-    # (1/6.73k + 7/204.143k)/(3.5*64 MHz) - 805.44 fF, the design's 10.98 fF
+    set high [modelparams::g1_pole $circuit {sp_node_magnitude 3.85} 1.0]
     list [close_to [dict get $slow pole] 3.5 1e-9] \
-         [close_to [dict get $slow cpg] [dict get $nominal cpg] 1e-20] \
-         [close_to [dict get $nominal cpg] 10.98e-15 0.01e-15]
-} {1 1 1}
+         [close_to [dict get $slow ra] 6730.0 0.2] [close_to [dict get $slow ru3] 204143.0 5.0] \
+         [close_to [dict get $high factor] 1.1 0.0001] \
+         [close_to [dict get $high ra] [expr {6730.0 / 1.1}] 1.0] \
+         [close_to [expr {[dict get $high ru3] / [dict get $high ra]}] [expr {204143.0 / 6730.0}] 1e-9]
+} {1 1 1 1 1 1}
 
-test model_params-19 "G1 pole: a pole above what Cg alone allows fails" {
-    list [fails {modelparams::g1_pole $modelparams::design {sp_node_magnitude 3.6} 1.0}] \
-         [fails {modelparams::g1_pole $modelparams::design {sp_node_magnitude 3.0} 1.22}]
+test model_params-19 "G1 pole: no pole fails" {
+    list [fails {modelparams::g1_pole $modelparams::design {sp_node_magnitude 0.0} 1.0}] \
+         [fails {modelparams::g1_pole $modelparams::design {sp_node_magnitude 3.5} -1.0}]
 } {1 1}
 
 test model_params-20 "weights: seven units in order, mean one" {
@@ -263,8 +277,9 @@ test model_params-32 "report: prefixed names, the pole before and after the RC f
     list [expr {"gm_ms = 2.69895" in $lines}] [expr {"offset_mv = -2.5" in $lines}] \
          [expr {"sp_node_measured = 3.48583" in $lines}] \
          [expr {[lsearch -glob $lines "sp_node_nominal_rc = 3.512*"] >= 0}] \
+         [expr {[lsearch -glob $lines "g1_conductance_scale = 1.003*"] >= 0}] \
          [expr {"threshold6_mv = 212.589" in $lines}] [expr {"parameter_cpu_s = 1" in $lines}]
-} {1 1 1 1 1 1}
+} {1 1 1 1 1 1 1}
 
 # ------------------------------------------------------------------------------
 # Decks
@@ -274,6 +289,12 @@ test model_params-33 "compose: title, then header and netlist, parents from the 
     list [string match "model_delay bench:*" [lindex $lines 0]] [lindex $lines 1] [lindex $lines 2] \
          [expr {".include [file join $root circuits quantizer.sp]" in $lines}]
 } {1 {.include /run/header.spice} {.include /run/cells.spice} 1}
+
+test model_params-33a "compose: KLU and the node shunt for ota2_params alone" {
+    set ota2 [split [modelparams::compose ota2_params /run/header.spice /run/cells.spice] \n]
+    set delay [split [modelparams::compose model_delay /run/header.spice /run/cells.spice] \n]
+    list [lindex $ota2 3] [expr {".option klu rshunt=1e12" in $delay}]
+} {{.option klu rshunt=1e12} 0}
 
 test model_params-34 "compose: a deck that does not exist fails" {
     fails {modelparams::compose model_absent /run/header.spice /run/cells.spice}
