@@ -337,3 +337,122 @@ The DC gain of the input is 10 kΩ / 10.05 kΩ with the 50 Ω source, so 0.2 V i
 2. A model with the sign of Cu's current flipped still read within 1 dB of the Tcl model on the 379 kHz tone (66.7 dB against 67.4 dB), so the SNDR comparison alone does not see the feedforward. The band-edge tone's amplitude moved by 10.7 % with that fault, and its comparison within 1 % is now a test.
 3. A tone started with RST_N low in its first clock holds the integrators over that period, so its record is not the Tcl model's start from rest. The comparisons start without the reset (`-reset 0`), and the runs of the model bench keep it, since the logic needs it.
 4. A relative run folder broke every run after the build, because the runner starts the binary from the run's own folder. The procedures now take the folder as an absolute path.
+
+## 13 Model parameters
+
+The model bench (`model`) is a Tcl command that runs nine block decks at its corner and mismatch sample through the run's header and netlist, writes the parameter file into its run folder, builds the model and runs it from that file. `dc_transfer` runs the same decks after its transistor run, through the same procedures. Nothing is cached, and no result passes between runs. opamp1 and input_network come from their extracted layout and the other blocks from their schematics. The circuit values that no deck measures (Rin, Ru1, C1, R2, Cff, C2, Cu, Ru, Ru2, Cg, the wire and rppd-end capacitances) are the design point that `make design` prints, and `rc` is 1. A test holds that table to the printed design.
+
+The table below lists each parameter, its deck and how it is taken.
+
+| Parameter | Deck | Taken as |
+|---|---|---|
+| a1, gbw1 | `model_opamp1`, the circuit of `opamp1_loop` | loaded DC gain from two operating points (x1 at ±20 mV), and the unity-gain frequency of x1 against VG1 from one voltage-injection sweep |
+| gm, go, cin, cout, fnd, fnd2, cq | `ota2_params` | `loop::ota2_from_figures` |
+| offset_v | `offset` | minus the input that balances x1 at codes 3 and 4, plus DAC1's midscale error from the unit weights |
+| td, td3, td2 | `model_delay` | 50 % crossing of unit 3's current after the rising edge, rise and fall averaged: DAC1 at the virtual ground, DAC3 at its summing node, DAC2 at VG2 after its shared resistor; td3 relative to td, td2 relative to half a period |
+| weights, weights2, weights3 | `model_dac` | each unit's step in differential current from code 0, against its DAC's mean step |
+| thresholds | `model_quantizer` | bisection at v, the comparators taking turns, six rounds from ±48 mV |
+| ra, ru3 | `g1_pole`, `model_dac` | node g's pole (v and VG2 held) times the RC factor, made by scaling Ra and the DAC3 units together |
+| rc_corner | `model_dac` | Rin·C1 from a DC step and a 1 MHz sweep, against 10 kΩ times 9.375 pF |
+| noise_v_rthz | `model_noise` | input-referred `.noise` of integrator1 with integrator2's input as load, integrated from 10 kHz to 2 MHz |
+| swing1_v, swing2_v | `model_swing` | differential output of each amplifier driven into its limit with its real load, the smaller polarity |
+| seed | | the sample's seed, 1 without mismatch |
+
+### 13.1 Choices in the decks
+
+The delay is taken at 13 mV of overdrive. A StrongARM's regeneration time grows with the log of 1/overdrive, so for v spread evenly within 35.7 mV of its nearest threshold the mean delay is the delay at 35.7 mV/e. `model_delay` first finds comparator 3's own threshold in five edges, because under mismatch it lay up to 21 mV from zero, and then steps v 13 mV either side of it. Its threshold agrees with that of `model_quantizer` within the two searches' resolution (21.3 mV against 21.7 mV at slow_hot, sample 2). The delay row's deck, `quantizer_delay`, keeps 1 mV, and reads 0.08 ns more at tt.
+
+`model_quantizer` drives v through 150 Ω per side, a tenth of ota2's closed-loop output resistance. Through 1.5 kΩ each decision's DAC3 step came back through Ra and moved v by several millivolts from one test to the next, so the bisection stopped near 8 mV. v is measured at every edge and the brackets hold measured values. DAC1's switch gates are left off this deck since they set only the edge rate of q, which saves 40 % of its time.
+
+Node g's pole carries the corner's RC shift. An RC product larger by the corner's RC factor lowers the pole by that factor, so the measured pole is multiplied by the factor (its time constant divided) before Ra and Ru3 are scaled to make it. Scaling both leaves the local loop gain K·Ga/(Ga + Gb) and DAC3's share alone. The node pole is used, not the pole seen from DAC3's switches, because DAC3's own RC delay is in td3. The RC factor is measured on the extracted input network, whose C1 reads 9.447 pF at tt, so at tt it is 1.008 and not 1.
+
+The offset bench balances x1 at codes 3 and 4, so its input also holds DAC1's unit errors at midscale, FS/7·(w0 + w1 + w2 - w4 - w5 - w6). The model takes those errors again from the weights, so that term is added back to offset_v and the model balances at the bench's input. The model adds offset_v at its input, and the bench prints the balancing input, so the two differ in sign.
+
+The rppd resistors make thermal noise in `.noise`. A scratch deck with one rppd segment of 10.0 kΩ in parallel with an ideal 10 kΩ resistor read 9.104 nV/√Hz at the node, the figure of 5 kΩ at 27 C, where the ideal resistor alone would give 6.44 nV/√Hz. `model_noise` runs without KLU.
+
+### 13.2 Parameters at tt and slow_hot
+
+The parameters below come from `signoff sim signoff/rotdsm.toml model --corner tt --samples 0` and the same at slow_hot (opamp1 and input_network extracted, the other blocks schematic, no mismatch).
+
+| Parameter | tt | slow_hot |
+|---|---|---|
+| a1 (loaded gain) | 278.1 (48.9 dB) | 207.3 (46.3 dB) |
+| gbw1 | 158.6 MHz | 121.6 MHz |
+| gm, go | 2.699 mS, 6.06 µS | 2.218 mS, 8.75 µS |
+| cin, cout, cq | 241.1 fF, 60.6 fF, 187.7 fF | 226.4 fF, 65.0 fF, 181.2 fF |
+| fnd, fnd2 | 1047 MHz, 1630 MHz | 1063 MHz, 1418 MHz |
+| offset_v | 0.00 mV | 0.00 mV |
+| DAC1 delay, rise and fall | 1.36 ns, 1.51 ns | 2.02 ns, 2.12 ns |
+| DAC3 delay, rise and fall | 0.84 ns, 0.92 ns | 1.35 ns, 1.45 ns |
+| DAC2 delay from the rising edge | 8.91 ns, 8.89 ns | 9.21 ns, 9.26 ns |
+| td, td3, td2 (of Ts) | 0.0920, -0.0357, 0.0696 | 0.1324, -0.0429, 0.0910 |
+| thresholds q0 to q6 | -212.4, -141.8, -71.2, -0.6, 71.5, 141.0, 212.6 mV | -214.6, -142.2, -71.4, 0.8, 70.4, 142.2, 213.2 mV |
+| search resolution | 1.85 mV | 2.04 mV |
+| unit weights | 1 in all three DACs | 1 in all three DACs |
+| node g pole, measured | 3.486 | 2.861 |
+| rc_corner (Rin·C1) | 1.0077 (94.47 ns) | 1.2312 (115.43 ns) |
+| node g pole at nominal RC | 3.513 | 3.523 |
+| ra, ru3 | 6.706 kΩ, 203.4 kΩ | 6.687 kΩ, 202.8 kΩ |
+| noise_v_rthz (estimate from `.noise`) | 31.0 nV/√Hz | 36.3 nV/√Hz |
+| swing1_v, swing2_v | 1.163 V, 1.074 V | 1.038 V, 0.948 V |
+
+The noise is an estimate from `.noise` with the DACs at rest at code 3. At tt its spot densities are 33.4 nV/√Hz at 100 kHz and 28.2 nV/√Hz at 1 MHz, and over 2 MHz it gives 72.1 dB of SNR against a -6 dBFS tone.
+
+### 13.3 Model figures
+
+The model figures below come from the same runs, and with mismatch from `signoff sim ... model --corner tt -j 1` (five samples). Every one is a model figure on parameters from the blocks named above.
+
+| Run | sndr_db | sndr_rc_db (RC x0.85, x1.15) | offset_word_error_mv |
+|---|---|---|---|
+| tt, no mismatch | 65.80 | 64.06 (67.36, 64.06) | 0.000 |
+| slow_hot, no mismatch | 63.14 | 62.27 (65.25, 62.27) | 0.000 |
+| tt, five samples | 63.64 to 65.84 | 61.87 to 64.07 | 0.012 to 0.147 |
+| slow_hot, five samples | 59.26 to 62.53 | 57.74 to 61.38 | 0.015 to 0.134 |
+
+The sndr row holds at tt and is missed at slow_hot, where three of the five samples read 59.26, 60.48 and 61.96 dB. The comparator offsets cause it. Over the ten samples the seventy thresholds lie within 27 mV of their nominal values with an rms deviation of 11 mV, just over the plan's budget of 10 mV sigma for the comparator, and with the nominal thresholds of slow_hot in its place sample 2 reads 63.2 dB (three tone phases, 63.05 to 63.43 dB) against 59.3 to 59.9 dB as measured. At slow_hot without mismatch the model keeps 1.1 dB over the row, and without its input noise estimate it reads 64.0 to 64.8 dB (three tone phases). A smaller comparator offset needs a change of the comparator's input pairs, so the row stays pending. slow_cold and fast were not run.
+
+`dc_transfer` at tt (`signoff sim signoff/rotdsm.toml dc_transfer --corner tt`, no mismatch, 32 + 256 clocks, transistors with integrator1 extracted, then the model on that run's parameters) reads the results below.
+
+| Figure | Value | Row |
+|---|---|---|
+| dc_error_pct (transistors) | 0.067 % FS | within ±1 % FS |
+| transistors' 256-clock mean | 200.33 mV | |
+| model's 256-clock mean | 198.66 mV | |
+| model_error_pct | -0.335 % FS | within ±0.5 % FS |
+
+The 50 Ω source costs both means 1 mV (0.2 V times 50 Ω/10.05 kΩ). The rest, +1.3 mV on transistors and -0.3 mV in the model, is of the size of the quantization residual of a 256-clock mean (design review, R12).
+
+### 13.4 CPU time
+
+The table gives the CPU time of each deck in the runs of Section 13.2.
+
+| Deck | tt | slow_hot |
+|---|---|---|
+| `model_opamp1` | 5.5 s | 3.6 s |
+| `ota2_params` | 7.2 s | 46.2 s |
+| `offset` | 6.0 s | 2.7 s |
+| `g1_pole` | 7.4 s | 29.0 s |
+| `model_dac` | 2.4 s | 2.4 s |
+| `model_quantizer` | 60.0 s | 60.8 s |
+| `model_delay` | 22.6 s | 30.9 s |
+| `model_noise` | 7.0 s | 3.2 s |
+| `model_swing` | 5.9 s | 3.5 s |
+| All decks | 124 s | 182 s |
+
+The model's build takes about 9 s and its three tones and the test mode about 4 s, so one model run took 2 min 20 s of wall time at tt. With mismatch the decks took 132 s to 223 s at tt and 136 s to 265 s at slow_hot. `dc_transfer` adds its transistor run, 763 s of CPU at tt.
+
+### 13.5 Failures met
+
+1. The threshold search through 1.5 kΩ stopped with brackets near 8 mV, because each decision's DAC3 step reached v through Ra. An integrating bench servo on the source lagged the per-clock steps of the target by 5 mV and more. The source is now 150 Ω and the setting error of one round corrects the next.
+2. Comparator offsets under mismatch reached 23 mV at tt and put comparator 6 outside a first window of ±24 mV at sample 1. The window is now ±48 mV, and a comparator that never decides both ways inside it stops the run.
+3. The DAC weight deck copied unit currents through strings, which keep six digits, and two units of one sample read the same weight. The currents are now copied between plots as vectors.
+4. The G1 pole was first divided by the RC factor, as the review's wording reads, which doubled the corner's shift and asked for a node capacitance of 424 fF at slow_hot. The pole is a frequency, so it is multiplied.
+5. The pole was first refitted through cpg, which went negative at tt sample 2, whose pole at nominal RC lay just above what Cg alone allows with the nominal Ra and DAC3. Ra and Ru3 are now scaled instead.
+6. offset_v first held DAC1's midscale error a second time. With the planted fault the test word read 11.7 mV against an offset_v of 5.9 mV. The term is now taken out, as Section 13.1 gives.
+7. `opamp1_loop` took 49 s for four sweeps of 280 points. `model_opamp1` keeps its circuit with the two operating points and one sweep of 61 points under KLU, 4.4 s for the same figures.
+8. Under mismatch the operating points of `ota2_params` and `g1_pole` fell back to a transient op, 86 s and 44 s at tt sample 1. The model bench adds KLU with the 1 TΩ node shunt to these two decks, which read the same figures in 9 s and 33 s. At slow_hot without mismatch KLU is the slower of the two (46 s against 12 s for `ota2_params`), and it is kept for the worst case.
+9. The sndr row is missed at slow_hot with mismatch (Section 13.3). The cause is the comparators' offset, and the fix, larger comparator input pairs, lies in the circuit and is not made here.
+
+### 13.6 Planted fault
+
+`tests/faults/dac1_unit_six_segments.patch` starts the metal2 jumper above the third segment of DAC1 unit P4 at that segment's lower contact in the layout script, so the unit is drawn with six segments (60 kΩ). Applied to a copy of the project and rebuilt with `make layout`, the model bench read weight 1.071 for unit 4 against 0.988 for the others, sndr_db of 40.2 and 40.4 dB (tt, two samples) and offset_word_error_mv of 4.9 and 5.0 mV, so the sndr row fails. Without the patch the same row holds at 63.64 dB and above (tt, five samples).
