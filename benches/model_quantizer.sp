@@ -5,7 +5,7 @@ model_quantizer bench: comparator thresholds referred to v, by bisection
 * The run pauses after every decision and sets v for the next edge, so each
 * comparator's threshold is found by bisection, the seven comparators taking
 * turns. The loop network is v's source and load as in integrator2, and it
-* carries the DAC2 and DAC3 switches; DAC1's switch gates are left off, as
+* carries the DAC2 and DAC3 switches. DAC1's switch gates are left off, as
 * they set only the edge rate of q.
 .include circuits/quantizer.sp
 
@@ -86,7 +86,7 @@ let window = 48m
 * ------------------------------------------------------------------------------
 * Search
 * ------------------------------------------------------------------------------
-* Brackets start 48 mV either side of the nominal threshold, about five
+* Brackets start 48 mV either side of the nominal threshold, about four
 * times the comparators' offset sigma, and count only once a decision on
 * that side has been seen. Edge n tests comparator (n - 1) mod 7, and the
 * difference between setting and v seen in one round corrects the next.

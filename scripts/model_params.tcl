@@ -46,7 +46,7 @@ namespace eval modelparams {
     }
 
     # Under mismatch the operating points of these two fell back to a
-    # transient op (86 s and 44 s at tt, sample 1); KLU with the node shunt of
+    # transient op (86 s and 44 s at tt, sample 1). KLU with the node shunt of
     # the whole-modulator benches gives the same figures in 9 s and 33 s.
     variable solver_decks {ota2_params g1_pole}
 
@@ -318,7 +318,6 @@ proc modelparams::context {} {
 # normalised).
 proc modelparams::collect {context} {
     variable decks
-    variable design
     spiceinit [dict get $context folder]
     set figures [dict create]
     set cpu [dict create]
