@@ -158,8 +158,8 @@ echo "dac3_unit_ua = $&dac3_unit_ua"
 * ------------------------------------------------------------------------------
 * Rin and C1
 * ------------------------------------------------------------------------------
-* Rin from a 10 mV step at the pin, held directly; C1 from x1n to VG1P at
-* 1 MHz, well below every pole of the held network.
+* Rin from a 10 mV step at the pin, held directly, and C1 from x1n to VG1P
+* at 1 MHz, well below every pole of the held network.
 op
 let before = i(vvg1p)
 let level = v(inp)

@@ -148,8 +148,8 @@ let threshold = (low + high)/2
 * Unit 3 of DAC1 is read across its last segment at the virtual ground and
 * unit 3 of DAC3 across its last segment at the summing node. DAC2 is read
 * across its shared resistor's last segment at VG2, held, where only unit 3
-* moves its current. Edges 7 and 9 raise bit 3 and edges 8 and 10 lower it;
-* DAC2 follows after the falling edge.
+* moves its current. Edges 7 and 9 raise bit 3 and edges 8 and 10 lower it,
+* and DAC2 follows after the falling edge.
 let unit1 = v(xdac1.dacp3_6) - v(vgp)
 let unit3 = v(xdac23.dac3p3_5) - v(xdac23.dac3sump)
 let unit2 = v(xdac23.dac2sharedp_2) - v(hvg2p)

@@ -70,7 +70,7 @@ XCWvn      vn       vss      cparasitic c=10f
 .control
 set num_threads=1
 
-* both polarities; drive1 at the pins, drive2 at ota2's inputs
+* both polarities, drive1 at the pins and drive2 at ota2's inputs
 alter vdrive1 dc = 0.4
 alter vdrive2 dc = 0.1
 op

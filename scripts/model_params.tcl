@@ -157,7 +157,7 @@ proc modelparams::spiceinit {folder} {
     close $handle
 }
 
-# Runs one deck in the folder; returns a dict: figures, cpu_s, log.
+# Runs one deck in the folder. Returns a dict: figures, cpu_s, log.
 proc modelparams::simulate {context deck names} {
     set folder [dict get $context folder]
     set text [compose $deck [dict get $context header] [dict get $context netlist]]
@@ -215,7 +215,7 @@ proc modelparams::rc_corner {figures} {
 # by the same factor, so the pole is multiplied by it (its time constant
 # divided). Ra and the DAC3 units are then scaled together until the design
 # makes that pole, which leaves the local loop gain K*Ga/(Ga + Gb) and
-# DAC3's share alone; cpg, a few femtofarads, would go negative under the
+# DAC3's share alone. cpg, a few femtofarads, would go negative under the
 # pole's mismatch. DAC3's own RC delay is in td3, which is why the node pole
 # and not the pole seen from DAC3's switches is taken.
 proc modelparams::g1_pole {circuit figures rc_corner} {
