@@ -5,7 +5,7 @@ rotdsm design review
 1 Findings on the plan
 ======================
 
-The plan was reviewed before circuit design by reviewers who had only the specification, the plan and the locked rows. They worked concrete cases through it with hand arithmetic and small behavioural models. A second review of the plan added cases S1 and S2. The table below keeps each finding with its severity, the fix or the reason for none, and the test or run that covers it. "Pending" in the last column means the covering part is not built yet, and the case stands in the pending list of the sign-off configuration.
+The plan was reviewed before circuit design by reviewers who had only the specification, the plan and the locked rows. They worked concrete cases through it with hand arithmetic and small behavioural models. A second review of the plan added cases S1 and S2. The table below keeps each finding with its severity, the fix or the reason for none, and the test or run that covers it. Where a covering part is not built or a figure is not met, the case stands in the pending list of the sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -25,12 +25,12 @@ The plan was reviewed before circuit design by reviewers who had only the specif
      - ota2 at 35 dB and 100 MHz moves the third zero to 1.5 MHz and destabilises the loop.
      - Major
      - ota2 folded cascode near 550 MHz GBW and 44 dB loaded gain; the loop coefficients include ota2's closed-loop lag.
-     - ``ota2_loop`` at every corner; loop model runs with wc = 12 and a 1 % local-loop shortfall (loop synthesis, Section 4). The model run with ota2's bench figures is pending.
+     - ``ota2_loop`` at every corner; loop model runs with wc = 12 and a 1 % local-loop shortfall (loop synthesis, Section 4). The SystemVerilog model runs with ota2's figures from fresh block runs at each corner (``model``), and ``make rc_sweep`` sweeps gm by ±30 % (``doc/model_sweep.txt``).
    * - R3
      - An NTF peak of 3.0 to 3.5 diverges or overloads at RC x0.80.
      - Blocking
      - Design point chosen by time-domain model runs from RC x0.72 to x1.40 and delays of 0.05 Ts to 0.20 Ts. With the measured ota2 it converts at every point; with an ideal ota2 it diverges at RC x0.72 and 0.20 Ts, which is still open.
-     - ``doc/loop_sweep.txt`` (``make sweep``), ``doc/loop_design.txt`` (``make design``); ``dc_transfer`` and ``startup`` at every corner. The model's sndr_rc row and the ideal-ota2 corner are pending.
+     - ``doc/loop_sweep.txt`` (``make sweep``), ``doc/loop_design.txt`` (``make design``); ``dc_transfer`` and ``startup`` at every corner. The model's sndr_rc row (``model``, four corners, 5 samples) and ``make rc_sweep`` from RC x0.65 to x1.45.
    * - R4
      - An integrator has no DC loop gain; a 40 dB reading would come from the bench servo.
      - Major
@@ -40,12 +40,12 @@ The plan was reviewed before circuit design by reviewers who had only the specif
      - DAC2 with DAC1's timing only changes the STF.
      - Minor
      - DAC2 is driven by bits retimed in a latch that is transparent while CLK is low.
-     - ``quantizer_delay`` and the loop model's half-period DAC2 edge. The model's NTF peak at 0.1 Ts and 0.16 Ts is pending with the SystemVerilog model.
+     - ``quantizer_delay`` and the loop model's half-period DAC2 edge. ``make design`` prints the realised NTF peak at td 0.07, 0.10 and 0.20 Ts (``doc/loop_design.txt``); 0.16 Ts is not printed.
    * - R6
      - Q sampled at the rising edge has zero hold margin.
      - Major
      - The logic registers Q on the falling edge.
-     - Pending: the logic and its flow are not built yet.
+     - ``flow`` (flow_slack and flow_violations rows, Q's input window in the SDC) and ``logic``, whose testbench drives Q 0.2 ns after CLK.
    * - R7
      - A 512-clock record scatters by 2.6 dB, and a symmetric Hann window caps it near 64 dB.
      - Major
@@ -65,7 +65,7 @@ The plan was reviewed before circuit design by reviewers who had only the specif
      - The offset word was compared with Vos instead of the input-referred 2·Vos.
      - Major
      - The model takes the input-referred offset from the offset bench.
-     - Pending: the model and the test-mode row.
+     - test_mode_offset row (``model``, four corners, 5 samples). The circuit's TEST short at the Rin taps gives opamp1's offset a gain of 3 in test mode against 2 in operation, which the model does not carry yet (pending list, test_mode_gain).
    * - R11
      - The TEST switch cannot conduct at slow_cold with short devices.
      - Minor
@@ -75,17 +75,17 @@ The plan was reviewed before circuit design by reviewers who had only the specif
      - A 256-clock mean carries a residual of about 0.2 % FS.
      - Minor
      - dc_transfer prints a mean corrected by the first integrator's change for diagnosis.
-     - ``dc_transfer``; model_agreement is pending with the model.
+     - ``dc_transfer`` with model_error_pct (model_agreement row).
    * - R13
      - Diverging model runs had no amplifier limits.
      - Minor
      - The SNDR measurement fails on missing or non-finite samples; clipping comes with the SystemVerilog model.
-     - ``tests/spectrum.test`` and ``tests/bitstream.test``; clipping pending.
+     - ``tests/spectrum.test`` and ``tests/bitstream.test``; the model clips x1 and v at their measured swings (``tests/model_sv.test``).
    * - R14
      - The logic had no reset.
      - Minor
      - RST_N.
-     - Pending: logic_reset row.
+     - logic_reset row (Icarus reset test in ``logic``).
    * - R15
      - The headroom claim used a 10 µm threshold.
      - Minor
@@ -100,7 +100,7 @@ The plan was reviewed before circuit design by reviewers who had only the specif
      - The serial port cannot tell a window load from a result read, and has no valid flag.
      - Major
      - The frame is to carry a read/write bit, the window is updated only by a complete write, the result is latched when CS_N falls, and a valid bit is cleared when a test starts.
-     - Pending: the logic is not built yet.
+     - ``logic``: frames for a window write, a result read, a read during a test and writes of 32, 34 and 1 bits (logic_bench row).
 
 2 Findings on the first transistor cut
 ======================================
@@ -155,12 +155,12 @@ The first whole-modulator cut was reviewed after it converted at tt. Two reviewe
      - The in-band floor between 0.6 and 1.5 MHz sits 10 to 17 dB above the loop model's, and 512-clock records cannot tell why.
      - Major
      - ``tone_long`` runs 2048-clock records (``make floor``) and prints the mean floor per bin from 0.6 to 1.5 MHz with the harmonics left out, hd2, hd3 and the reference ripple. On the refitted point the floor reads -84 to -85 dBc without mismatch in four runs, each with one change (a node shunt, reference decoupling, stiff references), against about -72 dBc in the first cut's mismatch samples; the band's noise is set by the rise toward the band edge, not by a floor.
-     - ``make floor`` (design notes, Section 9).
+     - ``make floor`` (design notes, Section 9); on the committed circuit -84.6 dBc without mismatch and -83.3 and -84.0 dBc on two mismatch samples.
    * - V9
      - The model stacked the corner's RC shift onto the measured G1 pole.
      - Medium
-     - The circuit model takes the component values, and its RC scale moves every resistor and passive capacitor once; no measured pole is scaled in it. The model bench, which divides the G1 pole measured at a corner by that corner's RC factor, comes with the SystemVerilog model.
-     - Pending in part: the model bench is not built yet.
+     - The circuit model takes the component values, and its RC scale moves every resistor and passive capacitor once; no measured pole is scaled in it. The model bench brings the G1 pole measured at a corner to nominal RC with the RC factor measured at that corner (the pole scales inversely with RC, so it is multiplied by the factor).
+     - ``model``: the G1 pole measured at each corner is brought to nominal RC with the RC factor measured at that corner (design notes, Section 13).
    * - V10
      - A -6 dBFS tone at 1.875 MHz drives the loop into a full-scale limit cycle (32.6 dB at tt, ``tone_edge``, schematic).
      - Blocking

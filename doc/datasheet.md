@@ -63,19 +63,52 @@ The four sign-off corners are listed below. wcs and bcs move rppd and cap_cmim b
 
 The table below gives each row of the specification with its limit and its figure. "Sign-off" marks one `signoff run signoff/rotdsm.toml` on a clean clone of the design, and `signoff sim` single runs of one testbench. Schematic figures carry opamp1 and input_network from their extracted layout wherever they appear.
 
-@RESULTS@
+| Row | Limit | Figure | Run | Source |
+|---|---|---|---|---|
+| SNDR, transistors (transistor_sndr) | ≥ 62 dB, mean of 4 samples | 63.6 dB (61.2, 63.9, 64.0, 65.2) | `tone`, tt, 512 clocks, sign-off | schematic |
+| SNDR, band edge (project row) | ≥ 62 dB | 66.5 dB | `tone_edge`, tt, 1.875 MHz, sign-off | schematic |
+| SNDR, model (sndr) | ≥ 62 dB | 63.6 to 65.8 dB (tt), 59.3 to 62.5 dB (slow_hot), not met | `model`, 5 samples a corner, `signoff sim` | model |
+| SNDR, RC ±15 %, model (sndr_rc) | ≥ 56 dB | 61.9 to 64.1 dB (tt), 57.7 to 61.4 dB (slow_hot) | `model`, 5 samples a corner, `signoff sim` | model |
+| Input-referred offset, \|mean\| + 3σ (input_offset) | ≤ 8 mV | 3.34 mV | `offset`, tt, 30 samples, `signoff run signoff/integrator1.toml` | extracted |
+| opamp1 loaded DC gain (opamp1_loop_gain) | ≥ 40 dB | 46.3 dB (slow_hot) to 50.8 dB (fast) | `opamp1_loop`, four corners, sign-off | extracted |
+| opamp1 phase margin (opamp1_phase_margin) | ≥ 55° | 61.7° (fast) to 71.8° (slow_hot) | `opamp1_loop`, four corners, sign-off | extracted |
+| opamp1 common-mode phase margin | ≥ 45° | 53.5° (fast) to 66.0° (slow_cold) | `opamp1_loop`, four corners, sign-off | extracted |
+| ota2 phase margin | ≥ 55° | 116.0° (slow_cold) to 127.7° (slow_hot) | `ota2_loop`, four corners, sign-off | schematic |
+| ota2 common-mode phase margin | ≥ 45° | 68.1° (fast) to 71.0° (slow_hot) | `ota2_loop`, four corners, sign-off | schematic |
+| Quantizer decision and DAC switching (quantizer_dac_delay) | ≤ 2.5 ns | 2.29 ns (slow_cold), 2.24 ns (slow_hot) | `quantizer_delay`, 1 mV overdrive, sign-off | schematic |
+| Enhancement pole \|Sp\|·Ts (enhancement_pole) | ≥ 2.5 | 2.78 (slow_hot) to 4.17 (fast) | `g1_pole`, four corners, sign-off | schematic |
+| Supply power (power) | ≤ 7 mW at tt | 2.99 to 3.06 mW | `tone`, tt, 4 samples, sign-off | schematic |
+| DC transfer at 40 % of full scale (dc_transfer) | within ±1 % FS | 0.07 % FS (tt), 0.18 % FS (slow_cold, slow_hot, fast) | `dc_transfer`, `signoff sim` | schematic |
+| Model against transistors (model_agreement) | within ±0.5 % FS | -0.34 % FS (tt) | `dc_transfer`, tt, `signoff sim` | model and schematic |
+| Test-mode word against the model's offset (test_mode_offset) | ≤ 1 mV | 0.012 to 0.147 mV (tt), 0.015 to 0.134 mV (slow_hot) | `model`, 5 samples a corner, `signoff sim` | model |
+| Start-up (startup) | ≤ 1 µs | 0.391 µs (tt, slow_hot, fast) to 0.469 µs (slow_cold) | `startup`, four corners, sign-off | schematic |
+| Overload recovery (project row) | ≤ 64 clocks | 5 clocks (tt), 9 clocks (slow_hot) | `overload`, `signoff sim` | schematic |
+| TEST short residual (project row) | ≤ 0.5 mV | 0.10 mV (fast) to 0.37 mV (slow_hot) | `test_short`, four corners, sign-off | schematic |
+| Logic testbench failures (logic_bench) | 0 | 0 | `logic`, `signoff sim` | RTL and model |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | `logic`, Icarus, `signoff sim` | RTL |
+| Flow slack at slow and fast, 5 % derate (flow_slack) | ≥ 0 ns | 0.098 ns (hold, fast); setup 3.256 ns (slow) | `flow`, `signoff sim` | routed layout |
+| Flow violations (flow_violations) | 0 | 0 | `flow`, `signoff sim` | routed layout |
+
+The sign-off run of the transistor rows is that of the design before the model, the logic and the flow were added, on a clean clone; the `model`, `dc_transfer` with its model figure, `logic` and `flow` figures come from single `signoff sim` runs of the present design. The model's SNDR row is not met at slow_hot: the comparators' threshold offsets (about 11 mV rms) cost up to 3 dB there, and the same sample reads 63.2 dB with nominal thresholds. The stretch rows (68 dB SNDR and a 5 mV offset) gate nothing; the model reads at most 65.8 dB and the extracted offset meets 5 mV.
 
 The figures of the model rows at every corner are given below, each from one run of the `model` testbench (SystemVerilog model, parameters from fresh block runs at that corner, 16384 clocks).
 
-@MODEL@
+| Corner | sndr_db | sndr_rc_db | offset_word_error_mv | Run |
+|---|---|---|---|---|
+| tt, no mismatch | 65.80 | 64.06 (x0.85: 67.36, x1.15: 64.06) | 0.000 | `signoff sim ... model --corner tt --samples 0` |
+| tt, 5 samples | 63.64 to 65.84 | 61.87 to 64.07 | 0.012 to 0.147 | `signoff sim ... model --corner tt` |
+| slow_hot, no mismatch | 63.14 | 62.27 (x0.85: 65.25, x1.15: 62.27) | 0.000 | `signoff sim ... model --corner slow_hot --samples 0` |
+| slow_hot, 5 samples | 59.26 to 62.53 | 57.74 to 61.38 | 0.015 to 0.134 | `signoff sim ... model --corner slow_hot` |
+
+slow_cold and fast were not run with the model before the sign-off run. The parameters that the model took at tt and slow_hot are listed in the design notes, Section 13.
 
 ## 5 Noise
 
-@NOISE@
+The input-referred noise density is an estimate from `.noise` of integrator1 (opamp1, Rin, the DAC1 units and C1, with integrator2 as load) at each corner, since ngspice's devices are silent in transient analysis. The estimate is 31.0 nV/√Hz at tt and 36.3 nV/√Hz at slow_hot (`model` testbench, no mismatch, extracted integrator1). Over 2 MHz this is 43.8 µV and 51.3 µV rms, 72.1 dB and 70.7 dB below a -6 dBFS tone (0.25 V peak), so the noise estimate adds to the quantization noise rather than dominating it. The model adds this density as white noise with a fixed seed, and every model SNDR above includes it. The transistor SNDR figures contain no device noise.
 
 ## 6 Curves
 
-The output spectrum below is a 2048-clock record of the whole modulator on transistors at tt without mismatch (`tone_long`, `make floor`, -6 dBFS at 375 kHz, 32 settling clocks, periodic Hann window, opamp1 and input_network extracted). @SPECTRUM@
+The output spectrum below is a 2048-clock record of the whole modulator on transistors at tt without mismatch (`tone_long`, `make floor`, -6 dBFS at 375 kHz, 32 settling clocks, periodic Hann window, opamp1 and input_network extracted). It reads 63.5 dB of SNDR in 2 MHz, with hd3 at -70.9 dBc and a mean in-band floor of -84.6 dBc per bin from 0.6 to 1.5 MHz (design notes, Section 9); the curve is regenerated by `make plots`.
 
 ![Output spectrum at tt](spectrum_tt.png)
 
@@ -140,5 +173,5 @@ The port's timing with the 64 MHz CLK is given below.
 - The logic resets the integrators for two clocks after eight full-scale codes in a row, which an input beyond full scale causes. After 48 clocks at 120 % of full scale the loop converts again within 5 clocks at tt and 9 at slow_hot (`overload`, schematic).
 - Inputs up to -6 dBFS are specified. The model converts up to -1 dBFS at tt, and 0 dBFS overloads the loop.
 - VREFP and VREFN drive the DACs and the ladder. Each DAC1 unit draws the same current from each reference for every code, so the references carry only the switching edges.
-- Q changes within 2.5 ns after the rising CLK edge (`quantizer_delay`, slow corners, schematic: 2.29 ns), and the logic registers it on the falling edge, so the wiring from Q to the logic must stay within the remaining half period.
+- The comparators decide and the DACs switch within 2.29 ns of the rising CLK edge at the slow corners (`quantizer_delay`, schematic), and Q holds until the next rising edge. The logic registers Q on the falling edge, and its flow constrains Q with 2.5 ns of input delay against the rising edge.
 - The logic's flow gives 0.82 mW at slow and 1.26 mW at fast with the flow's default switching activity, beside the macro's 3.0 mW. No workload was simulated for that figure.

@@ -236,7 +236,7 @@ The start-up testbench showed the same at fast: from the supply ramp the loop fe
 
 Trials with ideal switches in scratch copies of the testbenches showed what must be reset. At the overload's release (ota2's second cut, tt), shorting C2 and Cg left 91 clocks and shorting C1 alone 92, while shorting C1, C2 and Cg for two clocks left none. From the supply ramp at fast, shorting all three until 200 ns settled the loop in 0.17 µs, while C2 and Cg alone (3.03 µs) or C1 alone (2.77 µs) did not.
 
-The integrators therefore have NMOS reset switches across C1 (16 µm, L = 0.5 µm a side, in input_network and drawn) and across C2 and Cg (2 µm each, in loop_network), driven by a new port rst. The logic raises rst for two clocks after eight full-scale codes in a row, registered on the falling CLK edge, and holds it while RST_N is low. Until the logic is built, `benches/logic_reset.inc` carries that part of it as XSPICE digital gates in the overload and start-up testbenches. The gates' events add about 60 % to a run's time points (a 51-clock tone at tt: 11908 against 7497), so the tone and DC testbenches hold rst low. In the tone runs at every corner (schematic, integrator1 extracted, no mismatch) no two full-scale codes followed each other; the DC records were not counted. The start-up testbench holds RST_N low through the supply ramp. The table below gives its settling time for each release (`signoff sim`, no mismatch; the 150 ns row at tt, slow_cold and slow_hot comes from a sign-off run that was stopped after its start-up runs).
+The integrators therefore have NMOS reset switches across C1 (16 µm, L = 0.5 µm a side, in input_network and drawn) and across C2 and Cg (2 µm each, in loop_network), driven by a new port rst. The logic raises rst for two clocks after eight full-scale codes in a row, registered on the falling CLK edge, and holds it while RST_N is low. `benches/logic_reset.inc` carries that part of the logic as XSPICE digital gates in the overload and start-up testbenches, and the logic testbench compares `rtl/rotdsm_logic.sv` with the same gates every clock (Section 12.3). The gates' events add about 60 % to a run's time points (a 51-clock tone at tt: 11908 against 7497), so the tone and DC testbenches hold rst low. In the tone runs at every corner (schematic, integrator1 extracted, no mismatch) no two full-scale codes followed each other; the DC records were not counted. The start-up testbench holds RST_N low through the supply ramp. The table below gives its settling time for each release (`signoff sim`, no mismatch; the 150 ns row at tt, slow_cold and slow_hot comes from a sign-off run that was stopped after its start-up runs).
 
 | RST_N released at | tt | slow_cold | slow_hot | fast |
 |---|---|---|---|---|
