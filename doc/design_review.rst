@@ -166,3 +166,40 @@ The first whole-modulator cut was reviewed after it converted at tt. Two reviewe
      - Blocking
      - A signal feedforward from the input into VG2 (Cu from the same pin, Ru from the other) flattens the STF to the band edge, and the design point is judged by a model sweep of tone frequency from 94 kHz to 1.97 MHz from rest, over RC x0.75 to x1.35 and td 0.05 to 0.20 Ts (270 screens, none diverged; peak |v| reaches 0.29 V at RC x0.75 only). The project row ``tone_edge_sndr`` (at least 62 dB at tt) judges the transistors.
      - ``make sweep`` (``doc/loop_sweep.txt``); ``tone_edge`` at tt, 66.3 dB (schematic, integrator1 extracted, no mismatch).
+
+3 Findings on the comparator
+============================
+
+The comparator departs from the plan: its clocked switches sit above two untailed NMOS input pairs, and small MOS capacitors to ckb cancel the drain kick. It was reviewed on its own after the model bench had measured its thresholds, by a reviewer who had no part in its design and who worked from the netlists, the kit's mismatch figures and the runs recorded in the design notes, without new simulation. The table below keeps each finding in the same form. None of them is fixed yet, and each stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - C1
+     - slow_hot, five mismatch samples: the model reads 59.3, 60.5 and 62.0 dB on three of them, under the 62 dB sndr row, from threshold deviations of 11 mV rms. The input pairs (3/0.6 µm, four devices at unit weight) account for about 5.9 mV, so about 9 mV comes from the latch NMOS (2/0.3 µm), the latch PMOS (2/0.13 µm) and the two clocked switches (10/0.13 µm, a pair that the plan's single tail switch did not have). With ideal input pairs sample 2 would still read about 60.4 dB.
+     - Blocking
+     - Open. Size the whole regeneration path for offset, after a sensitivity run measures each device group's share; the input pairs alone do not close the row.
+     - Pending: a sensitivity deck of one comparator at the slow corners, then ``model`` at slow_hot with five samples and ``quantizer_delay`` at both slow corners (0.21 ns of margin).
+   * - C2
+     - The plan's comparator budget of 10 mV sigma gives about 60.1 dB at slow_hot on sample 2, and the plan's SNDR budget has no line for threshold errors.
+     - Major
+     - Open. Budget at most about 5.5 mV rms of threshold deviation, systematic part included, and a threshold line of about 1.1 dB at slow_hot in the SNDR budget.
+     - Pending: ``model`` at slow_hot with each sample's measured threshold deviations scaled by 0.5, 0.7 and 0.9.
+   * - C3
+     - The thresholds move by 0.45 to 0.55 mV per mV of v's common mode against the ladder's midpoint at ±214 mV (design notes, Section 5), and ota2's output common mode lies 4 to 14 mV from 0.6 V, so the outer thresholds sit up to about 7 mV from those that ``model_quantizer`` measures with v's common mode at 0.6 V.
+     - Minor
+     - Open. Drive v in ``model_quantizer`` and ``model_delay`` at ota2's output common mode measured at the same corner.
+     - Pending: ``model`` at all four corners, thresholds compared with the present ones.
+   * - C4
+     - ``quantizer_delay`` and ``model_delay`` drive v through 1.5 kΩ, worked out from the first cut's gm; the kept ota2 gives 1/(gm·β) = 1.71 kΩ at slow_cold and 2.13 kΩ at slow_hot, which slows the recovery from each decision's kick from about 1.35 ns to 1.9 ns at slow_hot.
+     - Minor
+     - Open. Take each corner's 1/(gm·β) from ``ota2_params``, or 2.2 kΩ.
+     - Pending: ``quantizer_delay`` at both slow corners and ``model_delay`` at slow_hot.
+
+The reviewer recomputed and found consistent the ladder's thresholds and their 1.2 mV mismatch, the tap decoupling's settling at slow_cold, the delay budget against the recorded 2.29 ns, the metastability rate (a decision later than 2.5 ns at slow_cold needs v within about 11 µV of a threshold), the retiming latch's DAC2 delay of 0.070 to 0.091 Ts, the comparator's power and its headroom at the outer thresholds.

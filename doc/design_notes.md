@@ -95,7 +95,7 @@ The comparator's input NMOS was characterised at slow_cold with the source at 0.
 
 1. An SR latch of NAND gates driven directly by the StrongARM held 1 mV decisions at the previous value (over 1.5 mV of hysteresis), because the NAND input capacitance depends on the stored bit. Buffers with weak pull-ups now feed a NOR latch, and the hysteresis is 0.06 mV.
 2. Regeneration was slow at slow_cold (outputs near 0.5 V for 400 ps), because an L = 0.13 µm NMOS has a threshold near 0.55 V there. The cross-coupled NMOS are now L = 0.3 µm.
-3. Kickback from the clocked tail below the input pairs moved the outer thresholds by 30 to 40 mV when the signal and the ladder taps had different source impedances. Dummies, series resistors, a triode-input latch and two continuous-time preamplifiers were tried and dropped (area, delay, offset beyond 60 mV, or common-mode sensitivity). The clocked switch now sits above the input pairs, whose sources are at VSS, and a small NMOS capacitor from each input to ckb cancels the remaining drain kick. The cancellation depends on ckb's timing, so ckb comes from CLK through a deliberately weak inverter. The threshold errors are now within ±2.5 mV at every corner (threshold ramps of the whole quantizer driven through 2 kΩ and 0.5 pF, schematic, run outside the benches). This departs from the plan's tail-switched StrongARM, and that change of the architecture has not had its own review yet.
+3. Kickback from the clocked tail below the input pairs moved the outer thresholds by 30 to 40 mV when the signal and the ladder taps had different source impedances. Dummies, series resistors, a triode-input latch and two continuous-time preamplifiers were tried and dropped (area, delay, offset beyond 60 mV, or common-mode sensitivity). The clocked switch now sits above the input pairs, whose sources are at VSS, and a small NMOS capacitor from each input to ckb cancels the remaining drain kick. The cancellation depends on ckb's timing, so ckb comes from CLK through a deliberately weak inverter. The threshold errors are now within ±2.5 mV at every corner (threshold ramps of the whole quantizer driven through 2 kΩ and 0.5 pF, schematic, run outside the benches). This departs from the plan's tail-switched StrongARM, and that change of the architecture had its own review afterwards (design review, Section 3), whose findings are open.
 4. Bias mirrors at L = 2 µm gave 7 to 14 % more current than intended, from drain-voltage mismatch, and are now L = 4 µm.
 
 In the same runs, the quantizer's thresholds move by 9 to 11 mV at ±214 mV for a 20 mV difference between ota2's output common mode and the ladder's midpoint, which the two-pair comparator shares with any such scheme. ota2's output common mode lies 4 to 14 mV from 0.6 V over the corners.
