@@ -560,7 +560,8 @@ The model's build takes about 9 s and its three tones and the test mode about 4 
 6. offset_v first held DAC1's midscale error a second time. With the planted fault the test word read 11.7 mV against an offset_v of 5.9 mV. The term is now taken out, as Section 13.1 gives.
 7. `opamp1_loop` took 49 s for four sweeps of 280 points. `model_opamp1` keeps its circuit with the two operating points and one sweep of 61 points under KLU, 4.4 s for the same figures.
 8. Under mismatch the operating points of `ota2_params` and `g1_pole` fell back to a transient op, 86 s and 44 s at tt sample 1. The model bench adds KLU with the 1 TΩ node shunt to these two decks, which read the same figures in 9 s and 33 s. At slow_hot without mismatch KLU is the slower of the two (46 s against 12 s for `ota2_params`), and it is kept for the worst case.
-9. The sndr row is missed at slow_hot with mismatch (Section 13.3). The cause is the comparators' offset, and the fix, larger comparator input pairs, lies in the circuit and is not made here.
+9. The sndr row is missed at slow_hot with mismatch (Section 13.3). The cause is the comparators' offset, and its fix lies in the circuit and is not made here (design review, Section 3: input pairs alone do not close it).
+10. In the sign-off run of the datasheet's commit, `model_quantizer` at slow_cold, mismatch sample 2, stopped after 25 edges with 'timestep too small' at vrefp under reltol 1e-3, so that model run printed no figure. The deck now keeps the sign-off's reltol of 1e-4. Run alone on the same netlist (ngspice, one thread), it then completes, and its seven thresholds agree within 1.6 mV with those of a run under the trapezoidal method at 1e-3, inside the search's resolution of 1.5 mV per round.
 
 ### 13.6 Planted fault
 
