@@ -22,7 +22,7 @@ INP/INN --Rin/2--+--Rin/2--+                 +--R2--+--------------------+
 
 ## 2 Results
 
-The table below lists every row of the specification with its present figure and the run that made it; the datasheet (`doc/datasheet.md`) gives the same figures with the model's runs at each corner. "Sign-off" marks figures from one `signoff run signoff/rotdsm.toml` on a clean clone of this design, made before the `dc_transfer` deck took its node shunt and before the tone post scripts shared their log reader (no mismatch unless samples are named), and `signoff sim` marks single runs of one bench. Every transistor figure comes from ngspice on the hand-written netlists with estimated wire loads (schematic), except that opamp1 and input_network, which are drawn, run from their extracted layout wherever they appear. Records of 512 clocks scatter by about ±3 dB. Rows that are not met stand in `signoff/pending` with their reason: the model's SNDR misses 62 dB at slow_hot on three of five mismatch samples, from the comparators' threshold offsets.
+The table below lists every row of the specification with its present figure and the run that made it; the datasheet (`doc/datasheet.md`) gives the same figures with the model's runs at each corner. "Sign-off" marks figures from one `.ci/run` (`signoff run` on both configurations) on a clean clone of this design, made before the last change to this table and the datasheet (no mismatch unless samples are named), and `signoff sim` marks single runs of one bench. Every transistor figure comes from ngspice on the hand-written netlists with estimated wire loads (schematic), except that opamp1 and input_network, which are drawn, run from their extracted layout wherever they appear. Records of 512 clocks scatter by about ±3 dB. Rows that are not met stand in `signoff/pending` with their reason: the model's SNDR misses 62 dB at slow_hot on three of five mismatch samples, from the comparators' threshold offsets.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -39,16 +39,16 @@ The table below lists every row of the specification with its present figure and
 | quantizer_dac_delay | ≤ 2.5 ns | 2.29 ns (slow_cold), 2.24 ns (slow_hot) | `quantizer_delay`, sign-off |
 | enhancement_pole | ≥ 2.5 | 2.78 (slow_hot) to 4.17 (fast) | `g1_pole`, four corners, sign-off |
 | input_offset | ≤ 8 mV, \|mean\| + 3σ | 3.74 mV; 3.34 mV in integrator1's own sign-off | `offset`, tt, 30 samples, sign-off |
-| dc_transfer | within ±1 % FS | 0.07 % FS (tt), 0.18 % FS (slow_cold, slow_hot, fast) | `dc_transfer`, four corners, `signoff sim` with the node shunt |
+| dc_transfer | within ±1 % FS | 0.07 % FS (tt), 0.18 % FS (slow_cold, slow_hot, fast) | `dc_transfer`, four corners, sign-off |
 | test_short_residual (project row) | ≤ 0.5 mV | 0.10 mV (fast) to 0.37 mV (slow_hot) | `test_short`, four corners, sign-off |
-| sndr (model) | ≥ 62 dB | 63.6 to 65.8 dB (tt); 59.3 to 62.5 dB (slow_hot), not met | `model`, 5 mismatch samples a corner, `signoff sim` |
-| sndr_rc (model) | ≥ 56 dB | 61.9 to 64.1 dB (tt), 57.7 to 61.4 dB (slow_hot) | `model`, 5 mismatch samples a corner, `signoff sim` |
-| test_mode_offset (model) | ≤ 1 mV | 0.012 to 0.147 mV (tt), 0.015 to 0.134 mV (slow_hot) | `model`, 5 mismatch samples a corner, `signoff sim` |
-| model_agreement | within ±0.5 % FS | -0.34 % FS (tt) | `dc_transfer`, tt, `signoff sim` |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | `logic`, `signoff sim` |
-| flow_slack, flow_violations | ≥ 0 ns, 0 | 0.098 ns (hold at fast), 0 | `flow`, `signoff sim` |
+| sndr (model) | ≥ 62 dB | 63.4 dB (tt) to 67.5 dB (fast); 59.2 to 62.8 dB at slow_hot, not met | `model`, four corners, 5 mismatch samples a corner, sign-off |
+| sndr_rc (model) | ≥ 56 dB | 58.2 dB (slow_hot) to 66.4 dB (fast) | `model`, four corners, 5 mismatch samples a corner, sign-off |
+| test_mode_offset (model) | ≤ 1 mV | at most 0.172 mV | `model`, four corners, 5 mismatch samples a corner, sign-off |
+| model_agreement | within ±0.5 % FS | -0.34 % FS (tt, fast), -0.45 % FS (slow_cold, slow_hot) | `dc_transfer`, four corners, sign-off |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | `logic`, sign-off |
+| flow_slack, flow_violations | ≥ 0 ns, 0 | 0.098 ns (hold at fast), 0 | `flow`, sign-off |
 
-In the sign-off run, `dc_transfer` at slow_cold stopped at 149 ns with 'timestep too small' at VREFP after a singular matrix at the internal node of a ladder resistor. Its deck now carries the 1 TΩ node shunt of the long-record deck, and `dc_transfer` alone then read 0.07 % FS (tt) and 0.18 % FS (slow_cold, slow_hot, fast) with `signoff sim`; the whole sign-off run was not repeated after that change. `signoff run signoff/integrator1.toml` passes DRC, LVS and the extracted offset (SIGNOFF PASS).
+`signoff run signoff/integrator1.toml` passes DRC, LVS and the extracted offset (SIGNOFF PASS) in the same run. The overload figures come from single runs.
 
 ## 3 Ports
 

@@ -67,8 +67,8 @@ The table below gives each row of the specification with its limit and its figur
 |---|---|---|---|---|
 | SNDR, transistors (transistor_sndr) | ≥ 62 dB, mean of 4 samples | 63.6 dB (61.2, 63.9, 64.0, 65.2) | `tone`, tt, 512 clocks, sign-off | schematic |
 | SNDR, band edge (project row) | ≥ 62 dB | 66.5 dB | `tone_edge`, tt, 1.875 MHz, sign-off | schematic |
-| SNDR, model (sndr) | ≥ 62 dB | 63.6 to 65.8 dB (tt), 59.3 to 62.5 dB (slow_hot), not met | `model`, 5 samples a corner, `signoff sim` | model |
-| SNDR, RC ±15 %, model (sndr_rc) | ≥ 56 dB | 61.9 to 64.1 dB (tt), 57.7 to 61.4 dB (slow_hot) | `model`, 5 samples a corner, `signoff sim` | model |
+| SNDR, model (sndr) | ≥ 62 dB | 63.4 dB (tt) to 67.5 dB (fast); 59.2 to 62.8 dB at slow_hot, not met | `model`, four corners, 5 samples a corner, sign-off | model |
+| SNDR, RC ±15 %, model (sndr_rc) | ≥ 56 dB | 58.2 dB (slow_hot) to 66.4 dB (fast) | `model`, four corners, 5 samples a corner, sign-off | model |
 | Input-referred offset, \|mean\| + 3σ (input_offset) | ≤ 8 mV | 3.34 mV | `offset`, tt, 30 samples, `signoff run signoff/integrator1.toml` | extracted |
 | opamp1 loaded DC gain (opamp1_loop_gain) | ≥ 40 dB | 46.3 dB (slow_hot) to 50.8 dB (fast) | `opamp1_loop`, four corners, sign-off | extracted |
 | opamp1 phase margin (opamp1_phase_margin) | ≥ 55° | 61.7° (fast) to 71.8° (slow_hot) | `opamp1_loop`, four corners, sign-off | extracted |
@@ -78,29 +78,31 @@ The table below gives each row of the specification with its limit and its figur
 | Quantizer decision and DAC switching (quantizer_dac_delay) | ≤ 2.5 ns | 2.29 ns (slow_cold), 2.24 ns (slow_hot) | `quantizer_delay`, 1 mV overdrive, sign-off | schematic |
 | Enhancement pole \|Sp\|·Ts (enhancement_pole) | ≥ 2.5 | 2.78 (slow_hot) to 4.17 (fast) | `g1_pole`, four corners, sign-off | schematic |
 | Supply power (power) | ≤ 7 mW at tt | 2.99 to 3.06 mW | `tone`, tt, 4 samples, sign-off | schematic |
-| DC transfer at 40 % of full scale (dc_transfer) | within ±1 % FS | 0.07 % FS (tt), 0.18 % FS (slow_cold, slow_hot, fast) | `dc_transfer`, `signoff sim` | schematic |
-| Model against transistors (model_agreement) | within ±0.5 % FS | -0.34 % FS (tt) | `dc_transfer`, tt, `signoff sim` | model and schematic |
-| Test-mode word against the model's offset (test_mode_offset) | ≤ 1 mV | 0.012 to 0.147 mV (tt), 0.015 to 0.134 mV (slow_hot) | `model`, 5 samples a corner, `signoff sim` | model |
+| DC transfer at 40 % of full scale (dc_transfer) | within ±1 % FS | 0.07 % FS (tt), 0.18 % FS (slow_cold, slow_hot, fast) | `dc_transfer`, four corners, sign-off | schematic |
+| Model against transistors (model_agreement) | within ±0.5 % FS | -0.34 % FS (tt, fast), -0.45 % FS (slow_cold, slow_hot) | `dc_transfer`, four corners, sign-off | model and schematic |
+| Test-mode word against the model's offset (test_mode_offset) | ≤ 1 mV | at most 0.172 mV (fast) | `model`, four corners, 5 samples a corner, sign-off | model |
 | Start-up (startup) | ≤ 1 µs | 0.391 µs (tt, slow_hot, fast) to 0.469 µs (slow_cold) | `startup`, four corners, sign-off | schematic |
 | Overload recovery (project row) | ≤ 64 clocks | 5 clocks (tt), 9 clocks (slow_hot) | `overload`, `signoff sim` | schematic |
 | TEST short residual (project row) | ≤ 0.5 mV | 0.10 mV (fast) to 0.37 mV (slow_hot) | `test_short`, four corners, sign-off | schematic |
-| Logic testbench failures (logic_bench) | 0 | 0 | `logic`, `signoff sim` | RTL and model |
-| Unknown outputs after reset (logic_reset) | 0 | 0 | `logic`, Icarus, `signoff sim` | RTL |
-| Flow slack at slow and fast, 5 % derate (flow_slack) | ≥ 0 ns | 0.098 ns (hold, fast); setup 3.256 ns (slow) | `flow`, `signoff sim` | routed layout |
-| Flow violations (flow_violations) | 0 | 0 | `flow`, `signoff sim` | routed layout |
+| Logic testbench failures (logic_bench) | 0 | 0 | `logic`, sign-off | RTL and model |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | `logic`, Icarus, sign-off | RTL |
+| Flow slack at slow and fast, 5 % derate (flow_slack) | ≥ 0 ns | 0.098 ns (hold, fast); setup 3.256 ns (slow, `signoff sim`) | `flow`, sign-off | routed layout |
+| Flow violations (flow_violations) | 0 | 0 | `flow`, sign-off | routed layout |
 
-The sign-off run of the transistor rows is that of the design before the model, the logic and the flow were added, on a clean clone; the `model`, `dc_transfer` with its model figure, `logic` and `flow` figures come from single `signoff sim` runs of the present design. The model's SNDR row is not met at slow_hot: the comparators' threshold offsets (about 11 mV rms) cost up to 3 dB there, and the same sample reads 63.2 dB with nominal thresholds. The stretch rows (68 dB SNDR and a 5 mV offset) gate nothing; the model reads at most 65.8 dB and the extracted offset meets 5 mV.
+The sign-off run is `.ci/run` on a clean clone of the design as described here, whose last change before this datasheet's figures was the threshold deck's tolerance (design notes, Section 13.5). The input offset comes from the first integrator's own configuration in the same run. The model's SNDR row is not met at slow_hot: the comparators' threshold offsets (about 11 mV rms) cost up to 3 dB there, and sample 2 read 63.2 dB with nominal thresholds in a single run (design notes, Section 13). The stretch rows (68 dB SNDR and a 5 mV offset) gate nothing; the model reads at most 65.8 dB and the extracted offset meets 5 mV.
 
-The figures of the model rows at every corner are given below, each from one run of the `model` testbench (SystemVerilog model, parameters from fresh block runs at that corner, 16384 clocks).
+The figures of the model rows at every corner are given below, each line from runs of the `model` testbench (SystemVerilog model, parameters from fresh block runs at that corner and sample, 16384 clocks, noise estimate included).
 
 | Corner | sndr_db | sndr_rc_db | offset_word_error_mv | Run |
 |---|---|---|---|---|
-| tt, no mismatch | 65.80 | 64.06 (x0.85: 67.36, x1.15: 64.06) | 0.000 | `signoff sim ... model --corner tt --samples 0` |
-| tt, 5 samples | 63.64 to 65.84 | 61.87 to 64.07 | 0.012 to 0.147 | `signoff sim ... model --corner tt` |
-| slow_hot, no mismatch | 63.14 | 62.27 (x0.85: 65.25, x1.15: 62.27) | 0.000 | `signoff sim ... model --corner slow_hot --samples 0` |
-| slow_hot, 5 samples | 59.26 to 62.53 | 57.74 to 61.38 | 0.015 to 0.134 | `signoff sim ... model --corner slow_hot` |
+| tt, no mismatch | 65.80 | 64.06 (x0.85: 67.36, x1.15: 64.06) | 0.000 | `signoff sim`, before the threshold deck's change |
+| slow_hot, no mismatch | 63.14 | 62.27 (x0.85: 65.25, x1.15: 62.27) | 0.000 | `signoff sim`, before the threshold deck's change |
+| tt, 5 samples | 63.38 to 65.75 | 61.89 to 64.06 | 0.012 to 0.147 | sign-off |
+| slow_cold, 5 samples | 63.69 to 65.45 | 61.98 to 64.02 | 0.009 to 0.133 | sign-off |
+| slow_hot, 5 samples | 59.24 to 62.79, three under 62 | 58.23 to 61.43 | 0.015 to 0.171 | sign-off |
+| fast, 5 samples | 64.97 to 67.53 | 63.83 to 66.36 | 0.002 to 0.172 | sign-off |
 
-slow_cold and fast were not run with the model before the sign-off run. The parameters that the model took at tt and slow_hot are listed in the design notes, Section 13.
+The parameters that the model took at tt and slow_hot without mismatch are listed in the design notes, Section 13.
 
 ## 5 Noise
 
