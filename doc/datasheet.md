@@ -82,7 +82,7 @@ The table below gives each row of the specification with its limit and its figur
 | Model against transistors (model_agreement) | within ±0.5 % FS | -0.34 % FS (tt, fast), -0.45 % FS (slow_cold, slow_hot) | `dc_transfer`, four corners, sign-off | model and schematic |
 | Test-mode word against the model's offset (test_mode_offset) | ≤ 1 mV | at most 0.172 mV (fast) | `model`, four corners, 5 samples a corner, sign-off | model |
 | Start-up (startup) | ≤ 1 µs | 0.391 µs (tt, slow_hot, fast) to 0.469 µs (slow_cold) | `startup`, four corners, sign-off | schematic |
-| Overload recovery (project row) | ≤ 64 clocks | 5 clocks (tt), 9 clocks (slow_hot) | `overload`, `signoff sim` | schematic |
+| Overload recovery (project row) | ≤ 64 clocks | 5 clocks (tt), 9 clocks (slow_hot) | `overload`, sign-off | schematic |
 | TEST short residual (project row) | ≤ 0.5 mV | 0.10 mV (fast) to 0.37 mV (slow_hot) | `test_short`, four corners, sign-off | schematic |
 | Logic testbench failures (logic_bench) | 0 | 0 | `logic`, sign-off | RTL and model |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | `logic`, Icarus, sign-off | RTL |
@@ -171,9 +171,9 @@ The port's timing with the 64 MHz CLK is given below.
 
 ## 9 Integration
 
-- Hold RST_N low until at least 300 ns after VDD is within its range. While RST_N is low the logic holds the integrators in reset, and the modulator settles within 0.47 µs of the ramp at every corner (`startup`, sign-off).
+- Hold RST_N low until at least 300 ns after VDD is within its range. While RST_N is low the logic holds the integrators in reset, and the modulator settles within 0.47 µs of the ramp at every corner (`startup`, sign-off, schematic).
 - The logic resets the integrators for two clocks after eight full-scale codes in a row, which an input beyond full scale causes. After 48 clocks at 120 % of full scale the loop converts again within 5 clocks at tt and 9 at slow_hot (`overload`, schematic).
-- Inputs up to -6 dBFS are specified. The model converts up to -1 dBFS at tt, and 0 dBFS overloads the loop.
+- Inputs up to -6 dBFS are specified. The model converts up to -1 dBFS at its nominal parameters, and 0 dBFS overloads the loop (single model runs, design notes, Section 11.3).
 - VREFP and VREFN drive the DACs and the ladder. Each DAC1 unit draws the same current from each reference for every code, so the references carry only the switching edges.
 - The comparators decide and the DACs switch within 2.29 ns of the rising CLK edge at the slow corners (`quantizer_delay`, schematic), and Q holds until the next rising edge. The logic registers Q on the falling edge, and its flow constrains Q with 2.5 ns of input delay against the rising edge.
-- The logic's flow gives 0.82 mW at slow and 1.26 mW at fast with the flow's default switching activity, beside the macro's 3.0 mW. No workload was simulated for that figure.
+- The logic's flow gives 0.82 mW at slow and 1.26 mW at fast with the flow's default switching activity (`flow`, `signoff sim`, routed layout), beside the macro's 3.0 mW (`tone`, schematic). No workload was simulated for that figure.
