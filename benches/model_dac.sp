@@ -148,6 +148,9 @@ if fine > 0.5
 else
   echo "error: a DAC unit does not step its DAC's current"
 end
+* largest error of one DAC1 unit, the dac1_unit_error row
+let dac1_unit_error_pct = 100*vecmax(abs(step1/mean(step1) - 1))
+echo "dac1_unit_error_pct = $&dac1_unit_error_pct"
 let dac1_unit_ua = 1e6*mean(abs(step1))
 let dac2_unit_ua = 1e6*mean(abs(step2))
 let dac3_unit_ua = 1e6*mean(abs(step3))

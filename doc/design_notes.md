@@ -566,3 +566,5 @@ The model's build takes about 9 s and its three tones and the test mode about 4 
 ### 13.6 Planted fault
 
 `tests/faults/dac1_unit_six_segments.patch` starts the metal2 jumper above the third segment of DAC1 unit P4 at that segment's lower contact in the layout script, so the unit is drawn with six segments (60 kΩ). Applied to a copy of the project and rebuilt with `make layout`, the model bench read weight 1.071 for unit 4 against 0.988 for the others, sndr_db of 40.2 and 40.4 dB (tt, two samples) and offset_word_error_mv of 4.9 and 5.0 mV, so the sndr row fails. Without the patch the same row holds at 63.64 dB and above (tt, five samples).
+
+The sign-off aims the fault at the project row dac1_unit_error, which the `dac_units` bench reads from the same deck, `model_dac`, at each corner without mismatch: the largest step of one DAC1 unit against the mean unit step, at most 0.1 %. The model, at `model/nominal.params` with one unit's weight raised and three tone phases, reads 66.13, 66.22 and 65.70 dB with equal units, 65.74 to 66.03 dB with one unit 0.1 % high, 64.93 to 65.32 dB at 0.2 % and 63.51 to 63.94 dB at 0.5 %, so 0.1 % costs at most about 0.4 dB. The extracted input network carries no wire resistance, and its units read equal to within 3·10⁻¹¹ % at tt (`signoff sim signoff/rotdsm.toml dac_units --corner tt`). With the patch applied to a copy and `make layout` rerun, the same run read unit 4 at 1.0699 against 0.98834 for the others, 6.99 %, so the row fails. The fault's run costs a layout build and four DC decks, where the model bench's twenty runs took 42 minutes of the sign-off's fault phase.
