@@ -38,10 +38,10 @@ Rclk       clks     clk      50
 * ------------------------------------------------------------------------------
 * v through ota2's output resistance
 * ------------------------------------------------------------------------------
-* 1.5 kohm per side is ota2's closed-loop output resistance 1/(gm*beta) with
-* the first cut's gm of 3.8 mS and beta of 0.18; a faster ota2 only lowers
-* it. The levels are trimmed below until v meets each target at its edge,
-* through the tail that Ra and Cg leave after the large step.
+* 2.2 kohm per side stands for ota2's closed-loop output resistance
+* 1/(gm*beta), which is highest at slow_hot (2.13 kohm, 1.71 kohm at
+* slow_cold). The levels are trimmed below until v meets each target at its
+* edge, through the tail that Ra and Cg leave after the large step.
 Vstep      step     0        pwl(0 {level0}
 +                                {2n+0.75*period}       {level0}
 +                                {2n+0.75*period+0.1n}  {level1}
@@ -53,8 +53,8 @@ Vstep      step     0        pwl(0 {level0}
 +                                {2n+3.1*period+0.1n}   {level4})
 Bsourcep   sourcep  0        V = {vcm} + 0.5*v(step)
 Bsourcen   sourcen  0        V = {vcm} - 0.5*v(step)
-Rsourcep   sourcep  vp       1.5k
-Rsourcen   sourcen  vn       1.5k
+Rsourcep   sourcep  vp       2.2k
+Rsourcen   sourcen  vn       2.2k
 
 * ------------------------------------------------------------------------------
 * Held amplifier nodes
@@ -96,11 +96,12 @@ Xdac23     hx1p hx1n inp inn hvg2p hvg2n vp vn vp vn
 set num_threads=1
 save v(clk) v(vp) v(vn) v(vdd) v(q3) v(vgp) v(xdac1.dacp3_6)
 
-* trim the levels until v meets its targets at the edges
+* Trim the levels until v meets its targets at the edges. Through 2.2 kohm
+* three passes left the falling edge's v 0.29 mV off at slow_cold.
 let lv1 = 1m
 let lv2 = -1m
 let lv4 = 1m
-repeat 3
+repeat 6
   alterparam level1 = $&lv1
   alterparam level2 = $&lv2
   alterparam level4 = $&lv4
