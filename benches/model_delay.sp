@@ -29,15 +29,33 @@ Vclk       clks     0        pulse(0 {vdd} {2n-25p} 50p 50p {period/2-50p} {peri
 Rclk       clks     clk      50
 
 * ------------------------------------------------------------------------------
+* ota2's output common mode
+* ------------------------------------------------------------------------------
+* A copy of ota2 with resistive feedback, in its own operating point, gives
+* the common mode at which its CMFB holds v at this corner. v is driven
+* there, since the outer thresholds move by about 0.5 mV per mV of it.
+Vcm        vcms     0        {vcm}
+Rcm        vcms     vcm      10
+Vddota     vddota   0        {vdd}
+Ibias      vddota   ib       20u
+Rbias      vddota   ib       10meg
+Xota       otainp otainn otap otan vcm ib vddota vss ota2
+Rfeedp     otap     otainn   100k
+Rfeedn     otan     otainp   100k
+Rreturnp   otainp   vcm      100k
+Rreturnn   otainn   vcm      100k
+Vcommon    common   0        {vcm}
+
+* ------------------------------------------------------------------------------
 * v through ota2's output resistance
 * ------------------------------------------------------------------------------
-* 1.5 kohm per side, as in quantizer_delay. The control block sets the source
+* 2.2 kohm per side, as in quantizer_delay. The control block sets the source
 * between edges and measures v at every edge.
 Vsearch    search   0        0
-Bsourcep   sourcep  0        V = {vcm} + 0.5*v(search)
-Bsourcen   sourcen  0        V = {vcm} - 0.5*v(search)
-Rsourcep   sourcep  vp       1.5k
-Rsourcen   sourcen  vn       1.5k
+Bsourcep   sourcep  0        V = v(common) + 0.5*v(search)
+Bsourcen   sourcen  0        V = v(common) - 0.5*v(search)
+Rsourcep   sourcep  vp       2.2k
+Rsourcen   sourcen  vn       2.2k
 
 * ------------------------------------------------------------------------------
 * Held amplifier nodes
@@ -80,8 +98,16 @@ Xdac23     hx1p hx1n inp inn hvg2p hvg2n vp vn vp vn
 
 .control
 set num_threads=1
-save v(clk) v(vp) v(vn) v(vdd) v(q3) v(vgp) v(hvg2p)
+save v(otap) v(otan) v(clk) v(vp) v(vn) v(vdd) v(q3) v(vgp) v(hvg2p)
 + v(xdac1.dacp3_6) v(xdac23.dac3p3_5) v(xdac23.dac3sump) v(xdac23.dac2sharedp_2)
+
+* v's common mode from ota2's operating point
+op
+let common = (v(otap) + v(otan))/2
+alter vcommon dc = $&common
+let common_mv = 1e3*common
+echo "v_common_mv = $&common_mv"
+destroy all
 
 let period = 15.625n
 let searches = 5

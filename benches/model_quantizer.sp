@@ -29,6 +29,24 @@ Vclk       clks     0        pulse(0 {vdd} {2n-25p} 50p 50p {period/2-50p} {peri
 Rclk       clks     clk      50
 
 * ------------------------------------------------------------------------------
+* ota2's output common mode
+* ------------------------------------------------------------------------------
+* A copy of ota2 with resistive feedback, in its own operating point, gives
+* the common mode at which its CMFB holds v at this corner. v is driven
+* there, since the outer thresholds move by about 0.5 mV per mV of it.
+Vcm        vcms     0        {vcm}
+Rcm        vcms     vcm      10
+Vddota     vddota   0        {vdd}
+Ibias      vddota   ib       20u
+Rbias      vddota   ib       10meg
+Xota       otainp otainn otap otan vcm ib vddota vss ota2
+Rfeedp     otap     otainn   100k
+Rfeedn     otan     otainp   100k
+Rreturnp   otainp   vcm      100k
+Rreturnn   otainn   vcm      100k
+Vcommon    common   0        {vcm}
+
+* ------------------------------------------------------------------------------
 * v through ota2's output resistance
 * ------------------------------------------------------------------------------
 * 150 ohm per side, a tenth of ota2's closed-loop output resistance, holds
@@ -36,8 +54,8 @@ Rclk       clks     clk      50
 * comparators' decisions send back through Ra. v's own capacitance (C2 and
 * the quantizer inputs, about 0.9 pF) still takes a decision's kickback.
 Vsearch    search   0        -0.2143
-Bsourcep   sourcep  0        V = {vcm} + 0.5*v(search)
-Bsourcen   sourcen  0        V = {vcm} - 0.5*v(search)
+Bsourcep   sourcep  0        V = v(common) + 0.5*v(search)
+Bsourcen   sourcen  0        V = v(common) - 0.5*v(search)
 Rsourcep   sourcep  vp       150
 Rsourcen   sourcen  vn       150
 
@@ -79,7 +97,15 @@ Xdac23     hx1p hx1n inp inn hvg2p hvg2n vp vn vp vn
 
 .control
 set num_threads=1
-save v(clk) v(vp) v(vn) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
+save v(otap) v(otan) v(clk) v(vp) v(vn) v(vdd) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
+
+* v's common mode from ota2's operating point
+op
+let common = (v(otap) + v(otan))/2
+alter vcommon dc = $&common
+let common_mv = 1e3*common
+echo "v_common_mv = $&common_mv"
+destroy all
 
 let period = 15.625n
 let rounds = 6
