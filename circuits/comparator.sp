@@ -39,6 +39,15 @@ Xprep      latchp ck     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u  $ resets withi
 Xpredn     drainn ck     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u  $ clears the latch memory
 Xpredp     drainp ck     vdd    vdd  sg13_lv_pmos w=1u   l=0.13u  $ clears the latch memory
 
+* integration capacitors
+* The pair drains sit at vss when the switches close, and the charge they
+* take from drainn and drainp turned the latch NMOS on at once, so their
+* mismatch reached the threshold almost unattenuated. The extra charge here
+* holds drainn and drainp higher, so the pairs integrate before the latch
+* NMOS conduct.
+XCdrainn   drainn vss           cap_cmim w=3.65u l=3.65u           $ 20 fF, 0.1 ns of the delay budget
+XCdrainp   drainp vss           cap_cmim w=3.65u l=3.65u           $ 20 fF, 0.1 ns of the delay budget
+
 * ------------------------------------------------------------------------------
 * SR latch
 * ------------------------------------------------------------------------------
