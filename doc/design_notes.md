@@ -100,7 +100,7 @@ The comparator's input NMOS was characterised at slow_cold with the source at 0.
 
 In the same runs, the quantizer's thresholds move by 9 to 11 mV at ±214 mV for a 20 mV difference between ota2's output common mode and the ladder's midpoint, which the two-pair comparator shares with any such scheme. ota2's output common mode lies 4 to 14 mV from 0.6 V over the corners.
 
-`quantizer_delay` first drove v from an ideal 50 Ω source. After a -0.5 V decision, the current into Ra through that source left a 3.7 mV tail at the next edge, so the comparator's memory and kickback could not be judged. v is now driven through 1.5 kΩ per side, ota2's closed-loop output resistance 1/(gm·β) with the first cut's gm, and loaded by the loop network. The testbench trims its source levels in three passes until v meets each target at its edge (within 3 µV in these runs), and adds a +1 mV decision right after a -0.5 V one (v reaches -0.42 V there through the source resistance). It reads 1.96 ns at slow_cold (1.86 ns rising, 1.96 ns falling, 1.85 ns after the large step) and 1.94 ns at slow_hot (1.82, 1.94 and 1.82 ns), schematic.
+`quantizer_delay` first drove v from an ideal 50 Ω source. After a -0.5 V decision, the current into Ra through that source left a 3.7 mV tail at the next edge, so the comparator's memory and kickback could not be judged. v is now driven through 2.2 kΩ per side, ota2's closed-loop output resistance 1/(gm·β) at slow_hot (Section 14.2), and loaded by the loop network. The testbench trims its source levels in three passes until v meets each target at its edge (within 3 µV in these runs), and adds a +1 mV decision right after a -0.5 V one (v reaches -0.42 V there through the source resistance). With the comparator of Section 14 it reads 2.40 ns at slow_cold and 2.36 ns at slow_hot, schematic.
 
 ## 6 Whole modulator
 
@@ -566,3 +566,64 @@ The model's build takes about 9 s and its three tones and the test mode about 4 
 ### 13.6 Planted fault
 
 `tests/faults/dac1_unit_six_segments.patch` starts the metal2 jumper above the third segment of DAC1 unit P4 at that segment's lower contact in the layout script, so the unit is drawn with six segments (60 kΩ). Applied to a copy of the project and rebuilt with `make layout`, the model bench read weight 1.071 for unit 4 against 0.988 for the others, sndr_db of 40.2 and 40.4 dB (tt, two samples) and offset_word_error_mv of 4.9 and 5.0 mV, so the sndr row fails. Without the patch the same row holds at 63.64 dB and above (tt, five samples).
+
+## 14 Comparator offset
+
+The comparator's threshold deviation under mismatch comes mostly from the regeneration path, not from the input pairs. When the clocked switches close, the pair drains (pairn, pairp) are at VSS and take their charge from drainn and drainp, so the latch NMOS conduct at once and the pairs have no integration phase ahead of them. The switch and latch NMOS mismatch then reaches the threshold with a gain near one. A 20 fF cap_cmim on drainn and on drainp now holds these nodes higher after the charge sharing, so the pairs integrate before the latch NMOS take over. No other device was resized.
+
+### 14.1 Sensitivity
+
+The share of each device group was measured by a threshold search on 28 separate comparators in one deck at slow_hot, mismatch seed 2, with the kit's `mm_ok` instance switch set on one group at a time. Each comparator has its own clock-driver group of seven, its v through 150 Ω with 130 fF per side and its reference taps through 700 Ω with 1 pF, at the seven nominal thresholds of the flash. Twelve bisection edges from ±48 mV give 0.023 mV of resolution. This deck is a scratch run of the schematic outside the project's benches (about 65 s of CPU a run), so its figures compare the groups with each other and are not the model's thresholds. The rms is taken over the 28 deviations from the same deck's thresholds without mismatch (±0.13 mV), and with 28 samples each rms is known to about ±13 %.
+
+The table below gives each group's rms deviation in the committed circuit, the Pelgrom estimate from the kit's Vth mismatch for the same devices referred with unity gain (4 pair devices and 2 of each other group, summed), and the same groups with the integration capacitors at 40 fF, the nearest variant that was split by group.
+
+| Group | Devices | Pelgrom, unity gain | Committed circuit | 40 fF on drainn, drainp |
+|---|---|---|---|---|
+| input pairs | 4 × 3/0.6 µm NMOS | 5.8 mV | 5.6 mV | 7.6 mV |
+| clocked switches | 2 × 10/0.13 µm NMOS | 4.8 mV | 5.8 mV | 1.9 mV |
+| latch NMOS | 2 × 2/0.3 µm | 7.1 mV | 7.2 mV | 5.1 mV |
+| latch PMOS | 2 × 2/0.13 µm | 6.1 mV | 1.9 mV | 1.2 mV |
+| precharge | 4 × 1/0.13 µm PMOS | | 1.7 mV | 1.2 mV |
+| SR-latch buffers | 2 × 1/0.13 µm NMOS, 2 × 0.5/0.13 µm PMOS | | 1.0 mV | 1.0 mV |
+| kick compensation, NOR latch, drivers | | | 0.1 mV | |
+| all devices | | | 13.4 mV | 8.2 mV |
+
+The pairs and the latch NMOS follow the Pelgrom estimate at unity gain, which shows that the pairs give no gain ahead of the latch. The switches read above their own Vth term because their length mismatch (2 nm on 0.13 µm) adds a current term. The latch PMOS are attenuated by about three. The root sum of the groups, 11.1 mV, lies within the sampling error of the full run's 13.4 mV. The kit's draws change with the set of devices under mismatch, so the groups cannot be added sample by sample.
+
+Other variants, each a full-mismatch run of the same deck at slow_hot, are listed below with the delay row's deck at slow_cold where it was run (`quantizer_delay`, 2.2 kΩ source, schematic).
+
+| Variant | Threshold deviation, rms | quantizer_dac_delay, slow_cold |
+|---|---|---|
+| committed circuit before this change | 13.4 mV | 2.29 ns |
+| pairs 6/1.2, switches 20/0.26, latch NMOS 8/0.3, latch PMOS 4/0.26 µm | 10.4 mV | not run |
+| switches 4/0.5, latch NMOS 2/0.8 µm | 22.6 mV | not run |
+| 20 fF on drainn and drainp (committed) | 8.7 mV | 2.40 ns |
+| 40 fF on drainn and drainp | 8.2 mV | not run |
+| 40 fF, pairs 6/1.2, latch NMOS 3/0.45 µm | 7.8 mV | 2.46 ns (1.5 kΩ source) |
+| 100 fF, pairs 6/1.2, latch NMOS 3/0.45 µm | 6.1 mV | 2.69 ns |
+| 80 fF, pairs 4.5/0.9, latch NMOS 3/0.45 µm | 6.3 mV | 2.70 ns |
+
+Weaker switches and latch NMOS raise the deviation, because the pairs then stay longer in triode. Wider latch devices alone help little. The integration capacitors work, but 20 fF cost 0.11 ns at slow_cold, and the variants that reach about 6 mV in this deck miss the delay row by 0.2 ns. The committed 20 fF keeps 0.10 ns of the delay margin. The comparator's input capacitance is unchanged, so ota2's load cq and its phase margin stay as they were.
+
+### 14.2 Testbench changes
+
+The delay decks (`quantizer_delay`, `model_delay`) drive v through 2.2 kΩ per side, which stands for ota2's closed-loop output resistance 1/(gm·β) at slow_hot (2.13 kΩ, 1.71 kΩ at slow_cold). Through 2.2 kΩ the three trim passes of `quantizer_delay` left the falling edge's v 0.29 mV from its target at slow_cold, which the deck reports as a delay of 99 ns, so it now trims in six passes. `model_quantizer` keeps its 150 Ω (Section 13.5, item 1).
+
+`model_quantizer` and `model_delay` drive v's common mode at ota2's output common mode. Each deck holds a copy of ota2 with resistive feedback, reads its outputs' common mode from an operating point at the run's corner and sample, sets the source there and prints it as `v_common_mv`. At slow_hot it read 599.2 to 612.6 mV over the five mismatch samples of the run below.
+
+### 14.3 Runs
+
+The table below lists the runs that judge the change. opamp1 and input_network are extracted in the model runs, the other blocks are schematic, and the SNDR figures are model figures on those parameters.
+
+| Run | Command | Result |
+|---|---|---|
+| model, slow_hot, 5 mismatch samples | `signoff sim signoff/rotdsm.toml model --corner slow_hot -j 3` | sndr row met on every sample, 62.25, 63.03, 62.44, 62.28 and 62.71 dB; sndr_rc 60.30 to 61.84 dB; offset_word_error_mv at most 0.134 |
+| quantizer_delay, slow_cold | `signoff sim signoff/rotdsm.toml quantizer_delay --corner slow_cold` | 2.40 ns (2.38 rising, 2.37 falling, 2.40 after the large step) |
+| quantizer_delay, slow_hot | `signoff sim signoff/rotdsm.toml quantizer_delay --corner slow_hot` | 2.36 ns (2.30 rising, 2.36 falling, 2.32 after the large step) |
+| ota2_loop, slow_hot | `signoff sim signoff/rotdsm.toml ota2_loop --corner slow_hot` | phase margin 127.7°, common-mode phase margin 71.0° |
+
+The same model run on the circuit before the change (sign-off run of the last landing, slow_hot, five samples) read 60.90, 59.24, 61.52, 62.01 and 62.79 dB.
+
+Over the 35 thresholds of each five-sample run, taken from the ideal ladder values (±214.3, ±142.9, ±71.4 and 0 mV) so that the systematic part is included, the rms deviation went from 12.7 mV to 10.1 mV and the worst from -28.8 mV (sample 1, q6) to +24.1 mV (sample 1, q0). The second run also drives v at ota2's common mode, and the changed netlist draws other mismatch values, so the two runs are separate sets of five samples. The sndr row holds with 0.25 dB to spare on the worst sample, and the deviation stays about twice the budget of 5.5 mV rms. Reaching that budget in this topology takes about 100 fF on each drain node with 6/1.2 µm pairs (6.1 mV in the scratch deck against 13.4 mV for the committed circuit before the change), which needs about 0.2 ns more of the delay row than is left, so a faster regeneration path (a stronger latch at slow_cold, or the plan's tail-switched StrongARM with its kick solved) would have to come with it.
+
+The model at tt with five samples, slow_cold and fast, and the whole-modulator benches were not run on the new comparator. `model_quantizer` was not made faster. It took 72 to 85 s of CPU per sample in the slow_hot run above, against 146 s for sample 2 in the sign-off run of the last landing, under a shared load on both.
