@@ -573,11 +573,11 @@ The comparator's threshold deviation under mismatch comes mostly from the regene
 
 ### 14.1 Sensitivity
 
-The share of each device group was measured by a threshold search on 28 separate comparators in one deck at slow_hot, mismatch seed 2, with the kit's `mm_ok` instance switch set on one group at a time. Each comparator has its own clock-driver group of seven, its v through 150 Ω with 130 fF per side and its reference taps through 700 Ω with 1 pF, at the seven nominal thresholds of the flash. Twelve bisection edges from ±48 mV give 0.023 mV of resolution. This deck is a scratch run of the schematic outside the project's benches (about 65 s of CPU a run), so its figures compare the groups with each other and are not the model's thresholds. The rms is taken over the 28 deviations from the same deck's thresholds without mismatch (±0.13 mV), and with 28 samples each rms is known to about ±13 %.
+The share of each device group was measured by a threshold search on 28 separate comparators in one deck at slow_hot, mismatch seed 2, with the kit's `mm_ok` instance switch set on one group at a time. Every seven comparators share a clock driver, and each comparator has its v through 150 Ω with 130 fF per side and its reference taps through 700 Ω with 1 pF, at the seven nominal thresholds of the flash. Twelve bisection edges from ±48 mV give 0.023 mV of resolution. This deck is a scratch run of the schematic outside the project's benches (about 65 s of CPU a run), so its figures compare the groups with each other and are not the model's thresholds. The rms is taken over the 28 deviations from the same deck's thresholds without mismatch (±0.13 mV), and with 28 samples each rms is known to about ±13 %.
 
-The table below gives each group's rms deviation in the committed circuit, the Pelgrom estimate from the kit's Vth mismatch for the same devices referred with unity gain (4 pair devices and 2 of each other group, summed), and the same groups with the integration capacitors at 40 fF, the nearest variant that was split by group.
+The table below gives each group's rms deviation in the circuit before this change, the Pelgrom estimate from the kit's Vth mismatch for the same devices referred with unity gain (4 pair devices and 2 of each other group, summed), and the same groups with the integration capacitors at 40 fF, the nearest variant that was split by group.
 
-| Group | Devices | Pelgrom, unity gain | Committed circuit | 40 fF on drainn, drainp |
+| Group | Devices | Pelgrom, unity gain | Before this change | 40 fF on drainn, drainp |
 |---|---|---|---|---|
 | input pairs | 4 × 3/0.6 µm NMOS | 5.8 mV | 5.6 mV | 7.6 mV |
 | clocked switches | 2 × 10/0.13 µm NMOS | 4.8 mV | 5.8 mV | 1.9 mV |
@@ -594,7 +594,7 @@ Other variants, each a full-mismatch run of the same deck at slow_hot, are liste
 
 | Variant | Threshold deviation, rms | quantizer_dac_delay, slow_cold |
 |---|---|---|
-| committed circuit before this change | 13.4 mV | 2.29 ns |
+| circuit before this change | 13.4 mV | 2.29 ns |
 | pairs 6/1.2, switches 20/0.26, latch NMOS 8/0.3, latch PMOS 4/0.26 µm | 10.4 mV | not run |
 | switches 4/0.5, latch NMOS 2/0.8 µm | 22.6 mV | not run |
 | 20 fF on drainn and drainp (committed) | 8.7 mV | 2.40 ns |
