@@ -3,7 +3,14 @@
 // =============================================================================
 `timescale 1ns / 1ps
 
-module rotdsm_logic #(parameter int FULL_SCALE_UV = 500000) (
+module rotdsm_logic #(
+    parameter int FULL_SCALE_UV         = 500000,
+    // The TEST short sits at the taps halfway along Rin, so opamp1's offset
+    // reaches the code as (2/Rin + 7/Ru1) / (1/Rin + 7/Ru1) = 3/2 times its
+    // input-referred value with Ru1 = 7 Rin. The word divides that gain out.
+    parameter int TEST_GAIN_NUMERATOR   = 3,
+    parameter int TEST_GAIN_DENOMINATOR = 2
+) (
     input  logic              clk,
     input  logic              rst_n,
     input  logic [6:0]        q,
@@ -26,12 +33,15 @@ module rotdsm_logic #(parameter int FULL_SCALE_UV = 500000) (
     localparam logic [3:0] FULL_RUN    = 4'd8;
 
     // One code unit is FULL_SCALE/7, so the offset word is
-    // sum * FULL_SCALE_UV / (7 * SUM_CODES * WORD_UV), taken as NUMERATOR/DENOMINATOR.
-    localparam int SCALE       = 7 * SUM_CODES * WORD_UV;
-    localparam int COMMON      = gcd(FULL_SCALE_UV, SCALE);
-    localparam int NUMERATOR   = FULL_SCALE_UV / COMMON;
+    // sum * FULL_SCALE_UV * TEST_GAIN_DENOMINATOR
+    //     / (7 * SUM_CODES * WORD_UV * TEST_GAIN_NUMERATOR),
+    // taken as NUMERATOR/DENOMINATOR.
+    localparam int SCALE       = 7 * SUM_CODES * WORD_UV * TEST_GAIN_NUMERATOR;
+    localparam int VOLTS       = FULL_SCALE_UV * TEST_GAIN_DENOMINATOR;
+    localparam int COMMON      = gcd(VOLTS, SCALE);
+    localparam int NUMERATOR   = VOLTS / COMMON;
     localparam int DENOMINATOR = SCALE / COMMON;
-    localparam int WORD_RANGE  = $clog2(FULL_SCALE_UV / WORD_UV + 2) + 1;
+    localparam int WORD_RANGE  = $clog2(VOLTS / (WORD_UV * TEST_GAIN_NUMERATOR) + 2) + 1;
     localparam int WHOLE_BITS  = WORD_RANGE > 17 ? WORD_RANGE : 17;
     localparam int PART_BITS   = DENOMINATOR > 1 ? $clog2(DENOMINATOR) : 1;
     localparam int STEP_BITS   = $clog2(WAIT_CLOCKS + SUM_CODES + 2);

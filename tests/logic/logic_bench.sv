@@ -8,13 +8,15 @@ module logic_bench #(parameter string PARAMETERS = "model.params");
     // -------------------------------------------------------------------------
     // Constants
     // -------------------------------------------------------------------------
-    localparam real    CLOCK_NS      = 15.625;
-    localparam real    SCLK_HALF_NS  = 62.5;
-    localparam real    Q_DELAY_NS    = 0.2;
-    localparam real    PATTERN_NS    = 2.7;
-    localparam int     FULL_SCALE_UV = 500000;
-    localparam longint SCALE         = 7 * 4096 * 10;
-    localparam int     TOLERANCE_UV  = 1000;
+    localparam real    CLOCK_NS              = 15.625;
+    localparam real    SCLK_HALF_NS          = 62.5;
+    localparam real    Q_DELAY_NS            = 0.2;
+    localparam real    PATTERN_NS            = 2.7;
+    localparam int     FULL_SCALE_UV         = 500000;
+    localparam int     TEST_GAIN_NUMERATOR   = 3;
+    localparam int     TEST_GAIN_DENOMINATOR = 2;
+    localparam longint SCALE                 = 7 * 4096 * 10 * TEST_GAIN_NUMERATOR;
+    localparam int     TOLERANCE_UV          = 1000;
 
     // Rising edges counted from the first one that samples TEST high; the
     // code summed at an edge is the one registered on the falling edge before.
@@ -53,7 +55,10 @@ module logic_bench #(parameter string PARAMETERS = "model.params");
 
     assign q_logic = use_pattern ? q_pattern : q_delayed;
 
-    rotdsm_logic #(.FULL_SCALE_UV(FULL_SCALE_UV)) dut (
+    rotdsm_logic #(
+        .FULL_SCALE_UV(FULL_SCALE_UV),
+        .TEST_GAIN_NUMERATOR(TEST_GAIN_NUMERATOR),
+        .TEST_GAIN_DENOMINATOR(TEST_GAIN_DENOMINATOR)) dut (
         .clk(clk), .rst_n(rst_n), .q(q_logic), .test(test), .sclk(sclk),
         .cs_n(cs_n), .sdi(sdi), .sdo(sdo), .code(code), .rst(rst));
 
@@ -177,7 +182,7 @@ module logic_bench #(parameter string PARAMETERS = "model.params");
         lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
         case (pattern_kind)
             CONSTANT:  q_pattern = thermometer(pattern_value);
-            PERIODIC:  q_pattern = thermometer(pattern_index % 64 < pattern_value ? 1 : -1);
+            PERIODIC:  q_pattern = thermometer(pattern_index % 128 < pattern_value ? 1 : -1);
             SCRAMBLED: q_pattern = thermometer(2 * int'(lfsr[2:0]) - 7);
             RUNS:      q_pattern = run_bits(pattern_index);
         endcase
@@ -232,8 +237,9 @@ module logic_bench #(parameter string PARAMETERS = "model.params");
     // -------------------------------------------------------------------------
     // Offset test and its reference
     // -------------------------------------------------------------------------
+    // The word is the sum in volts divided by the test mode's gain of 3/2.
     function automatic int expected_word(input longint sum);
-        longint numerator   = 2 * sum * FULL_SCALE_UV + SCALE;
+        longint numerator   = 2 * sum * FULL_SCALE_UV * TEST_GAIN_DENOMINATOR + SCALE;
         longint denominator = 2 * SCALE;
         longint word        = numerator / denominator;
         if (numerator % denominator != 0 && numerator < 0) word--;
@@ -405,19 +411,20 @@ module logic_bench #(parameter string PARAMETERS = "model.params");
 
         case_name = "word 0 inside the window";
         pattern_kind  = PERIODIC;
-        pattern_value = 32;
+        pattern_value = 64;
         run_test(-123, 456, word);
         if (word != 0 || dut.pass !== 1'b1) fail($sformatf("word %0d, pass %b", word, dut.pass));
         end_test();
 
+        // S = +-1344 puts the word exactly halfway, at +-1562.5
         case_name = "positive half rounds up";
-        pattern_value = 39;
+        pattern_value = 85;
         run_test(1563, 1563, word);
         if (word != 1563 || dut.pass !== 1'b1) fail($sformatf("word %0d, pass %b", word, dut.pass));
         end_test();
 
         case_name = "negative half rounds up";
-        pattern_value = 25;
+        pattern_value = 43;
         run_test(-1563, -1563, word);
         if (word != -1562 || dut.pass !== 1'b0) fail($sformatf("word %0d, pass %b", word, dut.pass));
         end_test();
@@ -451,7 +458,7 @@ module logic_bench #(parameter string PARAMETERS = "model.params");
             fail($sformatf("read %0d %b %b during a test after word -32768 and a pass",
                            read_word, read_pass, read_valid));
         repeat (3200) @(posedge clk);
-        if (dut.valid !== 1'b1 || dut.offset_word !== 16'sd21429)
+        if (dut.valid !== 1'b1 || dut.offset_word !== 16'sd14286)
             fail($sformatf("word %0d, valid %b after the test", dut.offset_word, dut.valid));
         end_test();
 
@@ -483,7 +490,7 @@ module logic_bench #(parameter string PARAMETERS = "model.params");
         if (dut.valid !== 1'b0 || dut.window_low !== -16'sd800 || sdo !== 1'b0)
             fail("valid, window or SDO not reset by RST_N");
         repeat (4200) @(posedge clk);
-        if (dut.valid !== 1'b1 || dut.offset_word !== 16'sd7143)
+        if (dut.valid !== 1'b1 || dut.offset_word !== 16'sd4762)
             fail($sformatf("TEST held high through RST_N gave word %0d, valid %b",
                            dut.offset_word, dut.valid));
         end_test();
