@@ -39,6 +39,7 @@ module rotdsm_model #(parameter string PARAMETERS = "model.params") (
     // Derived values
     // --------------------------------------------------------------------------
     real ts, w1, wa, wb, g1, g2, g3, ga, gu, noise_rms;
+    real g_in, g_tap, vos, test_gain;
     real c_vg1, c_vg, c_v, c_g;
     real solve_full [3][3];
     real solve_held [2][2];
@@ -51,8 +52,9 @@ module rotdsm_model #(parameter string PARAMETERS = "model.params") (
     logic [6:0] bits_after;
     real        dac1_before, dac1_after, dac2_before, dac2_after, dac3_before, dac3_after;
     real        dac1, dac2, dac3;
-    real        u_start, u_slope;
+    real        u_start, u_slope, noise_start, noise_slope;
     logic       reset_on;
+    logic       shorted;
     logic       started;
     longint unsigned noise_state;
 
@@ -242,6 +244,8 @@ module rotdsm_model #(parameter string PARAMETERS = "model.params") (
         wb = 2.0 * PI * (fnd > 0 ? fnd2 : 0.0);
         ga = 1.0 / ra;
         gu = ru > 0 ? 1.0 / ru : 0.0;
+        g_in  = 1.0 / rin;
+        g_tap = 2.0 / rin;
         g1 = 0.0;  g2 = 0.0;  g3 = 0.0;
         for (int k = 0; k < UNITS; k++) begin
             unit1[k] = weights[k] / ru1;   g1 += unit1[k];
@@ -250,6 +254,11 @@ module rotdsm_model #(parameter string PARAMETERS = "model.params") (
         end
         // one-sided density N from samples held over a clock and interpolated
         noise_rms = noise_v_rthz * $sqrt(fs / 2.0);
+
+        // opamp1's offset from the input-referred one, and the gain with
+        // which the TEST short raises it at the code
+        vos       = -offset_v * g_in / (g_in + g1);
+        test_gain = (g_tap + g1) / (g_in + g1);
 
         // capacitance seen at each node
         c_vg1 = c1 + cp1;
@@ -329,23 +338,29 @@ module rotdsm_model #(parameter string PARAMETERS = "model.params") (
     function automatic state_t slope(state_t s, real time_fraction);
         state_t d;
         real x1 = s[X1], vg1 = s[VG1], vg = s[VG], v = s[V], g = s[G], vx = s[VX], vy = s[VY];
-        real u  = u_start + u_slope * time_fraction;
-        real du = u_slope * fs;
+        real u     = u_start + u_slope * time_fraction;
+        real du    = u_slope * fs;
+        real noise = noise_start + noise_slope * time_fraction;
         real reset1 = reset_on ? 1.0 / RESET1 : 0.0;
         real reset2 = reset_on ? 1.0 / RESET2 : 0.0;
         real gm_input = wb > 0 ? vy : (wa > 0 ? vx : vg);
-        real i_vg1, i_vg, i_v, i_g, q_vg1, q_vg;
+        real i_in, i_noise, i_vg1, i_vg, i_v, i_g, q_vg1, q_vg;
 
-        // opamp1, one pole, held at its swing
-        d[X1] = w1 * vg1 - w1 / a1 * x1;
+        // opamp1, one pole with its offset, held at its swing
+        d[X1] = w1 * (vg1 - vos) - w1 / a1 * x1;
         if ((x1 >= swing1_v && d[X1] > 0) || (x1 <= -swing1_v && d[X1] < 0)) d[X1] = 0.0;
 
         // poles of ota2's gm
         d[VX] = wa > 0 ? wa * (vg - vx) : 0.0;
         d[VY] = wb > 0 ? wb * (vx - vy) : 0.0;
 
+        // input network: the pins through Rin, or in test mode Rin/2 from
+        // the shorted taps. The noise is referred to the input through Rin.
+        i_in    = shorted ? g_tap * (0.0 - vg1) : g_in * (u - vg1);
+        i_noise = (shorted ? test_gain : 1.0) * g_in * noise;
+
         // resistive currents into each node (C1 and C2 return to the other side)
-        i_vg1 = (u - vg1) / rin + (dac1 - g1 * vg1) - reset1 * (vg1 + x1);
+        i_vg1 = i_in + i_noise + (dac1 - g1 * vg1) - reset1 * (vg1 + x1);
         i_vg  = (x1 - vg) / r2 + (dac2 - g2 * vg) + gu * (ru_sign * u - vg)
               - reset2 * (vg + v) - reset2 * (vg - g);
         i_v   = gm * gm_input - (go + ga) * v + ga * g - reset2 * (vg + v);
@@ -418,12 +433,13 @@ module rotdsm_model #(parameter string PARAMETERS = "model.params") (
     // ==========================================================================
     // Clock
     // ==========================================================================
-    // The quantizer decides on the rising edge. vin and test are taken there
-    // once a clock, and the input is interpolated linearly over the next
-    // period, so it arrives one clock late and a capacitor fed from it sees a
-    // continuous signal. rst is sampled at both edges for the half period
-    // that follows. The logic changes rst on the falling edge, so the reset
-    // switches act half a clock after it.
+    // The quantizer decides on the rising edge. vin, test and a noise sample
+    // are taken there once a clock. vin and the noise are interpolated
+    // linearly over the next period, so they arrive one clock late and a
+    // capacitor fed from the pins sees a continuous signal, while the TEST
+    // short acts from the edge on. rst is sampled at both edges for the half
+    // period that follows. The logic changes rst on the falling edge, so the
+    // reset switches act half a clock after it.
     task automatic decide();
         logic [6:0] bits;
         real sample;
@@ -438,12 +454,18 @@ module rotdsm_model #(parameter string PARAMETERS = "model.params") (
         dac2_after  = dac_drive(bits, unit2, dac2_sign);
         dac3_after  = dac_drive(bits, unit3, dac3_sign);
 
-        // input-referred offset and noise stay in test mode
-        sample = (test ? 0.0 : vin) + offset_v + noise_rms * gaussian();
-        if (!started) u_start = sample;
-        else          u_start = u_start + u_slope;
-        u_slope = sample - u_start;
-        started = 1;
+        sample  = noise_rms * gaussian();
+        shorted = test;
+        if (!started) begin
+            u_start     = vin;
+            noise_start = sample;
+        end else begin
+            u_start     = u_start + u_slope;
+            noise_start = noise_start + noise_slope;
+        end
+        u_slope     = vin - u_start;
+        noise_slope = sample - noise_start;
+        started     = 1;
         q <= bits;
     endtask
 
@@ -462,6 +484,9 @@ module rotdsm_model #(parameter string PARAMETERS = "model.params") (
         started     = 0;
         u_start     = 0.0;
         u_slope     = 0.0;
+        noise_start = 0.0;
+        noise_slope = 0.0;
+        shorted     = 1'b0;
         v_sampled   = 0.0;
         x1_sampled  = 0.0;
         q           = 7'b0001111;

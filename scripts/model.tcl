@@ -355,6 +355,30 @@ proc model::test_word {folder params_path} {
     return [expr {0.01 * [dict get $result offset_word]}]
 }
 
+# model::test_level folder params_path clocks
+#   RST_N low for one clock, then TEST high with the pins at zero, the
+#   logic's 64 waiting clocks, and the mean output in volts (code times FS/7
+#   from Q) over clocks clocks. The TEST short raises opamp1's offset by the
+#   test-mode gain, which this level carries and the logic's word divides
+#   out.
+proc model::test_level {folder params_path clocks} {
+    variable test_wait
+    if {![string is integer -strict $clocks] || $clocks < 1} {
+        error "model: test clock count '$clocks' is not a positive whole number"
+    }
+    set parameters [read_parameters $params_path]
+    set vectors [list {0.0 1 1}]
+    for {set n 0} {$n < $test_wait + $clocks} {incr n} {
+        lappend vectors {0.0 1 0}
+    }
+    set result [run $folder $parameters $vectors level "Copy of $params_path for the test-mode level"]
+    set sum 0
+    foreach line [lrange [dict get $result lines] [expr {1 + $test_wait}] end] {
+        incr sum [thermometer_code [lindex $line 0]]
+    }
+    return [expr {double($sum) / $clocks * [dict get $parameters full_scale] / 7.0}]
+}
+
 # ------------------------------------------------------------------------------
 # DC input
 # ------------------------------------------------------------------------------

@@ -28,6 +28,7 @@ proc raw_run {text} {
     return [expr {$status ? $log : "no error"}]
 }
 set raw_runs 0
+set offsets 0
 
 proc nominal_text {} {
     set file [open $::nominal r]
@@ -188,14 +189,39 @@ test model_sv-[incr number] "model_sv: the nominal file runs" {
 # ------------------------------------------------------------------------------
 # Test mode
 # ------------------------------------------------------------------------------
-# The logic's word reads the offset through the same DC gain, 10 k / 10.05 k.
+# Worked by hand from the nominal network (Rin of 10 k with the 50 ohm
+# source, DAC1's seven 70 k units): opamp1's offset is the input-referred
+# one times g_in/(g_in + g1), and with Rin/2 from the shorted taps it
+# reaches the code (2 g_in + g1)/g1 times over, so the code level reads
+# 1.4913 times the input-referred offset. An ideal short of the input would
+# read 0.995 times it, and the logic's word, with 3/2 divided out, reads
+# 0.9942 times it.
+set g_in [expr {1.0 / 10.05e3}]
+set g1 [expr {7.0 / 70e3}]
+set test_gain [expr {$g_in / ($g_in + $g1) * (2.0 * $g_in + $g1) / $g1}]
+
+test model_sv-[incr number] "model_sv: hand-worked test-mode gain" {
+    format %.4f $test_gain
+} 1.4913
+
 foreach offset {3.00e-3 -1.70e-3} {
+    set path [write_file offset[incr offsets].params \
+        "# nominal with an offset\n[edited {^offset_v .*$} "offset_v $offset"]"]
+    test model_sv-[incr number] "model_sv: test-mode code level for an offset of [expr {$offset * 1e3}] mV" {
+        set level [expr {1e3 * [model::test_level $folder $path 4096]}]
+        set expected [expr {$offset * 1e3 * $test_gain}]
+        within $level [expr {$expected - 0.1}] [expr {$expected + 0.1}]
+    } 1
     test model_sv-[incr number] "model_sv: test-mode word for an offset of [expr {$offset * 1e3}] mV" {
-        set path [write_file offset.params "# nominal with an offset\n[edited {^offset_v .*$} "offset_v $offset"]"]
         set word [model::test_word $folder $path]
-        within $word [expr {$offset * 1e3 * 10e3 / 10.05e3 - 0.1}] [expr {$offset * 1e3 * 10e3 / 10.05e3 + 0.1}]
+        set expected [expr {$offset * 1e3 * $test_gain * 2.0 / 3.0}]
+        within $word [expr {$expected - 0.1}] [expr {$expected + 0.1}]
     } 1
 }
+
+test model_sv-[incr number] "model_sv: the test-mode level needs a clock count" {
+    list [fails {model::test_level $folder $nominal 0}] [fails {model::test_level $folder $nominal x}]
+} {1 1}
 
 test model_sv-[incr number] "model_sv: TEST shorts 0.2 V at the input" {
     set vectors [concat [list {0.2 0 1}] [lrepeat 1056 {0.2 1 0}]]
