@@ -20,7 +20,7 @@ proc main {} {
     set path [modelparams::write [file join $folder model.params] $params $comments]
 
     # ------------------------------------------------------------------------------
-    # Model: tone at nominal RC and at -15 % and +15 %, then the test mode
+    # Model: tones at nominal RC, -15 % and +15 %, the test mode and its gain
     # ------------------------------------------------------------------------------
     model::build $folder
     set tones [dict create]
@@ -28,6 +28,7 @@ proc main {} {
         dict set tones $rc [model::tone $folder $path -rc $rc]
     }
     set word_mv [model::test_word $folder $path]
+    set test_check [modelparams::simulate $context model_test $modelparams::test_figures]
     set nominal [modelparams::finite SNDR [dict get $tones 1.0 sndr_db]]
     set worst [modelparams::worst_sndr [dict get $tones 0.85 sndr_db] [dict get $tones 1.15 sndr_db]]
     set error_mv [modelparams::word_error_mv $word_mv [dict get $params offset_v]]
@@ -41,6 +42,10 @@ proc main {} {
     puts [format "peak_v_mv = %.1f" [expr {1e3 * [dict get $tones 1.0 peak_v]}]]
     puts [format "full_scale_clocks = %d" [dict get $tones 1.0 full_scale_clocks]]
     puts [format "offset_word_mv = %.2f" $word_mv]
+    foreach line [modelparams::test_report [dict get $test_check figures] $params] {
+        puts $line
+    }
+    puts [format "model_test_cpu_s = %.3g" [dict get $test_check cpu_s]]
     foreach line [modelparams::report $result] {
         puts $line
     }

@@ -485,6 +485,70 @@ proc modelparams::word_error_mv {word_mv offset_v} {
     return [expr {abs($word_mv - 1e3 * $offset_v)}]
 }
 
+# ------------------------------------------------------------------------------
+# Test mode
+# ------------------------------------------------------------------------------
+# Figures of the test-mode deck, printed beside the model's own.
+namespace eval modelparams {
+    variable test_figures {operating_vg_gain test_vg_gain test_gain
+                           operating_balance_mv test_balance_mv}
+}
+
+# Gain from opamp1's offset to the code, from the model's conductances. The
+# virtual ground sees Rin and DAC1's units in operation, and Rin/2 from the
+# shorted taps and the units in test mode:
+#   operating = (g_in + g1) / g1,  test = (2 g_in + g1) / g1
+# Returns a dict: operating, test and their ratio.
+proc modelparams::test_gains {params} {
+    set rin [dict get $params rin]
+    set ru1 [dict get $params ru1]
+    set weights [dict get $params weights]
+    foreach value [concat $rin $ru1 $weights] {
+        finite conductance $value
+    }
+    if {$rin <= 0.0 || $ru1 <= 0.0 || [llength $weights] != 7} {
+        error "model: rin $rin, ru1 $ru1 or the seven DAC1 weights are not a network"
+    }
+    set g_in [expr {1.0 / $rin}]
+    set g_tap [expr {2.0 / $rin}]
+    set g1 [expr {[tcl::mathop::+ {*}$weights] / $ru1}]
+    if {$g1 <= 0.0} {
+        error "model: DAC1 has no conductance"
+    }
+    set operating [expr {($g_in + $g1) / $g1}]
+    set test [expr {($g_tap + $g1) / $g1}]
+    return [dict create operating $operating test $test ratio [expr {$test / $operating}]]
+}
+
+# Lines of the circuit's test-mode figures beside the model's. The model's
+# balance is the circuit's operating balance times the model's ratio.
+proc modelparams::test_report {figures params} {
+    variable test_figures
+    foreach name $test_figures {
+        if {![dict exists $figures $name]} {
+            error "model_test: no figure $name"
+        }
+        finite $name [dict get $figures $name]
+    }
+    if {[dict get $figures operating_vg_gain] <= 0.0 || [dict get $figures test_vg_gain] <= 0.0} {
+        error "model_test: a gain from the virtual ground to the code is not positive"
+    }
+    set gains [test_gains $params]
+    dict with figures {}
+    set ratio [dict get $gains ratio]
+    return [list \
+        [format "test_gain = %.5f" $test_gain] \
+        [format "model_test_gain = %.5f" $ratio] \
+        [format "test_gain_error_pct = %.3f" [expr {100.0 * ($ratio / $test_gain - 1.0)}]] \
+        [format "operating_vg_gain = %.5f" $operating_vg_gain] \
+        [format "model_operating_vg_gain = %.5f" [dict get $gains operating]] \
+        [format "test_vg_gain = %.5f" $test_vg_gain] \
+        [format "model_test_vg_gain = %.5f" [dict get $gains test]] \
+        [format "operating_balance_mv = %.4f" $operating_balance_mv] \
+        [format "test_balance_mv = %.4f" $test_balance_mv] \
+        [format "model_test_balance_mv = %.4f" [expr {$operating_balance_mv * $ratio}]]]
+}
+
 # Model mean against the transistors' mean, % of the full-scale peak.
 proc modelparams::agreement_pct {model transistors full_scale} {
     foreach value [list $model $transistors $full_scale] {

@@ -359,6 +359,61 @@ test model_params-39 "agreement: signed % of the 0.5 V peak" {
 } {1 1 1 1}
 
 # ------------------------------------------------------------------------------
+# Test-mode gain
+# ------------------------------------------------------------------------------
+proc network {rin ru1 {weights {1 1 1 1 1 1 1}}} {
+    return [dict create rin $rin ru1 $ru1 weights $weights]
+}
+
+proc rounded {gains} {
+    return [lmap name {operating test ratio} {format %.5f [dict get $gains $name]}]
+}
+
+# Rin = Ru1/7 gives 2, 3 and 3/2. Rin twice as large gives 1.5, 2 and 4/3,
+# which a swap of the operating and test-mode conductances would not.
+test model_params-42 "test gains: 2 and 3 at Rin = Ru1/7, 1.5 and 2 at twice Rin" {
+    list [rounded [modelparams::test_gains [network 10e3 70e3]]] \
+         [rounded [modelparams::test_gains [network 20e3 70e3]]]
+} {{2.00000 3.00000 1.50000} {1.50000 2.00000 1.33333}}
+
+test model_params-43 "test gains: the 50 ohm source and DAC1's weights count" {
+    list [rounded [modelparams::test_gains [network 10.05e3 70e3]]] \
+         [rounded [modelparams::test_gains [network 10e3 70e3 {1.1 1.1 1.1 1.1 1.1 1.1 1.1}]]]
+} {{1.99502 2.99005 1.49875} {1.90909 2.81818 1.47619}}
+
+test model_params-44 "test gains: a network that is not one fails" {
+    list [fails {modelparams::test_gains [network 0 70e3]}] \
+         [fails {modelparams::test_gains [network 10e3 -70e3]}] \
+         [fails {modelparams::test_gains [network 10e3 70e3 {1 1 1 1 1 1}]}] \
+         [fails {modelparams::test_gains [network nan 70e3]}] \
+         [fails {modelparams::test_gains [network 10e3 70e3 {0 0 0 0 0 0 0}]}]
+} {1 1 1 1 1}
+
+set circuit_figures {operating_vg_gain 2.0 test_vg_gain 2.97 test_gain 1.485
+                     operating_balance_mv -1.0 test_balance_mv -1.485}
+
+test model_params-45 "test report: the circuit's figures beside the model's" {
+    modelparams::test_report $circuit_figures [network 10e3 70e3]
+} [list "test_gain = 1.48500" "model_test_gain = 1.50000" "test_gain_error_pct = 1.010" \
+        "operating_vg_gain = 2.00000" "model_operating_vg_gain = 2.00000" \
+        "test_vg_gain = 2.97000" "model_test_vg_gain = 3.00000" \
+        "operating_balance_mv = -1.0000" "test_balance_mv = -1.4850" \
+        "model_test_balance_mv = -1.5000"]
+
+test model_params-46 "test report: a missing, garbled or non-finite figure fails" {
+    list [fails {modelparams::test_report [dict remove $circuit_figures test_gain] [network 10e3 70e3]}] \
+         [fails {modelparams::test_report [dict replace $circuit_figures test_gain 1.5x] [network 10e3 70e3]}] \
+         [fails {modelparams::test_report [dict replace $circuit_figures test_balance_mv nan] [network 10e3 70e3]}] \
+         [fails {modelparams::test_report [dict replace $circuit_figures operating_vg_gain -2.0] [network 10e3 70e3]}]
+} {1 1 1 1}
+
+test model_params-47 "test report: the deck's output is read by its figure names" {
+    set text "operating_vg_gain = 1.99\ntest_vg_gain = 2.98\ntest_gain = 1.4975\noperating_balance_mv = 0.5\ntest_balance_mv = 0.75\ncpu_s = 3"
+    list [lindex [modelparams::test_report [modelparams::figures $text $modelparams::test_figures] [network 10e3 70e3]] 0] \
+         [fails {modelparams::figures "test_gain = 1.5" $modelparams::test_figures}]
+} {{test_gain = 1.49750} 1}
+
+# ------------------------------------------------------------------------------
 # DC transfer mean
 # ------------------------------------------------------------------------------
 # A record of 289 rows: codes +3 and +1 in turn (mean 2, 0.142857 V) over
