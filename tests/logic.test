@@ -66,4 +66,70 @@ test logic-12 "logic: failure lines picked out" {
     logic::failure_lines "FAIL a: one\nrst_misses = 0\n FAIL b\nFAIL c: two"
 } {{FAIL a: one} {FAIL c: two}}
 
+# ------------------------------------------------------------------------------
+# Scaled word at known sums
+# ------------------------------------------------------------------------------
+# The logic alone in Icarus, with Q held at one code through a whole test.
+# 4096 codes of c give round(c * 4096 * 3125/2688), the sum in volts with
+# the test mode's gain of 3/2 divided out: 4762 for +1 and -1 (an ideal
+# short of the input would need 7143), 14286 for +3 and -3, and saturation
+# at +7 and -7.
+set word_folder [exec mktemp -d /tmp/logic_word.XXXXXX]
+set handle [open [file join $word_folder word_test.sv] w]
+puts $handle {
+`timescale 1ns / 1ps
+module word_test;
+    logic       clk   = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       test  = 1'b0;
+    logic [6:0] q     = 7'b0001111;
+    int         ones;
+    rotdsm_logic dut (.clk(clk), .rst_n(rst_n), .q(q), .test(test), .sclk(1'b0),
+                      .cs_n(1'b1), .sdi(1'b0), .sdo(), .code(), .rst());
+    always #7.8125 clk = ~clk;
+    initial begin
+        if (!$value$plusargs("ones=%d", ones)) $fatal(1, "word_test: +ones=N is missing");
+        for (int k = 0; k < 7; k++) q[k] = k < ones;
+        repeat (4) @(posedge clk);
+        rst_n = 1'b1;
+        repeat (8) @(posedge clk);
+        test = 1'b1;
+        repeat (4200) @(posedge clk);
+        $display("valid = %0d", dut.valid);
+        $display("offset_word = %0d", dut.offset_word);
+        $finish;
+    end
+endmodule
+}
+close $handle
+exec iverilog -g2012 -o [file join $word_folder word_test] [file join $word_folder word_test.sv] \
+    [file join $root rtl rotdsm_logic.sv]
+
+# Word of a test with Q at the given count of ones; fails without valid.
+proc held_word {ones} {
+    global word_folder
+    set text [exec vvp -n [file join $word_folder word_test] +ones=$ones]
+    if {![regexp -line {^valid = 1$} $text]} {
+        error "word_test: no valid word for $ones ones"
+    }
+    if {![regexp -line {^offset_word = (-?[0-9]+)$} $text -> word]} {
+        error "word_test: no offset word in '$text'"
+    }
+    return $word
+}
+
+test logic-13 "logic: codes of +1 and -1 read 4762 and -4762" {
+    list [held_word 4] [held_word 3]
+} {4762 -4762}
+
+test logic-14 "logic: codes of +3 and -3 read 14286 and -14286" {
+    list [held_word 5] [held_word 2]
+} {14286 -14286}
+
+test logic-15 "logic: full-scale codes saturate at both ends" {
+    list [held_word 7] [held_word 0]
+} {32767 -32768}
+
+file delete -force $word_folder
+
 cleanupTests
