@@ -96,11 +96,9 @@ let level_low = (v(vrefp) - v(vrefn))/7
 let vg_low = v(xintegrator.vgp) - v(xintegrator.vgn)
 let test_vg_gain = ($level_high - level_low)/($vg_high - vg_low)
 let test_balance_mv = 500*($level_high + level_low)
-let test_gain = test_vg_gain/$operating_vg_gain
 
 echo "operating_vg_gain = $operating_vg_gain"
 echo "test_vg_gain = $&test_vg_gain"
-echo "test_gain = $&test_gain"
 echo "operating_balance_mv = $operating_balance_mv"
 echo "test_balance_mv = $&test_balance_mv"
 

@@ -488,18 +488,28 @@ proc modelparams::word_error_mv {word_mv offset_v} {
 # ------------------------------------------------------------------------------
 # Test mode
 # ------------------------------------------------------------------------------
-# Figures of the test-mode deck, printed beside the model's own.
 namespace eval modelparams {
-    variable test_figures {operating_vg_gain test_vg_gain test_gain
-                           operating_balance_mv test_balance_mv}
+    variable test_figures {operating_vg_gain test_vg_gain operating_balance_mv test_balance_mv}
 }
 
-# Gain from opamp1's offset to the code, from the model's conductances. The
-# virtual ground sees Rin and DAC1's units in operation, and Rin/2 from the
-# shorted taps and the units in test mode:
-#   operating = (g_in + g1) / g1,  test = (2 g_in + g1) / g1
-# Returns a dict: operating, test and their ratio.
-proc modelparams::test_gains {params} {
+# Gain from opamp1's offset to the code in test mode against that in
+# operation. The virtual ground sees Rin and DAC1 in operation, and Rin/2
+# from the shorted taps and DAC1 in test mode, so with both conductances
+# taken against that of Rin
+#   gain = (tap + dac) / (1 + dac),  tap = g_tap/g_in,  dac = g1/g_in
+proc modelparams::test_gain {tap dac} {
+    foreach value [list $tap $dac] {
+        finite "conductance ratio" $value
+        if {$value <= 0.0} {
+            error "model: conductance ratio $value is not positive"
+        }
+    }
+    return [expr {($tap + $dac) / (1.0 + $dac)}]
+}
+
+# The model's own ratios: Rin/2 against Rin is 2, and DAC1's units against
+# Rin with its source.
+proc modelparams::model_ratios {params} {
     set rin [dict get $params rin]
     set ru1 [dict get $params ru1]
     set weights [dict get $params weights]
@@ -512,17 +522,16 @@ proc modelparams::test_gains {params} {
     set g_in [expr {1.0 / $rin}]
     set g_tap [expr {2.0 / $rin}]
     set g1 [expr {[tcl::mathop::+ {*}$weights] / $ru1}]
-    if {$g1 <= 0.0} {
-        error "model: DAC1 has no conductance"
-    }
-    set operating [expr {($g_in + $g1) / $g1}]
-    set test [expr {($g_tap + $g1) / $g1}]
-    return [dict create operating $operating test $test ratio [expr {$test / $operating}]]
+    return [dict create tap [expr {$g_tap / $g_in}] dac [expr {$g1 / $g_in}]]
 }
 
-# Lines of the circuit's test-mode figures beside the model's. The model's
-# balance is the circuit's operating balance times the model's ratio.
-proc modelparams::test_report {figures params} {
+# The circuit's ratios. The test-mode deck holds DAC1 with its references
+# near VCM, where its switches are weak at the slow corners, so its gains
+# from the virtual ground to the code, (g_in + g1')/g1' and (g_tap + g1')/g1',
+# carry that DAC's g1'. Their excesses over 1 give g_tap/g_in without it.
+# DAC1 at its loop references comes from the offset deck's code step, which
+# is 2 FS/7 times unit 3's weight times g1/g_in.
+proc modelparams::circuit_ratios {figures dac_step_mv unit_weight full_scale} {
     variable test_figures
     foreach name $test_figures {
         if {![dict exists $figures $name]} {
@@ -530,23 +539,40 @@ proc modelparams::test_report {figures params} {
         }
         finite $name [dict get $figures $name]
     }
-    if {[dict get $figures operating_vg_gain] <= 0.0 || [dict get $figures test_vg_gain] <= 0.0} {
-        error "model_test: a gain from the virtual ground to the code is not positive"
+    foreach value [list $dac_step_mv $unit_weight $full_scale] {
+        finite "DAC step" $value
     }
-    set gains [test_gains $params]
     dict with figures {}
-    set ratio [dict get $gains ratio]
+    if {$operating_vg_gain <= 1.0 || $test_vg_gain <= 1.0} {
+        error "model_test: a gain from the virtual ground to the code is not above 1"
+    }
+    if {$unit_weight <= 0.0 || $full_scale <= 0.0} {
+        error "model: unit weight $unit_weight or full scale $full_scale is not positive"
+    }
+    set tap [expr {($test_vg_gain - 1.0) / ($operating_vg_gain - 1.0)}]
+    set dac [expr {1e-3 * $dac_step_mv / (2.0 * $full_scale / 7.0 * $unit_weight)}]
+    return [dict create tap $tap dac $dac]
+}
+
+# Lines of the circuit's test-mode figures beside the model's.
+proc modelparams::test_report {figures params dac_step_mv} {
+    set circuit [circuit_ratios $figures $dac_step_mv [lindex [dict get $params weights] 3] \
+        [dict get $params full_scale]]
+    set model [model_ratios $params]
+    set gain [test_gain [dict get $circuit tap] [dict get $circuit dac]]
+    set model_gain [test_gain [dict get $model tap] [dict get $model dac]]
     return [list \
-        [format "test_gain = %.5f" $test_gain] \
-        [format "model_test_gain = %.5f" $ratio] \
-        [format "test_gain_error_pct = %.3f" [expr {100.0 * ($ratio / $test_gain - 1.0)}]] \
-        [format "operating_vg_gain = %.5f" $operating_vg_gain] \
-        [format "model_operating_vg_gain = %.5f" [dict get $gains operating]] \
-        [format "test_vg_gain = %.5f" $test_vg_gain] \
-        [format "model_test_vg_gain = %.5f" [dict get $gains test]] \
-        [format "operating_balance_mv = %.4f" $operating_balance_mv] \
-        [format "test_balance_mv = %.4f" $test_balance_mv] \
-        [format "model_test_balance_mv = %.4f" [expr {$operating_balance_mv * $ratio}]]]
+        [format "test_gain = %.5f" $gain] \
+        [format "model_test_gain = %.5f" $model_gain] \
+        [format "test_gain_error_pct = %.3f" [expr {100.0 * ($model_gain / $gain - 1.0)}]] \
+        [format "tap_ratio = %.5f" [dict get $circuit tap]] \
+        [format "model_tap_ratio = %.5f" [dict get $model tap]] \
+        [format "dac_ratio = %.5f" [dict get $circuit dac]] \
+        [format "model_dac_ratio = %.5f" [dict get $model dac]] \
+        [format "operating_vg_gain = %.5f" [dict get $figures operating_vg_gain]] \
+        [format "test_vg_gain = %.5f" [dict get $figures test_vg_gain]] \
+        [format "operating_balance_mv = %.4f" [dict get $figures operating_balance_mv]] \
+        [format "test_balance_mv = %.4f" [dict get $figures test_balance_mv]]]
 }
 
 # Model mean against the transistors' mean, % of the full-scale peak.

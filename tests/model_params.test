@@ -362,56 +362,77 @@ test model_params-39 "agreement: signed % of the 0.5 V peak" {
 # Test-mode gain
 # ------------------------------------------------------------------------------
 proc network {rin ru1 {weights {1 1 1 1 1 1 1}}} {
-    return [dict create rin $rin ru1 $ru1 weights $weights]
+    return [dict create rin $rin ru1 $ru1 weights $weights full_scale 0.5]
 }
 
-proc rounded {gains} {
-    return [lmap name {operating test ratio} {format %.5f [dict get $gains $name]}]
+proc rounded {ratios} {
+    return [lmap name {tap dac} {format %.5f [dict get $ratios $name]}]
 }
 
-# Rin = Ru1/7 gives 2, 3 and 3/2. Rin twice as large gives 1.5, 2 and 4/3,
-# which a swap of the operating and test-mode conductances would not.
-test model_params-42 "test gains: 2 and 3 at Rin = Ru1/7, 1.5 and 2 at twice Rin" {
-    list [rounded [modelparams::test_gains [network 10e3 70e3]]] \
-         [rounded [modelparams::test_gains [network 20e3 70e3]]]
-} {{2.00000 3.00000 1.50000} {1.50000 2.00000 1.33333}}
+# Rin = Ru1/7 gives 3/2. A DAC of twice the conductance gives 4/3, and a
+# tap ratio of 1 (an ideal short of the input) gives 1.
+test model_params-42 "test gain: 3/2 at Rin = Ru1/7, 4/3 with DAC1 twice as strong, 1 without the taps" {
+    lmap pair {{2 1} {2 2} {1 1}} {format %.5f [modelparams::test_gain {*}$pair]}
+} {1.50000 1.33333 1.00000}
 
-test model_params-43 "test gains: the 50 ohm source and DAC1's weights count" {
-    list [rounded [modelparams::test_gains [network 10.05e3 70e3]]] \
-         [rounded [modelparams::test_gains [network 10e3 70e3 {1.1 1.1 1.1 1.1 1.1 1.1 1.1}]]]
-} {{1.99502 2.99005 1.49875} {1.90909 2.81818 1.47619}}
-
-test model_params-44 "test gains: a network that is not one fails" {
-    list [fails {modelparams::test_gains [network 0 70e3]}] \
-         [fails {modelparams::test_gains [network 10e3 -70e3]}] \
-         [fails {modelparams::test_gains [network 10e3 70e3 {1 1 1 1 1 1}]}] \
-         [fails {modelparams::test_gains [network nan 70e3]}] \
-         [fails {modelparams::test_gains [network 10e3 70e3 {0 0 0 0 0 0 0}]}]
-} {1 1 1 1 1}
-
-set circuit_figures {operating_vg_gain 2.0 test_vg_gain 2.97 test_gain 1.485
-                     operating_balance_mv -1.0 test_balance_mv -1.485}
-
-test model_params-45 "test report: the circuit's figures beside the model's" {
-    modelparams::test_report $circuit_figures [network 10e3 70e3]
-} [list "test_gain = 1.48500" "model_test_gain = 1.50000" "test_gain_error_pct = 1.010" \
-        "operating_vg_gain = 2.00000" "model_operating_vg_gain = 2.00000" \
-        "test_vg_gain = 2.97000" "model_test_vg_gain = 3.00000" \
-        "operating_balance_mv = -1.0000" "test_balance_mv = -1.4850" \
-        "model_test_balance_mv = -1.5000"]
-
-test model_params-46 "test report: a missing, garbled or non-finite figure fails" {
-    list [fails {modelparams::test_report [dict remove $circuit_figures test_gain] [network 10e3 70e3]}] \
-         [fails {modelparams::test_report [dict replace $circuit_figures test_gain 1.5x] [network 10e3 70e3]}] \
-         [fails {modelparams::test_report [dict replace $circuit_figures test_balance_mv nan] [network 10e3 70e3]}] \
-         [fails {modelparams::test_report [dict replace $circuit_figures operating_vg_gain -2.0] [network 10e3 70e3]}]
+test model_params-43 "test gain: a ratio that is not positive or not a number fails" {
+    list [fails {modelparams::test_gain 0 1}] [fails {modelparams::test_gain 2 -1}] \
+         [fails {modelparams::test_gain nan 1}] [fails {modelparams::test_gain 2 x}]
 } {1 1 1 1}
 
-test model_params-47 "test report: the deck's output is read by its figure names" {
-    set text "operating_vg_gain = 1.99\ntest_vg_gain = 2.98\ntest_gain = 1.4975\noperating_balance_mv = 0.5\ntest_balance_mv = 0.75\ncpu_s = 3"
-    list [lindex [modelparams::test_report [modelparams::figures $text $modelparams::test_figures] [network 10e3 70e3]] 0] \
-         [fails {modelparams::figures "test_gain = 1.5" $modelparams::test_figures}]
-} {{test_gain = 1.49750} 1}
+test model_params-44 "model ratios: Rin/2 against Rin, and DAC1 against Rin with its source" {
+    list [rounded [modelparams::model_ratios [network 10e3 70e3]]] \
+         [rounded [modelparams::model_ratios [network 10.05e3 70e3]]] \
+         [rounded [modelparams::model_ratios [network 10e3 70e3 {1.1 1.1 1.1 1.1 1.1 1.1 1.1}]]]
+} {{2.00000 1.00000} {2.00000 1.00500} {2.00000 1.10000}}
+
+test model_params-45 "model ratios: a network that is not one fails" {
+    list [fails {modelparams::model_ratios [network 0 70e3]}] \
+         [fails {modelparams::model_ratios [network 10e3 -70e3]}] \
+         [fails {modelparams::model_ratios [network 10e3 70e3 {1 1 1 1 1 1}]}] \
+         [fails {modelparams::model_ratios [network nan 70e3]}]
+} {1 1 1 1}
+
+# Gains of 2.5 and 4 from the virtual ground give a tap ratio of 2 whatever
+# the deck's DAC, and swapped they give 1/2. A code step of 142.857 mV at
+# unit 3's weight of 1 is a DAC1 of Rin's conductance.
+set circuit_figures {operating_vg_gain 2.5 test_vg_gain 4.0 operating_balance_mv -1.0
+                     test_balance_mv -1.5}
+
+test model_params-46 "circuit ratios: tap ratio from the two gains, DAC1 from the code step" {
+    set swapped [dict replace $circuit_figures operating_vg_gain 4.0 test_vg_gain 2.5]
+    list [rounded [modelparams::circuit_ratios $circuit_figures 142.857143 1.0 0.5]] \
+         [rounded [modelparams::circuit_ratios $swapped 142.857143 1.0 0.5]] \
+         [rounded [modelparams::circuit_ratios $circuit_figures 142.857143 0.5 0.5]]
+} {{2.00000 1.00000} {0.50000 1.00000} {2.00000 2.00000}}
+
+test model_params-47 "circuit ratios: a missing, garbled or non-finite figure fails" {
+    list [fails {modelparams::circuit_ratios [dict remove $circuit_figures test_vg_gain] 142.9 1.0 0.5}] \
+         [fails {modelparams::circuit_ratios [dict replace $circuit_figures test_vg_gain 4.0x] 142.9 1.0 0.5}] \
+         [fails {modelparams::circuit_ratios [dict replace $circuit_figures test_balance_mv nan] 142.9 1.0 0.5}] \
+         [fails {modelparams::circuit_ratios [dict replace $circuit_figures operating_vg_gain 0.9] 142.9 1.0 0.5}] \
+         [fails {modelparams::circuit_ratios $circuit_figures inf 1.0 0.5}] \
+         [fails {modelparams::circuit_ratios $circuit_figures 142.9 0.0 0.5}]
+} {1 1 1 1 1 1}
+
+test model_params-48 "test report: the circuit's figures beside the model's" {
+    modelparams::test_report $circuit_figures [network 10e3 70e3] 142.857143
+} [list "test_gain = 1.50000" "model_test_gain = 1.50000" "test_gain_error_pct = 0.000" \
+        "tap_ratio = 2.00000" "model_tap_ratio = 2.00000" "dac_ratio = 1.00000" \
+        "model_dac_ratio = 1.00000" "operating_vg_gain = 2.50000" "test_vg_gain = 4.00000" \
+        "operating_balance_mv = -1.0000" "test_balance_mv = -1.5000"]
+
+test model_params-49 "test report: a weaker tap reads low against the model" {
+    lrange [modelparams::test_report [dict replace $circuit_figures test_vg_gain 3.85] \
+        [network 10e3 70e3] 142.857143] 0 2
+} [list "test_gain = 1.45000" "model_test_gain = 1.50000" "test_gain_error_pct = 3.448"]
+
+test model_params-50 "test report: the deck's output is read by its figure names" {
+    set text "operating_vg_gain = 2.5\ntest_vg_gain = 4.0\noperating_balance_mv = 0.5\ntest_balance_mv = 0.75\ncpu_s = 3"
+    list [lindex [modelparams::test_report [modelparams::figures $text $modelparams::test_figures] \
+            [network 10e3 70e3] 142.857143] 0] \
+         [fails {modelparams::figures "test_vg_gain = 4.0" $modelparams::test_figures}]
+} {{test_gain = 1.50000} 1}
 
 # ------------------------------------------------------------------------------
 # DC transfer mean
