@@ -297,7 +297,7 @@ The whole-modulator tone (`tone`, 32 + 512 clocks, with the reset switches) read
 
 `model/rotdsm_model.sv` is a real-number SystemVerilog model of the loop as `scripts/loop.tcl` describes it, one side of the differential circuit in differential volts. Its `slope` function holds the node equations of the loop synthesis document (Section 2), one for each node: opamp1 as one pole into x1, the node currents at vg1, VG2, v and g, and ota2 as a transconductor with its output conductance and the two poles of its gm driving the real admittances at VG2, v and g. The input feedforward through Cu and Ru, and DAC1, DAC2 and DAC3 as Thevenin sources of their own unit weights, enter the same equations. DAC1 switches at td, DAC3 at td + td3 and DAC2 at 0.5 Ts + td2. Every resistor and passive capacitor is scaled by the square root of `rc`. The capacitance matrix of VG2, v and g is inverted once at start-up, together with the smaller one that is left while v is held at its swing. The parameters come from one file in the format of the model parameter interface, and the model stops with `$fatal` on a missing, repeated, unknown, garbled or non-finite entry. `model/nominal.params` holds the schematic's nominal values with the amplifier figures at tt (opamp1 at 48.9 dB and 181 MHz with the design point's network, loop synthesis document, Section 7).
 
-The state is advanced by a fixed fourth-order Runge-Kutta step of Ts/128, and a step that would straddle a DAC edge is split there. The fastest mode of the node equations lies at 180/Ts at nominal RC and at 187/Ts at RC x0.65 with gm +30 %, from ota2's gm poles against the node capacitances, so 64 steps a clock (h·λ = 2.9) would lie outside the step's stability limit of 2.78, and 128 steps give 1.46. x1 is held at ±swing1_v and v at ±swing2_v while the amplifier drives outward. While rst is high, switches of 600 Ω across C1 and 5 kΩ across C2 and Cg, the estimates of the netlists, discharge the integrators. The quantizer decides on the rising edge. vin and TEST are taken there once a clock, the offset and the noise are added, and the input is interpolated linearly over the next period, so it arrives one clock late and Cu sees a continuous signal. rst is taken at both edges, so the reset switches act half a clock after the logic's falling-edge change.
+The state is advanced by a fixed fourth-order Runge-Kutta step of Ts/128, and a step that would straddle a DAC edge is split there. The fastest mode of the node equations lies at 180/Ts at nominal RC and at 187/Ts at RC x0.65 with gm +30 %, from ota2's gm poles against the node capacitances, so 64 steps a clock (h·λ = 2.9) would lie outside the step's stability limit of 2.78, and 128 steps give 1.46. x1 is held at ±swing1_v and v at ±swing2_v while the amplifier drives outward. While rst is high, switches of 600 Ω across C1 and 5 kΩ across C2 and Cg, the estimates of the netlists, discharge the integrators. The quantizer decides on the rising edge. vin, TEST and a noise sample are taken there once a clock, and vin and the noise are interpolated linearly over the next period, so they arrive one clock late and Cu sees a continuous signal. The offset sits at opamp1's input and the noise enters through Rin, and while TEST is high the input network is the one of the TEST short (Section 15). rst is taken at both edges, so the reset switches act half a clock after the logic's falling-edge change.
 
 `model/model_run.sv` drives the model and `rtl/rotdsm_logic.sv` from one vector file (vin, TEST and RST_N low, one line a clock) and writes one line a clock (Q, the logic's code, v and x1 at the rising edge, the logic's rst). `scripts/model.tcl` holds the procedures below, which the model bench calls.
 
@@ -307,6 +307,7 @@ The state is advanced by a fixed fourth-order Runge-Kutta step of Ts/128, and a 
 | `model::build folder` | verilates and compiles the runner, the model and the logic into `folder/obj`, from scratch every time, and fails if a makefile or the environment sets -march |
 | `model::tone folder params_path ?options?` | -6 dBFS tone in bin 97 of 16384 clocks (379 kHz), RST_N low for the first clock, 256 settling clocks; returns codes, sndr_db (2 MHz band, bin 1 counted as noise), peaks and overload counts; options -rc, -set, -level_dbfs, -bin, -clocks, -settle, -reset, -phase |
 | `model::test_word folder params_path` | TEST high from clock 4 for 64 + 4096 clocks and 128 more, returns the logic's offset word in mV |
+| `model::test_level folder params_path clocks` | TEST high from the start, 64 waiting clocks, mean of Q in volts over clocks (the code level before the logic divides the test-mode gain out) |
 | `model::dc_mean folder params_path level clocks` | DC input of level volts, 32 settling clocks, mean of Q in volts over clocks |
 
 One build takes 11 s of wall time with two compile jobs (17 s of CPU). One tone run of 16641 clocks takes 0.3 s in the binary and 1.1 s with its vector files and the SNDR.
@@ -326,9 +327,9 @@ The model was compared with `loop::circuit_run` at the nominal parameters withou
 | mean SNDR of 8 tone phases, -6 dBFS, 379 kHz, 16384 clocks | 66.74 dB | 66.82 dB |
 | tone amplitude at 1.875 MHz, same record | 0.9996 of the Tcl model's | |
 | mean of Q at +40 % of full scale (0.2 V), 32 + 256 clocks, with noise | 0.19866 V | |
-| offset word for +3.00 mV and -1.70 mV, with noise | +2.96 mV and -1.67 mV | |
+| offset word for +3.00 mV and -1.70 mV, with noise | +2.98 mV and -1.70 mV | |
 
-The DC gain of the input is 10 kΩ / 10.05 kΩ with the 50 Ω source, so 0.2 V is expected to read 0.19900 V and the two offsets +2.985 mV and -1.692 mV. The single records of the tone scatter as shown below (same phases in both, no noise).
+The DC gain of the input is 10 kΩ / 10.05 kΩ with the 50 Ω source, so 0.2 V is expected to read 0.19900 V. In test mode the code holds 1.4913 times the offset and the word 0.9942 times it (Section 15), so the two offsets are expected to read +2.983 mV and -1.690 mV. The single records of the tone scatter as shown below (same phases in both, no noise).
 
 | Tone phase (rad) | 0.0 | 0.7 | 1.4 | 2.1 | 2.8 | 3.5 | 4.2 | 4.9 |
 |---|---|---|---|---|---|---|---|---|
@@ -566,3 +567,98 @@ The model's build takes about 9 s and its three tones and the test mode about 4 
 ### 13.6 Planted fault
 
 `tests/faults/dac1_unit_six_segments.patch` starts the metal2 jumper above the third segment of DAC1 unit P4 at that segment's lower contact in the layout script, so the unit is drawn with six segments (60 kΩ). Applied to a copy of the project and rebuilt with `make layout`, the model bench read weight 1.071 for unit 4 against 0.988 for the others, sndr_db of 40.2 and 40.4 dB (tt, two samples) and offset_word_error_mv of 4.9 and 5.0 mV, so the sndr row fails. Without the patch the same row holds at 63.64 dB and above (tt, five samples).
+
+## 15 Test-mode gain
+
+The TEST short of input_network joins the two taps halfway along each Rin, 5 kΩ from the pin and 5 kΩ from opamp1's virtual ground. In operation the virtual ground sees Rin to the pins and DAC1's seven units. In test mode the pins are cut off at the taps, and the virtual ground sees Rin/2 to the shorted taps, which sit at the common mode. opamp1's own offset therefore reaches the code with a larger gain in test mode than in operation, and the logic divides that gain out so that the offset word reads the input-referred offset, as the test_mode_offset row asks.
+
+### 15.1 Equations
+
+The equations are written per side in differential volts, as the model holds them. The conductances are g_in = 1/rin for Rin (rin holds the 50 Ω source, 10.05 kΩ), g_tap = 2/rin for Rin/2, and g1 = Σ w_k/ru1 for DAC1's units. DAC1 subtracts its level y, the code times FS/7. With the virtual ground at opamp1's offset Vos, the DC current into the virtual ground balances as follows.
+
+    operation:   g_in·(u - Vos) - g1·(y + Vos) = 0
+    test mode:   g_tap·(0 - Vos) - g1·(y + Vos) = 0
+
+The offset bench balances the integrator at y = 0 with the input -offset_v (Section 13.1), so offset_v keeps its meaning and sets opamp1's offset.
+
+    Vos    = -offset_v · g_in / (g_in + g1)
+    y      = (g_in / g1) · (u + offset_v)                                   (operation)
+    y_test = -Vos · (g_tap + g1) / g1
+           = offset_v · (g_in / g1) · (g_tap + g1) / (g_in + g1)            (test mode)
+
+opamp1's offset reaches the code (g_in + g1)/g1 times over in operation and (g_tap + g1)/g1 times over in test mode. With Ru1 = 7·Rin these are 2 and 3, and the test-mode code reads 3/2 of the input-referred offset. With the model's nominal rin the factor is 1.4913, and the logic's word reads 2/3 of it, 0.9942 of the input-referred offset.
+
+The model carries these terms as they stand. opamp1's node equation is x1' = w1·(vg1 - Vos) - w1/a1·x1, and the current from the input network into vg1 is g_in·(u - vg1) with TEST low and g_tap·(0 - vg1) with TEST high. TEST is taken at the rising edge and acts from that edge on. The input noise estimate enters as the current g_in·n, the noise that `.noise` refers to the input through Rin, and while TEST is high it is multiplied by the test-mode gain (g_tap + g1)/(g_in + g1), so it follows the offset. The feedforward through Cu and Ru is wired to the pins and not to the taps, so it still sees vin in test mode.
+
+### 15.2 Logic
+
+rotdsm_logic scales the sum S of the 4096 codes to volts with the DAC full scale and divides the test-mode gain out.
+
+    offset_word = round(S · FS/(7 · 4096) · TEST_GAIN_DENOMINATOR/TEST_GAIN_NUMERATOR / 10 µV)
+                = round(S · 3125/2688)
+
+The gain is given by the parameters below, the ratio of the two gains of 15.1 at Ru1 = 7·Rin. The logic does not read the model's parameter file.
+
+| Parameter | Value | Meaning |
+|---|---|---|
+| FULL_SCALE_UV | 500000 | DAC full scale, µV |
+| TEST_GAIN_NUMERATOR | 3 | gain from opamp1's offset to the code in test mode, (2/Rin + 7/Ru1)/(7/Ru1) |
+| TEST_GAIN_DENOMINATOR | 2 | the same in operation, (1/Rin + 7/Ru1)/(7/Ru1) |
+
+Each code still adds a whole part and a fraction from a table of eight pairs, now in 2688ths (12 bits). Halves round up, so S = +1344 gives +1563 and S = -1344 gives -1562. The word saturates at +32767 for S of 28186 and above and at -32768 for S of -28186 and below, so seven-code full scale (S = ±28672, ±33333 before saturation) still saturates.
+
+### 15.3 Check against the transistors
+
+`benches/model_test.sp` is run by the model bench after the model's test word, at the bench's corner and sample, through the run's header and netlist. It holds the circuit of the offset bench (integrator1 with loop_network as load) with DAC1 at code 3 and the pins held at VCM through 50 Ω. A bounded servo moves VREFP and VREFN about VCM, since at code 3 DAC1 adds (VREFP - VREFN)/7 at the virtual ground. For TEST low and then high, the servo holds x1 at +50 mV and at -50 mV, and the deck reads the DAC level and the virtual ground's voltage v(vgp) - v(vgn) at each point. The slope of the level against the virtual ground is the gain from opamp1's offset to the code in that mode (operating_vg_gain, test_vg_gain), which needs no offset in the sample and holds at zero mismatch too. The level at the middle of the two points is the balance of each mode (operating_balance_mv, test_balance_mv). The pins cannot serve as the servo in test mode, as they do in the offset bench. With the short at about 100 Ω against 5 kΩ, a hand estimate puts the transfer from the pins to the virtual ground 64 times below that of operation, so a balance at codes 3 and 4 would ask for about ±2.3 V on each pin.
+
+With its references near VCM, DAC1's switches are weaker than in the loop, most at slow_cold, where the deck's DAC read 29 % below Rin's conductance. The two gains hold that DAC as g1', and their excesses over 1, g_in/g1' and g_tap/g1', give the tap ratio g_tap/g_in without it. DAC1 at its loop references comes from the offset deck's code step, 2·FS/7 times unit 3's weight times g1/g_in (the dac ratio). The model bench prints the circuit's test-mode gain built from the two, (tap + dac)/(1 + dac), beside the model's own from rin, ru1 and the weights.
+
+The table gives the figures of `signoff sim signoff/rotdsm.toml model --corner tt --samples 2 -j 2` (opamp1 and input_network extracted, the other blocks schematic, two mismatch samples) and of single runs with `--samples 0` at the other corners.
+
+| Run | tap ratio | dac ratio | test_gain (circuit) | model_test_gain | Model against circuit |
+|---|---|---|---|---|---|
+| tt, sample 1 | 2.0009 | 1.0014 | 1.5001 | 1.4988 | -0.090 % |
+| tt, sample 2 | 1.9996 | 1.0029 | 1.4991 | 1.4988 | -0.021 % |
+| slow_cold, no mismatch | 1.9681 | 0.9999 | 1.4841 | 1.4988 | +0.990 % |
+| slow_hot, no mismatch | 1.9897 | 1.0001 | 1.4948 | 1.4988 | +0.264 % |
+| fast, no mismatch | 2.0063 | 1.0025 | 1.5025 | 1.4988 | -0.251 % |
+
+At every corner the model's test-mode gain lies within 1 % of the circuit's, which moves a word of 8 mV by at most 0.08 mV.
+
+The model's tap ratio is exactly 2, since its rin holds the 50 Ω source in both modes. In the circuit the source is outside the taps, which raises the ratio by 0.5 %, and the finite resistance of the TEST short lowers it, by about 0.5 % at tt and 2 % at slow_cold, where the short's NMOS is weakest. Since the code reads an input g_in/g1 times over, the circuit's test-mode word reads (2/3)·test_gain/dac times the input-referred offset, 0.9987 and 0.9965 in the two tt samples, against the model's 0.9942.
+
+### 15.4 Runs
+
+With the nominal parameters and offset_v of +3.00 mV and -1.70 mV, the model's test-mode code level read +4.499 mV and -2.546 mV (`model::test_level`, 4096 codes, noise included) against the +4.474 mV and -2.535 mV of the equations, and its word read +2.98 mV and -1.70 mV. The mean SNDR of eight tone phases (-6 dBFS, 379 kHz, 16384 clocks, nominal noise) read 65.62 dB, against 65.79 dB with the noise at the pins as before.
+
+The model bench of Section 15.3 gave the rows below at tt. Every figure is a model figure on parameters from the blocks named there.
+
+| Sample | sndr_db | sndr_rc_db | offset_v | offset word | offset_word_error_mv |
+|---|---|---|---|---|---|
+| 1 | 65.63 | 64.21 | -0.665 mV | -0.58 mV | 0.086 |
+| 2 | 63.49 | 62.47 | -0.457 mV | -0.49 mV | 0.033 |
+
+The test-mode deck took 12.1 s and 13.2 s of CPU in the two samples, against 127 s to 141 s for the nine parameter decks. The single runs without mismatch read offset_word_error_mv of 0.020, 0.020 and 0.000 and sndr_db of 65.91, 63.33 and 67.44 at slow_cold, slow_hot and fast, and their test-mode deck took 6.7 s to 13.0 s.
+
+`tclsh benches/logic.tcl` (with SIGNOFF_DIR set to a scratch folder) read 0 failures and 0 unknown outputs. The words that it read with the nominal parameters (model, noise included, 4096-code sums) are given below.
+
+| offset_v | Words of the four tests | In mV |
+|---|---|---|
+| -30 mV | -2988, -2988, -2988, -2988 | -29.88 |
+| -4.2 mV | -416, -419, -419, -416 | -4.16 to -4.19 |
+| +0.55 mV | 53, 53, 53, 56 | 0.53 to 0.56 |
+| +3.3 mV | 330, 328, 328, 328 | 3.28 to 3.30 |
+| +30 mV | 2988, 2988, 2988, 2988 | 29.88 |
+
+The planted fault `tests/faults/logic_sum_4095.patch` still applies (10 lines lower) and, in a copy of the project, gave 72 failures in the logic bench.
+
+`tclsh flow/run.tcl` read slack_ns = 0.098 ns (hold at fast, as before) and 0 violations. The worst setup slack at slow is 2.665 ns, and synthesis gave 1055 cells (15344 µm²).
+
+The planted fault `tests/faults/dac1_unit_six_segments.patch` (Section 13.6) still fails the test_mode_offset row. Applied to a copy of the project and rebuilt with `make layout`, the model bench (`--corner tt --samples 0`) read unit 4's weight at 1.070, offset_v of 0.07 mV, a word of 3.98 mV, offset_word_error_mv = 3.91 and sndr_db = 39.34.
+
+### 15.5 Failures met
+
+1. The first test-mode deck servoed VREFP and VREFN without a bound. On its second operating point gmin stepping failed, the Newton iterations drove the references far outside the supply (the kit's resistor models warned of their voltage limits), and the deck took 480 s of CPU at tt. Bounded to ±0.2 V it took 87 s, and with the servo gain lowered from 100 to 10 it read the same gains to five digits in 11 s.
+2. The deck's own gains read 2.415 and 3.785 at slow_cold, a ratio of 1.567, because DAC1's switches pass VCM poorly there. The ratio of their excesses over 1 takes that DAC out (Section 15.3).
+3. The noise was first moved with the offset to opamp1's input as a voltage. A voltage there also reaches x1 directly and not only through the integration, and with 1 µV/√Hz the model read 40.8 dB against the 41.9 dB that the density gives over 2 MHz. It now enters as a current through Rin and reads 41.3 dB. The 0.4 dB against the noise at the pins of before (41.7 dB) is the feedforward through Cu and Ru, which no longer carries the noise, as in the circuit, where the feedforward is wired to the pins and the noise arises in integrator1.
+4. The logic bench's periodic pattern of ±1 codes with a period of 64 can only make sums that are multiples of 128, and with 2688ths no such sum lands on a half. The period is now 128, and 85 and 43 codes of +1 give S = +1344 and -1344.
