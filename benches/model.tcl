@@ -42,8 +42,7 @@ proc main {} {
     puts [format "peak_v_mv = %.1f" [expr {1e3 * [dict get $tones 1.0 peak_v]}]]
     puts [format "full_scale_clocks = %d" [dict get $tones 1.0 full_scale_clocks]]
     puts [format "offset_word_mv = %.2f" $word_mv]
-    set dac_step_mv [dict get $result figures offset dac_step_mv]
-    foreach line [modelparams::test_report [dict get $test_check figures] $params $dac_step_mv] {
+    foreach line [modelparams::test_report [dict get $test_check figures] $params] {
         puts $line
     }
     puts [format "model_test_cpu_s = %.3g" [dict get $test_check cpu_s]]

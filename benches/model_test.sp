@@ -1,106 +1,92 @@
-model_test bench: gain of opamp1's offset at the code with TEST low and high
+model_test bench: conductance at opamp1's virtual ground with TEST low and high
 * ==============================================================================
-* model_test.sp        Test-mode gain of the first integrator
+* model_test.sp        Test-mode gain of the input network
 * ==============================================================================
-.include circuits/integrator1.sp
+* opamp1's offset sees the input network's conductance at the virtual ground,
+* Rin and DAC1 with TEST low and Rin/2 from the shorted taps and DAC1 with
+* TEST high. The virtual grounds and x1 are held by ideal sources, so each
+* conductance is read as a current, with DAC1 at code 3 on its own
+* references.
 
-.param vcm=0.6 servo=10
+.param vcm=0.6 vrefp=0.85 vrefn=0.35
 
 * ------------------------------------------------------------------------------
-* Supplies, pins and bias
+* Supplies, references and bits
 * ------------------------------------------------------------------------------
 Vdd        vdd      0        {vdd}
 Vss        vss      0        0
-Vcm        vcms     0        {vcm}
-Rcm        vcms     vcm      10
-Ibias      vdd      ib       20u
-Rbias      vdd      ib       10meg
-
-* The tester holds the pins at the common mode.
-Vpins      pins     0        {vcm}
-Rsourcep   pins     inp      50
-Rsourcen   pins     inn      50
-
-* ------------------------------------------------------------------------------
-* DAC1 at code 3 and TEST
-* ------------------------------------------------------------------------------
+Vrefp      refps    0        {vrefp}
+Rrefp      refps    vrefp    10
+Vrefn      refns    0        {vrefn}
+Rrefn      refns    vrefn    10
 Vhigh      high     0        {vdd}
 Vlow       low      0        0
 Vtest      test     0        0
 
 * ------------------------------------------------------------------------------
-* Reference servo
+* Pins, held by the tester through 50 ohm
 * ------------------------------------------------------------------------------
-* At code 3 DAC1 adds (VREFP - VREFN)/7 at the virtual ground, as an input
-* would. The servo moves the references about VCM until x1 sits at the
-* target, so the DAC level that balances opamp1's offset is read with the
-* pins at rest in both modes. The drive is bounded to +-0.2 V because the
-* references bias every DAC switch, and an unbounded servo sent them tens
-* of volts away during the Newton iterations.
-Vtarget    target   0        0
-Berror     drive    0        V = 0.2*tanh(-{servo}*(v(x1p) - v(x1n) - v(target))/0.2)
-Brefp      refps    0        V = {vcm} + 0.5*v(drive)
-Rrefp      refps    vrefp    10
-Brefn      refns    0        V = {vcm} - 0.5*v(drive)
-Rrefn      refns    vrefn    10
+Vdrive     drive    0        0
+Bsourcep   sourcep  0        V = {vcm} + 0.5*v(drive)
+Bsourcen   sourcen  0        V = {vcm} - 0.5*v(drive)
+Rsourcep   sourcep  inp      50
+Rsourcen   sourcen  inn      50
 
 * ------------------------------------------------------------------------------
-* First integrator and its load
+* Input network at DAC1 code 3, virtual grounds and x1 held
 * ------------------------------------------------------------------------------
-Xintegrator inp inn x1p x1n test high high high low low low low
-+          low low low high high high high vrefp vrefn vcm ib 0 vdd vss integrator1
-
-* ota2's virtual grounds and outputs are held at VCM by the bench, because
-* integrator2 has no DC operating point outside the modulator loop.
-Vground2   ground2  0        {vcm}
-Xload      x1p x1n inp inn ground2 ground2 ground2 ground2 ground2 ground2
-+          low low low low low low low
-+          high high high high high high high low low low low low low low
-+          high high high high high high high vrefp vrefn 0 vdd vss loop_network
+Xnetwork   inp inn vgp vgn x1p x1n test high high high low low low low
++          low low low high high high high vrefp vrefn 0 vdd vss input_network
+Vgroundp   vgp      0        {vcm}
+Vgroundn   vgn      0        {vcm}
+Voutp      x1p      0        {vcm}
+Voutn      x1n      0        {vcm}
 
 .control
 set num_threads=1
-let held = 0.05
-let held_low = -held
+let step = 2e-3
 
-* Each mode holds x1 at +held and -held. The slope of the DAC level against
-* the virtual ground's voltage is the gain that opamp1's offset sees.
-* operating mode
-alter vtarget dc = $&held
+* operating mode at rest
 op
-let level_high = (v(vrefp) - v(vrefn))/7
-let vg_high = v(xintegrator.vgp) - v(xintegrator.vgn)
-set level_high = "$&level_high"
-set vg_high = "$&vg_high"
-alter vtarget dc = $&held_low
-op
-let level_low = (v(vrefp) - v(vrefn))/7
-let vg_low = v(xintegrator.vgp) - v(xintegrator.vgn)
-let operating_vg_gain = ($level_high - level_low)/($vg_high - vg_low)
-let operating_balance_mv = 500*($level_high + level_low)
-set operating_vg_gain = "$&operating_vg_gain"
-set operating_balance_mv = "$&operating_balance_mv"
+let rest = v(vgp)
+let high_side = rest + step/2
+let low_side = rest - step/2
+let base = i(vgroundp) - i(vgroundn)
+set rest = "$&rest"
+set high_side = "$&high_side"
+set low_side = "$&low_side"
+set base = "$&base"
 
-* test mode
+* virtual ground moved, as opamp1's offset moves it
+alter vgroundp dc = $high_side
+alter vgroundn dc = $low_side
+op
+let operating_us = -1e6*(i(vgroundp) - i(vgroundn) - $base)/step
+set operating_us = "$&operating_us"
+alter vgroundp dc = $rest
+alter vgroundn dc = $rest
+
+* pins moved, for Rin with its source
+alter vdrive dc = $&step
+op
+let pin_us = 1e6*(i(vgroundp) - i(vgroundn) - $base)/step
+set pin_us = "$&pin_us"
+alter vdrive dc = 0
+
+* test mode at rest, then the virtual ground moved
 let supply = v(vdd)
 alter vtest dc = $&supply
-alter vtarget dc = $&held
 op
-let level_high = (v(vrefp) - v(vrefn))/7
-let vg_high = v(xintegrator.vgp) - v(xintegrator.vgn)
-set level_high = "$&level_high"
-set vg_high = "$&vg_high"
-alter vtarget dc = $&held_low
+let base = i(vgroundp) - i(vgroundn)
+set base = "$&base"
+alter vgroundp dc = $high_side
+alter vgroundn dc = $low_side
 op
-let level_low = (v(vrefp) - v(vrefn))/7
-let vg_low = v(xintegrator.vgp) - v(xintegrator.vgn)
-let test_vg_gain = ($level_high - level_low)/($vg_high - vg_low)
-let test_balance_mv = 500*($level_high + level_low)
+let test_us = -1e6*(i(vgroundp) - i(vgroundn) - $base)/step
 
-echo "operating_vg_gain = $operating_vg_gain"
-echo "test_vg_gain = $&test_vg_gain"
-echo "operating_balance_mv = $operating_balance_mv"
-echo "test_balance_mv = $&test_balance_mv"
+echo "operating_us = $operating_us"
+echo "test_us = $&test_us"
+echo "pin_us = $pin_us"
 
 * cpu time, last because source loads a new deck
 rusage time > cpu_time.txt

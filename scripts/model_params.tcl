@@ -489,7 +489,7 @@ proc modelparams::word_error_mv {word_mv offset_v} {
 # Test mode
 # ------------------------------------------------------------------------------
 namespace eval modelparams {
-    variable test_figures {operating_vg_gain test_vg_gain operating_balance_mv test_balance_mv}
+    variable test_figures {operating_us test_us pin_us}
 }
 
 # Gain from opamp1's offset to the code in test mode against that in
@@ -525,13 +525,10 @@ proc modelparams::model_ratios {params} {
     return [dict create tap [expr {$g_tap / $g_in}] dac [expr {$g1 / $g_in}]]
 }
 
-# The circuit's ratios. The test-mode deck holds DAC1 with its references
-# near VCM, where its switches are weak at the slow corners, so its gains
-# from the virtual ground to the code, (g_in + g1')/g1' and (g_tap + g1')/g1',
-# carry that DAC's g1'. Their excesses over 1 give g_tap/g_in without it.
-# DAC1 at its loop references comes from the offset deck's code step, which
-# is 2 FS/7 times unit 3's weight times g1/g_in.
-proc modelparams::circuit_ratios {figures dac_step_mv unit_weight full_scale} {
+# The circuit's ratios from the test-mode deck: the conductance at the
+# virtual ground with TEST low (g_in + g1) and high (g_tap + g1), and that
+# of the pins with their source (g_in).
+proc modelparams::circuit_ratios {figures} {
     variable test_figures
     foreach name $test_figures {
         if {![dict exists $figures $name]} {
@@ -539,25 +536,18 @@ proc modelparams::circuit_ratios {figures dac_step_mv unit_weight full_scale} {
         }
         finite $name [dict get $figures $name]
     }
-    foreach value [list $dac_step_mv $unit_weight $full_scale] {
-        finite "DAC step" $value
-    }
     dict with figures {}
-    if {$operating_vg_gain <= 1.0 || $test_vg_gain <= 1.0} {
-        error "model_test: a gain from the virtual ground to the code is not above 1"
+    set g1 [expr {$operating_us - $pin_us}]
+    set g_tap [expr {$test_us - $g1}]
+    if {$pin_us <= 0.0 || $g1 <= 0.0 || $g_tap <= 0.0} {
+        error "model_test: conductances of $operating_us, $test_us and $pin_us uS are not a network"
     }
-    if {$unit_weight <= 0.0 || $full_scale <= 0.0} {
-        error "model: unit weight $unit_weight or full scale $full_scale is not positive"
-    }
-    set tap [expr {($test_vg_gain - 1.0) / ($operating_vg_gain - 1.0)}]
-    set dac [expr {1e-3 * $dac_step_mv / (2.0 * $full_scale / 7.0 * $unit_weight)}]
-    return [dict create tap $tap dac $dac]
+    return [dict create tap [expr {$g_tap / $pin_us}] dac [expr {$g1 / $pin_us}]]
 }
 
 # Lines of the circuit's test-mode figures beside the model's.
-proc modelparams::test_report {figures params dac_step_mv} {
-    set circuit [circuit_ratios $figures $dac_step_mv [lindex [dict get $params weights] 3] \
-        [dict get $params full_scale]]
+proc modelparams::test_report {figures params} {
+    set circuit [circuit_ratios $figures]
     set model [model_ratios $params]
     set gain [test_gain [dict get $circuit tap] [dict get $circuit dac]]
     set model_gain [test_gain [dict get $model tap] [dict get $model dac]]
@@ -569,10 +559,9 @@ proc modelparams::test_report {figures params dac_step_mv} {
         [format "model_tap_ratio = %.5f" [dict get $model tap]] \
         [format "dac_ratio = %.5f" [dict get $circuit dac]] \
         [format "model_dac_ratio = %.5f" [dict get $model dac]] \
-        [format "operating_vg_gain = %.5f" [dict get $figures operating_vg_gain]] \
-        [format "test_vg_gain = %.5f" [dict get $figures test_vg_gain]] \
-        [format "operating_balance_mv = %.4f" [dict get $figures operating_balance_mv]] \
-        [format "test_balance_mv = %.4f" [dict get $figures test_balance_mv]]]
+        [format "vg_operating_us = %.4f" [dict get $figures operating_us]] \
+        [format "vg_test_us = %.4f" [dict get $figures test_us]] \
+        [format "pin_us = %.4f" [dict get $figures pin_us]]]
 }
 
 # Model mean against the transistors' mean, % of the full-scale peak.

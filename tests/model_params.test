@@ -393,46 +393,44 @@ test model_params-45 "model ratios: a network that is not one fails" {
          [fails {modelparams::model_ratios [network nan 70e3]}]
 } {1 1 1 1}
 
-# Gains of 2.5 and 4 from the virtual ground give a tap ratio of 2 whatever
-# the deck's DAC, and swapped they give 1/2. A code step of 142.857 mV at
-# unit 3's weight of 1 is a DAC1 of Rin's conductance.
-set circuit_figures {operating_vg_gain 2.5 test_vg_gain 4.0 operating_balance_mv -1.0
-                     test_balance_mv -1.5}
+# Conductances of 200, 300 and 100 uS at the virtual ground (TEST low and
+# high) and from the pins are Rin, Rin/2 and a DAC1 of Rin's conductance.
+# With TEST low and high swapped the tap reads 0, which fails.
+set circuit_figures {operating_us 200.0 test_us 300.0 pin_us 100.0}
 
-test model_params-46 "circuit ratios: tap ratio from the two gains, DAC1 from the code step" {
-    set swapped [dict replace $circuit_figures operating_vg_gain 4.0 test_vg_gain 2.5]
-    list [rounded [modelparams::circuit_ratios $circuit_figures 142.857143 1.0 0.5]] \
-         [rounded [modelparams::circuit_ratios $swapped 142.857143 1.0 0.5]] \
-         [rounded [modelparams::circuit_ratios $circuit_figures 142.857143 0.5 0.5]]
-} {{2.00000 1.00000} {0.50000 1.00000} {2.00000 2.00000}}
+test model_params-46 "circuit ratios: tap and DAC1 against the pins' conductance" {
+    list [rounded [modelparams::circuit_ratios $circuit_figures]] \
+         [rounded [modelparams::circuit_ratios {operating_us 250.0 test_us 250.0 pin_us 100.0}]] \
+         [rounded [modelparams::circuit_ratios {operating_us 200.0 test_us 250.0 pin_us 50.0}]]
+} {{2.00000 1.00000} {1.00000 1.50000} {2.00000 3.00000}}
 
-test model_params-47 "circuit ratios: a missing, garbled or non-finite figure fails" {
-    list [fails {modelparams::circuit_ratios [dict remove $circuit_figures test_vg_gain] 142.9 1.0 0.5}] \
-         [fails {modelparams::circuit_ratios [dict replace $circuit_figures test_vg_gain 4.0x] 142.9 1.0 0.5}] \
-         [fails {modelparams::circuit_ratios [dict replace $circuit_figures test_balance_mv nan] 142.9 1.0 0.5}] \
-         [fails {modelparams::circuit_ratios [dict replace $circuit_figures operating_vg_gain 0.9] 142.9 1.0 0.5}] \
-         [fails {modelparams::circuit_ratios $circuit_figures inf 1.0 0.5}] \
-         [fails {modelparams::circuit_ratios $circuit_figures 142.9 0.0 0.5}]
+test model_params-47 "circuit ratios: a missing, garbled, non-finite or impossible figure fails" {
+    list [fails {modelparams::circuit_ratios [dict remove $circuit_figures test_us]}] \
+         [fails {modelparams::circuit_ratios [dict replace $circuit_figures test_us 300x]}] \
+         [fails {modelparams::circuit_ratios [dict replace $circuit_figures pin_us nan]}] \
+         [fails {modelparams::circuit_ratios [dict replace $circuit_figures operating_us 90.0]}] \
+         [fails {modelparams::circuit_ratios {operating_us 300.0 test_us 200.0 pin_us 100.0}}] \
+         [fails {modelparams::circuit_ratios [dict replace $circuit_figures pin_us -100.0]}]
 } {1 1 1 1 1 1}
 
 test model_params-48 "test report: the circuit's figures beside the model's" {
-    modelparams::test_report $circuit_figures [network 10e3 70e3] 142.857143
+    modelparams::test_report $circuit_figures [network 10e3 70e3]
 } [list "test_gain = 1.50000" "model_test_gain = 1.50000" "test_gain_error_pct = 0.000" \
         "tap_ratio = 2.00000" "model_tap_ratio = 2.00000" "dac_ratio = 1.00000" \
-        "model_dac_ratio = 1.00000" "operating_vg_gain = 2.50000" "test_vg_gain = 4.00000" \
-        "operating_balance_mv = -1.0000" "test_balance_mv = -1.5000"]
+        "model_dac_ratio = 1.00000" "vg_operating_us = 200.0000" "vg_test_us = 300.0000" \
+        "pin_us = 100.0000"]
 
 test model_params-49 "test report: a weaker tap reads low against the model" {
-    lrange [modelparams::test_report [dict replace $circuit_figures test_vg_gain 3.85] \
-        [network 10e3 70e3] 142.857143] 0 2
+    lrange [modelparams::test_report [dict replace $circuit_figures test_us 290.0] \
+        [network 10e3 70e3]] 0 2
 } [list "test_gain = 1.45000" "model_test_gain = 1.50000" "test_gain_error_pct = 3.448"]
 
 test model_params-50 "test report: the deck's output is read by its figure names" {
-    set text "operating_vg_gain = 2.5\ntest_vg_gain = 4.0\noperating_balance_mv = 0.5\ntest_balance_mv = 0.75\ncpu_s = 3"
+    set text "operating_us = 199.073\ntest_us = 298.773\npin_us = 99.4208\ncpu_s = 0.38"
     list [lindex [modelparams::test_report [modelparams::figures $text $modelparams::test_figures] \
-            [network 10e3 70e3] 142.857143] 0] \
-         [fails {modelparams::figures "test_vg_gain = 4.0" $modelparams::test_figures}]
-} {{test_gain = 1.50000} 1}
+            [network 10e3 70e3]] 0] \
+         [fails {modelparams::figures "test_us = 298.8" $modelparams::test_figures}]
+} {{test_gain = 1.50082} 1}
 
 # ------------------------------------------------------------------------------
 # DC transfer mean
