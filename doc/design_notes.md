@@ -609,36 +609,43 @@ Each code still adds a whole part and a fraction from a table of eight pairs, no
 
 ### 15.3 Check against the transistors
 
-`benches/model_test.sp` is run by the model bench after the model's test word, at the bench's corner and sample, through the run's header and netlist. It holds the circuit of the offset bench (integrator1 with loop_network as load) with DAC1 at code 3 and the pins held at VCM through 50 Ω. A bounded servo moves VREFP and VREFN about VCM, since at code 3 DAC1 adds (VREFP - VREFN)/7 at the virtual ground. For TEST low and then high, the servo holds x1 at +50 mV and at -50 mV, and the deck reads the DAC level and the virtual ground's voltage v(vgp) - v(vgn) at each point. The slope of the level against the virtual ground is the gain from opamp1's offset to the code in that mode (operating_vg_gain, test_vg_gain), which needs no offset in the sample and holds at zero mismatch too. The level at the middle of the two points is the balance of each mode (operating_balance_mv, test_balance_mv). The pins cannot serve as the servo in test mode, as they do in the offset bench. With the short at about 100 Ω against 5 kΩ, a hand estimate puts the transfer from the pins to the virtual ground 64 times below that of operation, so a balance at codes 3 and 4 would ask for about ±2.3 V on each pin.
+`benches/model_test.sp` is run by the model bench after the model's test word, at the bench's corner and sample, through the run's header and netlist. It holds input_network with DAC1 at code 3 on its references (through 10 Ω), the pins at VCM through 50 Ω, and opamp1's virtual grounds and x1 on ideal sources, as the test_short bench does. Moving the virtual grounds apart by 2 mV, as opamp1's offset moves them, draws a current that gives the conductance which the offset sees, g_in + g1 with TEST low (vg_operating_us) and g_tap + g1 with TEST high (vg_test_us). Moving the pins apart by 2 mV with TEST low gives g_in with the source (pin_us). The model bench prints the circuit's ratios tap = g_tap/g_in and dac = g1/g_in and its test-mode gain (tap + dac)/(1 + dac), which is vg_test_us/vg_operating_us, beside the model's own from rin, ru1 and the weights. opamp1 does not enter the gain, since its offset reaches the code only through these conductances.
 
-With its references near VCM, DAC1's switches are weaker than in the loop, most at slow_cold, where the deck's DAC read 29 % below Rin's conductance. The two gains hold that DAC as g1', and their excesses over 1, g_in/g1' and g_tap/g1', give the tap ratio g_tap/g_in without it. DAC1 at its loop references comes from the offset deck's code step, 2·FS/7 times unit 3's weight times g1/g_in (the dac ratio). The model bench prints the circuit's test-mode gain built from the two, (tap + dac)/(1 + dac), beside the model's own from rin, ru1 and the weights.
+The table gives the figures of `signoff sim signoff/rotdsm.toml model --corner C --samples 2 -j 2` at each corner (input_network extracted, two mismatch samples each).
 
-The table gives the figures of `signoff sim signoff/rotdsm.toml model --corner tt --samples 2 -j 2` (opamp1 and input_network extracted, the other blocks schematic, two mismatch samples) and of single runs with `--samples 0` at the other corners.
-
-| Run | tap ratio | dac ratio | test_gain (circuit) | model_test_gain | Model against circuit |
+| Corner, sample | tap ratio | dac ratio | test_gain (circuit) | model_test_gain | Model against circuit |
 |---|---|---|---|---|---|
-| tt, sample 1 | 2.0009 | 1.0014 | 1.5001 | 1.4988 | -0.090 % |
-| tt, sample 2 | 1.9996 | 1.0029 | 1.4991 | 1.4988 | -0.021 % |
-| slow_cold, no mismatch | 1.9681 | 0.9999 | 1.4841 | 1.4988 | +0.990 % |
-| slow_hot, no mismatch | 1.9897 | 1.0001 | 1.4948 | 1.4988 | +0.264 % |
-| fast, no mismatch | 2.0063 | 1.0025 | 1.5025 | 1.4988 | -0.251 % |
+| tt, 1 | 2.0028 | 1.0023 | 1.5008 | 1.4988 | -0.138 % |
+| tt, 2 | 2.0018 | 1.0025 | 1.5003 | 1.4988 | -0.103 % |
+| slow_cold, 1 | 1.9931 | 1.0005 | 1.4964 | 1.4988 | +0.157 % |
+| slow_cold, 2 | 1.9922 | 1.0009 | 1.4959 | 1.4988 | +0.194 % |
+| slow_hot, 1 | 1.9916 | 1.0008 | 1.4956 | 1.4988 | +0.210 % |
+| slow_hot, 2 | 1.9907 | 1.0012 | 1.4951 | 1.4988 | +0.246 % |
+| fast, 1 | 2.0077 | 1.0033 | 1.5030 | 1.4988 | -0.283 % |
+| fast, 2 | 2.0067 | 1.0036 | 1.5025 | 1.4988 | -0.247 % |
 
-At every corner the model's test-mode gain lies within 1 % of the circuit's, which moves a word of 8 mV by at most 0.08 mV.
+At every corner the model's test-mode gain lies within 0.3 % of the circuit's, which moves a word of 8 mV by at most 0.03 mV.
 
-The model's tap ratio is exactly 2, since its rin holds the 50 Ω source in both modes. In the circuit the source is outside the taps, which raises the ratio by 0.5 %, and the finite resistance of the TEST short lowers it, by about 0.5 % at tt and 2 % at slow_cold, where the short's NMOS is weakest. Since the code reads an input g_in/g1 times over, the circuit's test-mode word reads (2/3)·test_gain/dac times the input-referred offset, 0.9987 and 0.9965 in the two tt samples, against the model's 0.9942.
+The model's tap ratio is exactly 2, since its rin holds the 50 Ω source in both modes. In the circuit the source lies outside the taps, which raises the ratio by 0.5 %, and the resistance of the TEST short lowers it, most at the slow corners, where the short's NMOS is weakest. The model's dac ratio of 1.005 leaves out DAC1's switches, which the circuit's figure holds. Since the code reads an input g_in/g1 times over, the circuit's test-mode word reads (2/3)·test_gain/dac times the input-referred offset, 0.9956 to 0.9987 in these samples, against 0.9942 in the model.
 
 ### 15.4 Runs
 
 With the nominal parameters and offset_v of +3.00 mV and -1.70 mV, the model's test-mode code level read +4.499 mV and -2.546 mV (`model::test_level`, 4096 codes, noise included) against the +4.474 mV and -2.535 mV of the equations, and its word read +2.98 mV and -1.70 mV. The mean SNDR of eight tone phases (-6 dBFS, 379 kHz, 16384 clocks, nominal noise) read 65.62 dB, against 65.79 dB with the noise at the pins as before.
 
-The model bench of Section 15.3 gave the rows below at tt. Every figure is a model figure on parameters from the blocks named there.
+The model bench runs of Section 15.3 gave the rows below. Every figure is a model figure on parameters from the blocks named in Section 13.
 
-| Sample | sndr_db | sndr_rc_db | offset_v | offset word | offset_word_error_mv |
-|---|---|---|---|---|---|
-| 1 | 65.63 | 64.21 | -0.665 mV | -0.58 mV | 0.086 |
-| 2 | 63.49 | 62.47 | -0.457 mV | -0.49 mV | 0.033 |
+| Corner, sample | sndr_db | sndr_rc_db | offset_word_error_mv |
+|---|---|---|---|
+| tt, 1 | 65.63 | 64.21 | 0.086 |
+| tt, 2 | 63.49 | 62.47 | 0.033 |
+| slow_cold, 1 | 64.75 | 62.79 | 0.083 |
+| slow_cold, 2 | 63.46 | 62.12 | 0.025 |
+| slow_hot, 1 | 61.88 | 58.75 | 0.094 |
+| slow_hot, 2 | 59.75 | 58.07 | 0.015 |
+| fast, 1 | 67.40 | 66.10 | 0.079 |
+| fast, 2 | 65.71 | 64.59 | 0.023 |
 
-The test-mode deck took 12.1 s and 13.2 s of CPU in the two samples, against 127 s to 141 s for the nine parameter decks. The single runs without mismatch read offset_word_error_mv of 0.020, 0.020 and 0.000 and sndr_db of 65.91, 63.33 and 67.44 at slow_cold, slow_hot and fast, and their test-mode deck took 6.7 s to 13.0 s.
+At tt the two samples' offset_v was -0.665 mV and -0.457 mV and their words -0.58 mV and -0.49 mV. The sndr row is missed at slow_hot on both samples, as Section 13.3 reports for the comparators' offsets. The test-mode deck took 0.8 s to 1.1 s of CPU, against 114 s to 131 s for the nine parameter decks at tt.
 
 `tclsh benches/logic.tcl` (with SIGNOFF_DIR set to a scratch folder) read 0 failures and 0 unknown outputs. The words that it read with the nominal parameters (model, noise included, 4096-code sums) are given below.
 
@@ -658,7 +665,7 @@ The planted fault `tests/faults/dac1_unit_six_segments.patch` (Section 13.6) sti
 
 ### 15.5 Failures met
 
-1. The first test-mode deck servoed VREFP and VREFN without a bound. On its second operating point gmin stepping failed, the Newton iterations drove the references far outside the supply (the kit's resistor models warned of their voltage limits), and the deck took 480 s of CPU at tt. Bounded to ±0.2 V it took 87 s, and with the servo gain lowered from 100 to 10 it read the same gains to five digits in 11 s.
-2. The deck's own gains read 2.415 and 3.785 at slow_cold, a ratio of 1.567, because DAC1's switches pass VCM poorly there. The ratio of their excesses over 1 takes that DAC out (Section 15.3).
+1. The first test-mode deck kept opamp1 and balanced x1 by moving VREFP and VREFN about VCM, since at code 3 DAC1 adds (VREFP - VREFN)/7 at the virtual ground. Without a bound on the servo, gmin stepping failed on its second operating point, the Newton iterations drove the references far outside the supply (the kit's resistor models warned of their voltage limits), and the deck took 480 s of CPU at tt. Bounded to ±0.2 V and with a servo gain of 10 it took 11 s.
+2. With its references near VCM, that deck's DAC1 switches passed poorly. At slow_cold without mismatch its gains from the virtual ground to the code read 2.415 and 3.785, a ratio of 1.567, and the tap ratio taken from their excesses over 1 read 1.968, while with mismatch it scattered from 1.872 to 1.917 over two samples, because the weak switches no longer matched. The deck now holds the virtual grounds and reads the conductances with DAC1 on its own references, and reads 1.992 and 1.993 on the same two samples.
 3. The noise was first moved with the offset to opamp1's input as a voltage. A voltage there also reaches x1 directly and not only through the integration, and with 1 µV/√Hz the model read 40.8 dB against the 41.9 dB that the density gives over 2 MHz. It now enters as a current through Rin and reads 41.3 dB. The 0.4 dB against the noise at the pins of before (41.7 dB) is the feedforward through Cu and Ru, which no longer carries the noise, as in the circuit, where the feedforward is wired to the pins and the noise arises in integrator1.
 4. The logic bench's periodic pattern of ±1 codes with a period of 64 can only make sums that are multiples of 128, and with 2688ths no such sum lands on a half. The period is now 128, and 85 and 43 codes of +1 give S = +1344 and -1344.
