@@ -485,6 +485,85 @@ proc modelparams::word_error_mv {word_mv offset_v} {
     return [expr {abs($word_mv - 1e3 * $offset_v)}]
 }
 
+# ------------------------------------------------------------------------------
+# Test mode
+# ------------------------------------------------------------------------------
+namespace eval modelparams {
+    variable test_figures {operating_us test_us pin_us}
+}
+
+# Gain from opamp1's offset to the code in test mode against that in
+# operation. The virtual ground sees Rin and DAC1 in operation, and Rin/2
+# from the shorted taps and DAC1 in test mode, so with both conductances
+# taken against that of Rin
+#   gain = (tap + dac) / (1 + dac),  tap = g_tap/g_in,  dac = g1/g_in
+proc modelparams::test_gain {tap dac} {
+    foreach value [list $tap $dac] {
+        finite "conductance ratio" $value
+        if {$value <= 0.0} {
+            error "model: conductance ratio $value is not positive"
+        }
+    }
+    return [expr {($tap + $dac) / (1.0 + $dac)}]
+}
+
+# The model's own ratios: Rin/2 against Rin is 2, and DAC1's units against
+# Rin with its source.
+proc modelparams::model_ratios {params} {
+    set rin [dict get $params rin]
+    set ru1 [dict get $params ru1]
+    set weights [dict get $params weights]
+    foreach value [concat $rin $ru1 $weights] {
+        finite conductance $value
+    }
+    if {$rin <= 0.0 || $ru1 <= 0.0 || [llength $weights] != 7} {
+        error "model: rin $rin, ru1 $ru1 or the seven DAC1 weights are not a network"
+    }
+    set g_in [expr {1.0 / $rin}]
+    set g_tap [expr {2.0 / $rin}]
+    set g1 [expr {[tcl::mathop::+ {*}$weights] / $ru1}]
+    return [dict create tap [expr {$g_tap / $g_in}] dac [expr {$g1 / $g_in}]]
+}
+
+# The circuit's ratios from the test-mode deck: the conductance at the
+# virtual ground with TEST low (g_in + g1) and high (g_tap + g1), and that
+# of the pins with their source (g_in).
+proc modelparams::circuit_ratios {figures} {
+    variable test_figures
+    foreach name $test_figures {
+        if {![dict exists $figures $name]} {
+            error "model_test: no figure $name"
+        }
+        finite $name [dict get $figures $name]
+    }
+    dict with figures {}
+    set g1 [expr {$operating_us - $pin_us}]
+    set g_tap [expr {$test_us - $g1}]
+    if {$pin_us <= 0.0 || $g1 <= 0.0 || $g_tap <= 0.0} {
+        error "model_test: conductances of $operating_us, $test_us and $pin_us uS are not a network"
+    }
+    return [dict create tap [expr {$g_tap / $pin_us}] dac [expr {$g1 / $pin_us}]]
+}
+
+# Lines of the circuit's test-mode figures beside the model's.
+proc modelparams::test_report {figures params} {
+    set circuit [circuit_ratios $figures]
+    set model [model_ratios $params]
+    set gain [test_gain [dict get $circuit tap] [dict get $circuit dac]]
+    set model_gain [test_gain [dict get $model tap] [dict get $model dac]]
+    return [list \
+        [format "test_gain = %.5f" $gain] \
+        [format "model_test_gain = %.5f" $model_gain] \
+        [format "test_gain_error_pct = %.3f" [expr {100.0 * ($model_gain / $gain - 1.0)}]] \
+        [format "tap_ratio = %.5f" [dict get $circuit tap]] \
+        [format "model_tap_ratio = %.5f" [dict get $model tap]] \
+        [format "dac_ratio = %.5f" [dict get $circuit dac]] \
+        [format "model_dac_ratio = %.5f" [dict get $model dac]] \
+        [format "vg_operating_us = %.4f" [dict get $figures operating_us]] \
+        [format "vg_test_us = %.4f" [dict get $figures test_us]] \
+        [format "pin_us = %.4f" [dict get $figures pin_us]]]
+}
+
 # Model mean against the transistors' mean, % of the full-scale peak.
 proc modelparams::agreement_pct {model transistors full_scale} {
     foreach value [list $model $transistors $full_scale] {

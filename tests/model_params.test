@@ -359,6 +359,80 @@ test model_params-39 "agreement: signed % of the 0.5 V peak" {
 } {1 1 1 1}
 
 # ------------------------------------------------------------------------------
+# Test-mode gain
+# ------------------------------------------------------------------------------
+proc network {rin ru1 {weights {1 1 1 1 1 1 1}}} {
+    return [dict create rin $rin ru1 $ru1 weights $weights full_scale 0.5]
+}
+
+proc rounded {ratios} {
+    return [lmap name {tap dac} {format %.5f [dict get $ratios $name]}]
+}
+
+# Rin = Ru1/7 gives 3/2. A DAC of twice the conductance gives 4/3, and a
+# tap ratio of 1 (an ideal short of the input) gives 1.
+test model_params-42 "test gain: 3/2 at Rin = Ru1/7, 4/3 with DAC1 twice as strong, 1 without the taps" {
+    lmap pair {{2 1} {2 2} {1 1}} {format %.5f [modelparams::test_gain {*}$pair]}
+} {1.50000 1.33333 1.00000}
+
+test model_params-43 "test gain: a ratio that is not positive or not a number fails" {
+    list [fails {modelparams::test_gain 0 1}] [fails {modelparams::test_gain 2 -1}] \
+         [fails {modelparams::test_gain nan 1}] [fails {modelparams::test_gain 2 x}]
+} {1 1 1 1}
+
+test model_params-44 "model ratios: Rin/2 against Rin, and DAC1 against Rin with its source" {
+    list [rounded [modelparams::model_ratios [network 10e3 70e3]]] \
+         [rounded [modelparams::model_ratios [network 10.05e3 70e3]]] \
+         [rounded [modelparams::model_ratios [network 10e3 70e3 {1.1 1.1 1.1 1.1 1.1 1.1 1.1}]]]
+} {{2.00000 1.00000} {2.00000 1.00500} {2.00000 1.10000}}
+
+test model_params-45 "model ratios: a network that is not one fails" {
+    list [fails {modelparams::model_ratios [network 0 70e3]}] \
+         [fails {modelparams::model_ratios [network 10e3 -70e3]}] \
+         [fails {modelparams::model_ratios [network 10e3 70e3 {1 1 1 1 1 1}]}] \
+         [fails {modelparams::model_ratios [network nan 70e3]}]
+} {1 1 1 1}
+
+# Conductances of 200, 300 and 100 uS at the virtual ground (TEST low and
+# high) and from the pins are Rin, Rin/2 and a DAC1 of Rin's conductance.
+# With TEST low and high swapped the tap reads 0, which fails.
+set circuit_figures {operating_us 200.0 test_us 300.0 pin_us 100.0}
+
+test model_params-46 "circuit ratios: tap and DAC1 against the pins' conductance" {
+    list [rounded [modelparams::circuit_ratios $circuit_figures]] \
+         [rounded [modelparams::circuit_ratios {operating_us 250.0 test_us 250.0 pin_us 100.0}]] \
+         [rounded [modelparams::circuit_ratios {operating_us 200.0 test_us 250.0 pin_us 50.0}]]
+} {{2.00000 1.00000} {1.00000 1.50000} {2.00000 3.00000}}
+
+test model_params-47 "circuit ratios: a missing, garbled, non-finite or impossible figure fails" {
+    list [fails {modelparams::circuit_ratios [dict remove $circuit_figures test_us]}] \
+         [fails {modelparams::circuit_ratios [dict replace $circuit_figures test_us 300x]}] \
+         [fails {modelparams::circuit_ratios [dict replace $circuit_figures pin_us nan]}] \
+         [fails {modelparams::circuit_ratios [dict replace $circuit_figures operating_us 90.0]}] \
+         [fails {modelparams::circuit_ratios {operating_us 300.0 test_us 200.0 pin_us 100.0}}] \
+         [fails {modelparams::circuit_ratios [dict replace $circuit_figures pin_us -100.0]}]
+} {1 1 1 1 1 1}
+
+test model_params-48 "test report: the circuit's figures beside the model's" {
+    modelparams::test_report $circuit_figures [network 10e3 70e3]
+} [list "test_gain = 1.50000" "model_test_gain = 1.50000" "test_gain_error_pct = 0.000" \
+        "tap_ratio = 2.00000" "model_tap_ratio = 2.00000" "dac_ratio = 1.00000" \
+        "model_dac_ratio = 1.00000" "vg_operating_us = 200.0000" "vg_test_us = 300.0000" \
+        "pin_us = 100.0000"]
+
+test model_params-49 "test report: a weaker tap reads low against the model" {
+    lrange [modelparams::test_report [dict replace $circuit_figures test_us 290.0] \
+        [network 10e3 70e3]] 0 2
+} [list "test_gain = 1.45000" "model_test_gain = 1.50000" "test_gain_error_pct = 3.448"]
+
+test model_params-50 "test report: the deck's output is read by its figure names" {
+    set text "operating_us = 199.073\ntest_us = 298.773\npin_us = 99.4208\ncpu_s = 0.38"
+    list [lindex [modelparams::test_report [modelparams::figures $text $modelparams::test_figures] \
+            [network 10e3 70e3]] 0] \
+         [fails {modelparams::figures "test_us = 298.8" $modelparams::test_figures}]
+} {{test_gain = 1.50082} 1}
+
+# ------------------------------------------------------------------------------
 # DC transfer mean
 # ------------------------------------------------------------------------------
 # A record of 289 rows: codes +3 and +1 in turn (mean 2, 0.142857 V) over

@@ -297,7 +297,7 @@ The whole-modulator tone (`tone`, 32 + 512 clocks, with the reset switches) read
 
 `model/rotdsm_model.sv` is a real-number SystemVerilog model of the loop as `scripts/loop.tcl` describes it, one side of the differential circuit in differential volts. Its `slope` function holds the node equations of the loop synthesis document (Section 2), one for each node: opamp1 as one pole into x1, the node currents at vg1, VG2, v and g, and ota2 as a transconductor with its output conductance and the two poles of its gm driving the real admittances at VG2, v and g. The input feedforward through Cu and Ru, and DAC1, DAC2 and DAC3 as Thevenin sources of their own unit weights, enter the same equations. DAC1 switches at td, DAC3 at td + td3 and DAC2 at 0.5 Ts + td2. Every resistor and passive capacitor is scaled by the square root of `rc`. The capacitance matrix of VG2, v and g is inverted once at start-up, together with the smaller one that is left while v is held at its swing. The parameters come from one file in the format of the model parameter interface, and the model stops with `$fatal` on a missing, repeated, unknown, garbled or non-finite entry. `model/nominal.params` holds the schematic's nominal values with the amplifier figures at tt (opamp1 at 48.9 dB and 181 MHz with the design point's network, loop synthesis document, Section 7).
 
-The state is advanced by a fixed fourth-order Runge-Kutta step of Ts/128, and a step that would straddle a DAC edge is split there. The fastest mode of the node equations lies at 180/Ts at nominal RC and at 187/Ts at RC x0.65 with gm +30 %, from ota2's gm poles against the node capacitances, so 64 steps a clock (h·λ = 2.9) would lie outside the step's stability limit of 2.78, and 128 steps give 1.46. x1 is held at ±swing1_v and v at ±swing2_v while the amplifier drives outward. While rst is high, switches of 600 Ω across C1 and 5 kΩ across C2 and Cg, the estimates of the netlists, discharge the integrators. The quantizer decides on the rising edge. vin and TEST are taken there once a clock, the offset and the noise are added, and the input is interpolated linearly over the next period, so it arrives one clock late and Cu sees a continuous signal. rst is taken at both edges, so the reset switches act half a clock after the logic's falling-edge change.
+The state is advanced by a fixed fourth-order Runge-Kutta step of Ts/128, and a step that would straddle a DAC edge is split there. The fastest mode of the node equations lies at 180/Ts at nominal RC and at 187/Ts at RC x0.65 with gm +30 %, from ota2's gm poles against the node capacitances, so 64 steps a clock (h·λ = 2.9) would lie outside the step's stability limit of 2.78, and 128 steps give 1.46. x1 is held at ±swing1_v and v at ±swing2_v while the amplifier drives outward. While rst is high, switches of 600 Ω across C1 and 5 kΩ across C2 and Cg, the estimates of the netlists, discharge the integrators. The quantizer decides on the rising edge. vin, TEST and a noise sample are taken there once a clock, and vin and the noise are interpolated linearly over the next period, so they arrive one clock late and Cu sees a continuous signal. The offset sits at opamp1's input and the noise enters through Rin, and while TEST is high the input network is the one of the TEST short (Section 15). rst is taken at both edges, so the reset switches act half a clock after the logic's falling-edge change.
 
 `model/model_run.sv` drives the model and `rtl/rotdsm_logic.sv` from one vector file (vin, TEST and RST_N low, one line a clock) and writes one line a clock (Q, the logic's code, v and x1 at the rising edge, the logic's rst). `scripts/model.tcl` holds the procedures below, which the model bench calls.
 
@@ -307,6 +307,7 @@ The state is advanced by a fixed fourth-order Runge-Kutta step of Ts/128, and a 
 | `model::build folder` | verilates and compiles the runner, the model and the logic into `folder/obj`, from scratch every time, and fails if a makefile or the environment sets -march |
 | `model::tone folder params_path ?options?` | -6 dBFS tone in bin 97 of 16384 clocks (379 kHz), RST_N low for the first clock, 256 settling clocks; returns codes, sndr_db (2 MHz band, bin 1 counted as noise), peaks and overload counts; options -rc, -set, -level_dbfs, -bin, -clocks, -settle, -reset, -phase |
 | `model::test_word folder params_path` | TEST high from clock 4 for 64 + 4096 clocks and 128 more, returns the logic's offset word in mV |
+| `model::test_level folder params_path clocks` | TEST high from the start, 64 waiting clocks, mean of Q in volts over clocks (the code level before the logic divides the test-mode gain out) |
 | `model::dc_mean folder params_path level clocks` | DC input of level volts, 32 settling clocks, mean of Q in volts over clocks |
 
 One build takes 11 s of wall time with two compile jobs (17 s of CPU). One tone run of 16641 clocks takes 0.3 s in the binary and 1.1 s with its vector files and the SNDR.
@@ -326,9 +327,9 @@ The model was compared with `loop::circuit_run` at the nominal parameters withou
 | mean SNDR of 8 tone phases, -6 dBFS, 379 kHz, 16384 clocks | 66.74 dB | 66.82 dB |
 | tone amplitude at 1.875 MHz, same record | 0.9996 of the Tcl model's | |
 | mean of Q at +40 % of full scale (0.2 V), 32 + 256 clocks, with noise | 0.19866 V | |
-| offset word for +3.00 mV and -1.70 mV, with noise | +2.96 mV and -1.67 mV | |
+| offset word for +3.00 mV and -1.70 mV, with noise | +2.98 mV and -1.70 mV | |
 
-The DC gain of the input is 10 kΩ / 10.05 kΩ with the 50 Ω source, so 0.2 V is expected to read 0.19900 V and the two offsets +2.985 mV and -1.692 mV. The single records of the tone scatter as shown below (same phases in both, no noise).
+The DC gain of the input is 10 kΩ / 10.05 kΩ with the 50 Ω source, so 0.2 V is expected to read 0.19900 V. In test mode the code holds 1.4913 times the offset and the word 0.9942 times it (Section 15), so the two offsets are expected to read +2.983 mV and -1.690 mV. The single records of the tone scatter as shown below (same phases in both, no noise).
 
 | Tone phase (rad) | 0.0 | 0.7 | 1.4 | 2.1 | 2.8 | 3.5 | 4.2 | 4.9 |
 |---|---|---|---|---|---|---|---|---|
@@ -629,3 +630,105 @@ The same model run on the circuit before the change (sign-off run of the last la
 Over the 35 thresholds of each five-sample run, taken from the ideal ladder values (±214.3, ±142.9, ±71.4 and 0 mV) so that the systematic part is included, the rms deviation went from 12.7 mV to 10.1 mV and the worst from -28.8 mV (sample 1, q6) to +24.1 mV (sample 1, q0). The second run also drives v at ota2's common mode, and the changed netlist draws other mismatch values, so the two runs are separate sets of five samples. The sndr row holds with 0.25 dB to spare on the worst sample, and the deviation stays about twice the budget of 5.5 mV rms. Reaching that budget in this topology takes about 100 fF on each drain node with 6/1.2 µm pairs (6.1 mV in the scratch deck against 13.4 mV for the committed circuit before the change), which needs about 0.2 ns more of the delay row than is left, so a faster regeneration path (a stronger latch at slow_cold, or the plan's tail-switched StrongARM with its kick solved) would have to come with it.
 
 The model at tt with five samples, slow_cold and fast, and the whole-modulator benches were not run on the new comparator. `model_quantizer` was not made faster. It took 72 to 85 s of CPU per sample in the slow_hot run above, against 146 s for sample 2 in the sign-off run of the last landing, under a shared load on both.
+
+## 15 Test-mode gain
+
+The TEST short of input_network joins the two taps halfway along each Rin, 5 kΩ from the pin and 5 kΩ from opamp1's virtual ground. In operation the virtual ground sees Rin to the pins and DAC1's seven units. In test mode the pins are cut off at the taps, and the virtual ground sees Rin/2 to the shorted taps, which sit at the common mode. opamp1's own offset therefore reaches the code with a larger gain in test mode than in operation, and the logic divides that gain out so that the offset word reads the input-referred offset, as the test_mode_offset row asks.
+
+### 15.1 Equations
+
+The equations are written per side in differential volts, as the model holds them. The conductances are g_in = 1/rin for Rin (rin holds the 50 Ω source, 10.05 kΩ), g_tap = 2/rin for Rin/2, and g1 = Σ w_k/ru1 for DAC1's units. DAC1 subtracts its level y, the code times FS/7. With the virtual ground at opamp1's offset Vos, the DC current into the virtual ground balances as follows.
+
+    operation:   g_in·(u - Vos) - g1·(y + Vos) = 0
+    test mode:   g_tap·(0 - Vos) - g1·(y + Vos) = 0
+
+The offset bench balances the integrator at y = 0 with the input -offset_v (Section 13.1), so offset_v keeps its meaning and sets opamp1's offset.
+
+    Vos    = -offset_v · g_in / (g_in + g1)
+    y      = (g_in / g1) · (u + offset_v)                                   (operation)
+    y_test = -Vos · (g_tap + g1) / g1
+           = offset_v · (g_in / g1) · (g_tap + g1) / (g_in + g1)            (test mode)
+
+opamp1's offset reaches the code (g_in + g1)/g1 times over in operation and (g_tap + g1)/g1 times over in test mode. With Ru1 = 7·Rin these are 2 and 3, and the test-mode code reads 3/2 of the input-referred offset. With the model's nominal rin the factor is 1.4913, and the logic's word reads 2/3 of it, 0.9942 of the input-referred offset.
+
+The model carries these terms as they stand. opamp1's node equation is x1' = w1·(vg1 - Vos) - w1/a1·x1, and the current from the input network into vg1 is g_in·(u - vg1) with TEST low and g_tap·(0 - vg1) with TEST high. TEST is taken at the rising edge and acts from that edge on. The input noise estimate enters as the current g_in·n, the noise that `.noise` refers to the input through Rin, and while TEST is high it is multiplied by the test-mode gain (g_tap + g1)/(g_in + g1), so it follows the offset. The feedforward through Cu and Ru is wired to the pins and not to the taps, so it still sees vin in test mode.
+
+### 15.2 Logic
+
+rotdsm_logic scales the sum S of the 4096 codes to volts with the DAC full scale and divides the test-mode gain out.
+
+    offset_word = round(S · FS/(7 · 4096) · TEST_GAIN_DENOMINATOR/TEST_GAIN_NUMERATOR / 10 µV)
+                = round(S · 3125/2688)
+
+The gain is given by the parameters below, the ratio of the two gains of 15.1 at Ru1 = 7·Rin. The logic does not read the model's parameter file.
+
+| Parameter | Value | Meaning |
+|---|---|---|
+| FULL_SCALE_UV | 500000 | DAC full scale, µV |
+| TEST_GAIN_NUMERATOR | 3 | gain from opamp1's offset to the code in test mode, (2/Rin + 7/Ru1)/(7/Ru1) |
+| TEST_GAIN_DENOMINATOR | 2 | the same in operation, (1/Rin + 7/Ru1)/(7/Ru1) |
+
+Each code still adds a whole part and a fraction from a table of eight pairs, now in 2688ths (12 bits). Halves round up, so S = +1344 gives +1563 and S = -1344 gives -1562. The word saturates at +32767 for S of 28186 and above and at -32768 for S of -28186 and below, so seven-code full scale (S = ±28672, ±33333 before saturation) still saturates.
+
+### 15.3 Check against the transistors
+
+`benches/model_test.sp` is run by the model bench after the model's test word, at the bench's corner and sample, through the run's header and netlist. It holds input_network with DAC1 at code 3 on its references (through 10 Ω), the pins at VCM through 50 Ω, and opamp1's virtual grounds and x1 on ideal sources, as the test_short bench does. Moving the virtual grounds apart by 2 mV, as opamp1's offset moves them, draws a current that gives the conductance which the offset sees, g_in + g1 with TEST low (vg_operating_us) and g_tap + g1 with TEST high (vg_test_us). Moving the pins apart by 2 mV with TEST low gives g_in with the source (pin_us). The model bench prints the circuit's ratios tap = g_tap/g_in and dac = g1/g_in and its test-mode gain (tap + dac)/(1 + dac), which is vg_test_us/vg_operating_us, beside the model's own from rin, ru1 and the weights. opamp1 does not enter the gain, since its offset reaches the code only through these conductances.
+
+The table gives the figures of `signoff sim signoff/rotdsm.toml model --corner C --samples 2 -j 2` at each corner (input_network extracted, two mismatch samples each).
+
+| Corner, sample | tap ratio | dac ratio | test_gain (circuit) | model_test_gain | Model against circuit |
+|---|---|---|---|---|---|
+| tt, 1 | 2.0028 | 1.0023 | 1.5008 | 1.4988 | -0.138 % |
+| tt, 2 | 2.0018 | 1.0025 | 1.5003 | 1.4988 | -0.103 % |
+| slow_cold, 1 | 1.9931 | 1.0005 | 1.4964 | 1.4988 | +0.157 % |
+| slow_cold, 2 | 1.9922 | 1.0009 | 1.4959 | 1.4988 | +0.194 % |
+| slow_hot, 1 | 1.9916 | 1.0008 | 1.4956 | 1.4988 | +0.210 % |
+| slow_hot, 2 | 1.9907 | 1.0012 | 1.4951 | 1.4988 | +0.246 % |
+| fast, 1 | 2.0077 | 1.0033 | 1.5030 | 1.4988 | -0.283 % |
+| fast, 2 | 2.0067 | 1.0036 | 1.5025 | 1.4988 | -0.247 % |
+
+At every corner the model's test-mode gain lies within 0.3 % of the circuit's, which moves a word of 8 mV by at most 0.03 mV.
+
+The model's tap ratio is exactly 2, since its rin holds the 50 Ω source in both modes. In the circuit the source lies outside the taps, which raises the ratio by 0.5 %, and the resistance of the TEST short lowers it, most at the slow corners, where the short's NMOS is weakest. The model's dac ratio of 1.005 leaves out DAC1's switches, which the circuit's figure holds. Since the code reads an input g_in/g1 times over, the circuit's test-mode word reads (2/3)·test_gain/dac times the input-referred offset, 0.9956 to 0.9987 in these samples, against 0.9942 in the model.
+
+### 15.4 Runs
+
+With the nominal parameters and offset_v of +3.00 mV and -1.70 mV, the model's test-mode code level read +4.499 mV and -2.546 mV (`model::test_level`, 4096 codes, noise included) against the +4.474 mV and -2.535 mV of the equations, and its word read +2.98 mV and -1.70 mV. The mean SNDR of eight tone phases (-6 dBFS, 379 kHz, 16384 clocks, nominal noise) read 65.62 dB, against 65.79 dB with the noise at the pins as before.
+
+The model bench runs of Section 15.3 gave the rows below. Every figure is a model figure on parameters from the blocks named in Section 13.
+
+| Corner, sample | sndr_db | sndr_rc_db | offset_word_error_mv |
+|---|---|---|---|
+| tt, 1 | 65.63 | 64.21 | 0.086 |
+| tt, 2 | 63.49 | 62.47 | 0.033 |
+| slow_cold, 1 | 64.75 | 62.79 | 0.083 |
+| slow_cold, 2 | 63.46 | 62.12 | 0.025 |
+| slow_hot, 1 | 61.88 | 58.75 | 0.094 |
+| slow_hot, 2 | 59.75 | 58.07 | 0.015 |
+| fast, 1 | 67.40 | 66.10 | 0.079 |
+| fast, 2 | 65.71 | 64.59 | 0.023 |
+
+At tt the two samples' offset_v was -0.665 mV and -0.457 mV and their words -0.58 mV and -0.49 mV. The sndr row is missed at slow_hot on both samples, as Section 13.3 reports for the comparators' offsets. The test-mode deck took 0.8 s to 1.1 s of CPU, against 114 s to 131 s for the nine parameter decks at tt.
+
+`tclsh benches/logic.tcl` (with SIGNOFF_DIR set to a scratch folder) read 0 failures and 0 unknown outputs. The words that it read with the nominal parameters (model, noise included, 4096-code sums) are given below.
+
+| offset_v | Words of the four tests | In mV |
+|---|---|---|
+| -30 mV | -2988, -2988, -2988, -2988 | -29.88 |
+| -4.2 mV | -416, -419, -419, -416 | -4.16 to -4.19 |
+| +0.55 mV | 53, 53, 53, 56 | 0.53 to 0.56 |
+| +3.3 mV | 330, 328, 328, 328 | 3.28 to 3.30 |
+| +30 mV | 2988, 2988, 2988, 2988 | 29.88 |
+
+The planted fault `tests/faults/logic_sum_4095.patch` still applies (10 lines lower) and, in a copy of the project, gave 72 failures in the logic bench.
+
+`tclsh flow/run.tcl` read slack_ns = 0.098 ns (hold at fast, as before) and 0 violations. The worst setup slack at slow is 2.665 ns, and synthesis gave 1055 cells (15344 µm²).
+
+The planted fault `tests/faults/dac1_unit_six_segments.patch` (Section 13.6) still fails the test_mode_offset row. Applied to a copy of the project and rebuilt with `make layout`, the model bench (`--corner tt --samples 0`) read unit 4's weight at 1.070, offset_v of 0.07 mV, a word of 3.98 mV, offset_word_error_mv = 3.91 and sndr_db = 39.34.
+
+### 15.5 Failures met
+
+1. The first test-mode deck kept opamp1 and balanced x1 by moving VREFP and VREFN about VCM, since at code 3 DAC1 adds (VREFP - VREFN)/7 at the virtual ground. Without a bound on the servo, gmin stepping failed on its second operating point, the Newton iterations drove the references far outside the supply (the kit's resistor models warned of their voltage limits), and the deck took 480 s of CPU at tt. Bounded to ±0.2 V and with a servo gain of 10 it took 11 s.
+2. With its references near VCM, that deck's DAC1 switches passed poorly. At slow_cold without mismatch its gains from the virtual ground to the code read 2.415 and 3.785, a ratio of 1.567, and the tap ratio taken from their excesses over 1 read 1.968, while with mismatch it scattered from 1.872 to 1.917 over two samples, because the weak switches no longer matched. The deck now holds the virtual grounds and reads the conductances with DAC1 on its own references, and reads 1.992 and 1.993 on the same two samples.
+3. The noise was first moved with the offset to opamp1's input as a voltage. A voltage there also reaches x1 directly and not only through the integration, and with 1 µV/√Hz the model read 40.8 dB against the 41.9 dB that the density gives over 2 MHz. It now enters as a current through Rin and reads 41.3 dB. The 0.4 dB against the noise at the pins of before (41.7 dB) is the feedforward through Cu and Ru, which no longer carries the noise, as in the circuit, where the feedforward is wired to the pins and the noise arises in integrator1.
+4. The logic bench's periodic pattern of ±1 codes with a period of 64 can only make sums that are multiples of 128, and with 2688ths no such sum lands on a half. The period is now 128, and 85 and 43 codes of +1 give S = +1344 and -1344.
