@@ -314,7 +314,7 @@ One build takes 11 s of wall time with two compile jobs (17 s of CPU). One tone 
 
 ### 11.1 Noise
 
-The input noise is white, of density `noise_v_rthz`, and is an estimate from `.noise`, since the transient devices are silent. One sample is drawn a clock with rms N·√(fs/2) from a xorshift64* generator seeded from `seed` and a Box-Muller step, so the interpolated input carries a one-sided density N in band and a run repeats exactly. With 1 µV/√Hz the model reads 41.7 dB against the 41.9 dB that the density gives over 2 MHz for a -6 dBFS tone. The nominal 29.9 nV/√Hz is a hand estimate, not a run: the `.noise` estimate of opamp1 alone (7.5 nV/√Hz over the band, Section 3) doubled by its noise gain of 2, with the thermal noise of Rin and of the DAC1 units (18.3 nV/√Hz each at 27 C). At each corner the model bench takes it from `.noise` of integrator1.
+The input noise is white, of density `noise_v_rthz`, and is an estimate from `.noise`, since the transient devices are silent. One sample is drawn a clock with rms N·√(fs/2) from a xorshift64* generator seeded from `seed` and a Box-Muller step, and it enters as the current g_in·n through Rin (Section 15), so the first integrator sees a one-sided density N in band and a run repeats exactly. With 1 µV/√Hz the model reads 41.3 dB against the 41.9 dB that the density gives over 2 MHz for a -6 dBFS tone, since the feedforward through Cu and Ru carries no noise. The nominal 29.9 nV/√Hz is a hand estimate, not a run: the `.noise` estimate of opamp1 alone (7.5 nV/√Hz over the band, Section 3) doubled by its noise gain of 2, with the thermal noise of Rin and of the DAC1 units (18.3 nV/√Hz each at 27 C). At each corner the model bench takes it from `.noise` of integrator1.
 
 ### 11.2 Agreement with the Tcl model
 
@@ -357,9 +357,9 @@ The overload reset counts the falling-edge samples in a row with q6 high (+7) an
 
 TEST passes a two-flop synchroniser, and its rising edge clears valid and starts a test. Counting the rising CLK edges from the first that samples TEST high as edge 1, the test waits until edge 67 and then sums the 4096 codes registered on the falling edges just before edges 68 to 4163. The word is loaded at edge 4164, and pass and valid are set at edge 4165, 65.1 µs after TEST rises. If TEST falls before that, the test is abandoned and valid stays low. The offset word is
 
-    offset_word = round(S · FS / (7 · 4096 · 10 µV))
+    offset_word = round(S · FS · 2 / (7 · 4096 · 10 µV · 3))
 
-with S the sum of the codes and FS = FULL_SCALE_UV (500000 µV), so one code unit is FS/7. With the default full scale this is round(S · 3125 / 1792). Halves round up, toward positive words, and the word saturates at -32768 and +32767 (S of -18792 and below, or 18792 and above). Each code adds its exact share of the word as a whole part and a fraction in 1792ths, from a table of eight pairs, so the sum needs neither a multiplier nor a divider. The fraction starts at one half, so the whole part is already rounded when the sum ends. pass is set when window_low ≤ offset_word ≤ window_high.
+with S the sum of the codes and FS = FULL_SCALE_UV (500000 µV), so one code unit is FS/7. The factor 2/3 takes out the test mode's gain of 3/2 on opamp1's offset, which the TEST short at the Rin taps gives (Section 15), so the word reads the input-referred offset. With the default full scale this is round(S · 3125 / 2688). Halves round up, toward positive words, and the word saturates at -32768 and +32767 (S of -28186 and below, or 28185 and above). Each code adds its exact share of the word as a whole part and a fraction in 2688ths, from a table of eight pairs, so the sum needs neither a multiplier nor a divider. The fraction starts at one half, so the whole part is already rounded when the sum ends. pass is set when window_low ≤ offset_word ≤ window_high.
 
 The table below lists the registers that the testbench reads by name.
 
@@ -403,7 +403,7 @@ At 8 MHz SDO is therefore valid at least 15 ns before the rising edge on which t
 
 `tests/logic/logic_bench.sv` is a self-checking Verilator testbench around `model/rotdsm_model.sv` and the logic, with the model's Q delayed by 0.2 ns into the logic. A transcription of the reset gates and a model of the code register are compared with rst and the code at every rising edge throughout. Every test checks the clearing and setting of valid at edges 3 and 4165, checks the word against the sum of the codes that the testbench itself saw, checks pass against the window, and reads the result back through the port. The logic bench (`benches/logic.tcl`) runs the testbench eleven times in its run folder, each run from a fresh parameter file, and prints the number of failures with a line for each.
 
-For each of five offsets (-30, -4.2, +0.55, +3.3 and +30 mV, given to the model through a copy of `model/nominal.params` with offset_v changed) the testbench runs four tests. A first run records the four words with a window of the whole range. A second run places the window's edge on each recorded word (low edge on it, low edge just above it, high edge on it, high edge just below it) and expects pass, fail, pass and fail. This holds because the window's bits never reach the model, so the second run repeats the first run's codes, and the testbench fails if a word differs. Each word must also lie within 1 mV of the model's offset. A third kind of run checks the frames first: the window and the result after reset, a write, and writes of 32, 34 and 1 bits and a 33-bit read that must leave the window alone. It then drives Q from patterns to check a word of 0, the rounding of halves (S = ±896 gives +1563 and -1562), scrambled codes, both saturations, a read during a test, a test cut short, runs of 7, 8 and 9 full-scale codes of each sign with bubbles, and RST_N during a test. It ends with the model overloaded at ±0.6 V for 48 clocks.
+For each of five offsets (-30, -4.2, +0.55, +3.3 and +30 mV, given to the model through a copy of `model/nominal.params` with offset_v changed) the testbench runs four tests. A first run records the four words with a window of the whole range. A second run places the window's edge on each recorded word (low edge on it, low edge just above it, high edge on it, high edge just below it) and expects pass, fail, pass and fail. This holds because the window's bits never reach the model, so the second run repeats the first run's codes, and the testbench fails if a word differs. Each word must also lie within 1 mV of the model's offset. A third kind of run checks the frames first: the window and the result after reset, a write, and writes of 32, 34 and 1 bits and a 33-bit read that must leave the window alone. It then drives Q from patterns to check a word of 0, the rounding of halves (S = ±1344 gives +1563 and -1562), scrambled codes, both saturations, a read during a test, a test cut short, runs of 7, 8 and 9 full-scale codes of each sign with bubbles, and RST_N during a test. It ends with the model overloaded at ±0.6 V for 48 clocks.
 
 The words read with the nominal parameters are given below (`signoff sim signoff/rotdsm.toml logic`, model, noise included, 4096-code sums).
 
