@@ -29,6 +29,16 @@ Vinn       inn_src 0       sin({vcm} {-amplitude} {tone} 0)
 + v(xdut.xint1.vgp)={vcm} v(xdut.xint1.vgn)={vcm} v(xdut.xint2.vg2p)={vcm} v(xdut.xint2.vg2n)={vcm}
 + v(xdut.xint2.xnetwork.gp)={vcm} v(xdut.xint2.xnetwork.gn)={vcm}
 
+* The comparators' SR latches start at code +1. Otherwise the operating point
+* leaves every q near 0.07 V, and the first half clock follows the step size.
+.ic v(xdut.xquant.xcomp0.state)={vdd} v(xdut.xquant.xcomp0.stateb)=0 v(xdut.xquant.xcomp0.hold)={vdd}
++ v(xdut.xquant.xcomp1.state)={vdd} v(xdut.xquant.xcomp1.stateb)=0 v(xdut.xquant.xcomp1.hold)={vdd}
++ v(xdut.xquant.xcomp2.state)={vdd} v(xdut.xquant.xcomp2.stateb)=0 v(xdut.xquant.xcomp2.hold)={vdd}
++ v(xdut.xquant.xcomp3.state)={vdd} v(xdut.xquant.xcomp3.stateb)=0 v(xdut.xquant.xcomp3.hold)={vdd}
++ v(xdut.xquant.xcomp4.state)=0 v(xdut.xquant.xcomp4.stateb)={vdd} v(xdut.xquant.xcomp4.hold)=0
++ v(xdut.xquant.xcomp5.state)=0 v(xdut.xquant.xcomp5.stateb)={vdd} v(xdut.xquant.xcomp5.hold)=0
++ v(xdut.xquant.xcomp6.state)=0 v(xdut.xquant.xcomp6.stateb)={vdd} v(xdut.xquant.xcomp6.hold)=0
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -37,7 +47,7 @@ let stop = (settle + 2048)*15.625e-9
 let start = settle*15.625e-9
 echo "settle_clocks = $&settle"
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) vvdd#branch v(vrefp) v(vrefn)
-tran 15.625n $&stop 0 200p
+tran 15.625n $&stop
 
 * power and reference ripple over the record
 meas tran supply_current avg vvdd#branch from=$&start to=$&stop

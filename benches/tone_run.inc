@@ -9,8 +9,9 @@
 .include circuits/rotdsm.sp
 .include benches/rotdsm_fixture.inc
 
-* KLU, a relaxed reltol and a 200 ps step limit cut the run time of the whole
-* modulator by three to five (16-clock trials at tt), with gear kept.
+* KLU and a relaxed reltol, with gear kept. The tran line sets no step limit,
+* so the clock's edges and the truncation error set the step; a 200 ps limit
+* took 40 % more iterations for no gain in accuracy (Design notes, Section 16).
 .option klu reltol=1e-3
 
 * 0.125 V per side is -6 dBFS
@@ -29,12 +30,22 @@ Vinn       inn_src 0       sin({vcm} {-amplitude} {tone} 0)
 + v(xdut.xint1.vgp)={vcm} v(xdut.xint1.vgn)={vcm} v(xdut.xint2.vg2p)={vcm} v(xdut.xint2.vg2n)={vcm}
 + v(xdut.xint2.xnetwork.gp)={vcm} v(xdut.xint2.xnetwork.gn)={vcm}
 
+* The comparators' SR latches start at code +1. Otherwise the operating point
+* leaves every q near 0.07 V, and the first half clock follows the step size.
+.ic v(xdut.xquant.xcomp0.state)={vdd} v(xdut.xquant.xcomp0.stateb)=0 v(xdut.xquant.xcomp0.hold)={vdd}
++ v(xdut.xquant.xcomp1.state)={vdd} v(xdut.xquant.xcomp1.stateb)=0 v(xdut.xquant.xcomp1.hold)={vdd}
++ v(xdut.xquant.xcomp2.state)={vdd} v(xdut.xquant.xcomp2.stateb)=0 v(xdut.xquant.xcomp2.hold)={vdd}
++ v(xdut.xquant.xcomp3.state)={vdd} v(xdut.xquant.xcomp3.stateb)=0 v(xdut.xquant.xcomp3.hold)={vdd}
++ v(xdut.xquant.xcomp4.state)=0 v(xdut.xquant.xcomp4.stateb)={vdd} v(xdut.xquant.xcomp4.hold)=0
++ v(xdut.xquant.xcomp5.state)=0 v(xdut.xquant.xcomp5.stateb)={vdd} v(xdut.xquant.xcomp5.hold)=0
++ v(xdut.xquant.xcomp6.state)=0 v(xdut.xquant.xcomp6.stateb)={vdd} v(xdut.xquant.xcomp6.hold)=0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) vvdd#branch vrefp#branch vrefn#branch
-tran 15.625n 8.5u 0 200p
+tran 15.625n 8.5u
 
 * power over the recorded 512 clocks
 meas tran supply_current avg vvdd#branch from=0.515625u to=8.5u
