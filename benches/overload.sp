@@ -35,13 +35,25 @@ Vtonen     inn_src inn_st  sin({amplitude} {-amplitude} {tone} {release} 0 90)
 + v(xdut.xint1.vgp)={vcm} v(xdut.xint1.vgn)={vcm} v(xdut.xint2.vg2p)={vcm} v(xdut.xint2.vg2n)={vcm}
 + v(xdut.xint2.xnetwork.gp)={vcm} v(xdut.xint2.xnetwork.gn)={vcm}
 
+* The comparators' SR latches start at code +1. Otherwise the operating point
+* leaves every q near 0.07 V, and the first half clock follows the step size.
+.ic v(xdut.xquant.xcomp0.state)={vdd} v(xdut.xquant.xcomp0.stateb)=0 v(xdut.xquant.xcomp0.hold)={vdd}
++ v(xdut.xquant.xcomp1.state)={vdd} v(xdut.xquant.xcomp1.stateb)=0 v(xdut.xquant.xcomp1.hold)={vdd}
++ v(xdut.xquant.xcomp2.state)={vdd} v(xdut.xquant.xcomp2.stateb)=0 v(xdut.xquant.xcomp2.hold)={vdd}
++ v(xdut.xquant.xcomp3.state)={vdd} v(xdut.xquant.xcomp3.stateb)=0 v(xdut.xquant.xcomp3.hold)={vdd}
++ v(xdut.xquant.xcomp4.state)=0 v(xdut.xquant.xcomp4.stateb)={vdd} v(xdut.xquant.xcomp4.hold)=0
++ v(xdut.xquant.xcomp5.state)=0 v(xdut.xquant.xcomp5.stateb)={vdd} v(xdut.xquant.xcomp5.hold)=0
++ v(xdut.xquant.xcomp6.state)=0 v(xdut.xquant.xcomp6.stateb)={vdd} v(xdut.xquant.xcomp6.hold)=0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(inp) v(inn)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.vp) v(xdut.vn)
-tran 15.625n 4.75u 0 200p
+
+* 48 clocks of overload and a tail of 128, twice the recovery row's 64
+tran 15.625n 2.75u
 
 linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(inp) v(inn)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.vp) v(xdut.vn)

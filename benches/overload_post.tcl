@@ -5,7 +5,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts bitstream.tcl]
 
 namespace eval overload {
-    # sample 48 is the last one decided while the overload is applied
+    # Sample 48 is the last one decided while the overload is applied. The
+    # tail of 128 clocks is twice the row's 64 and holds the tone's trough.
     variable release 48
     variable run_length 4
     variable least_tail 128
@@ -52,8 +53,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set folder [bitstream::run_folder]
     set supply [bitstream::run_supply]
     set levels [bitstream::levels [bitstream::read_table [file join $folder overload_q.txt]] $supply]
-    if {[llength $levels] != 305} {
-        error "overload: [llength $levels] codes, 305 expected"
+    set expected [expr {$overload::release + $overload::least_tail + 1}]
+    if {[llength $levels] != $expected} {
+        error "overload: [llength $levels] codes, $expected expected"
     }
     set clocks [overload::recovery_clocks $levels $overload::release \
                     $overload::run_length $overload::least_tail]

@@ -9,8 +9,8 @@
 .include benches/rotdsm_fixture.inc
 .include benches/logic_reset.inc
 
-* KLU, a relaxed reltol and a 200 ps step limit cut the run time of the whole
-* modulator by three to five (16-clock trials at tt), with gear kept.
+* KLU and a relaxed reltol, with gear kept, and no step limit on the tran
+* line, as in the tone testbench.
 .option klu reltol=1e-3
 
 .param offset=0.1
@@ -28,7 +28,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
-tran 15.625n 3u 0 200p uic
+
+* 96 clocks reach two 16-clock windows past the settling row's 1 us
+tran 15.625n 1.5u uic
 linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
 wrdata startup_q.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
 rusage everything

@@ -4,13 +4,13 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root benches overload_post.tcl]
 
-# A record of 305 codes: full scale up to and including clock saturated_to,
+# A record of 177 codes: full scale up to and including clock saturated_to,
 # then a quiet pattern, with the codes in extra (a dict of clock and code)
 # written over it.
 proc overload_record {saturated_to {sign 1} {extra {}}} {
     set levels {}
     set quiet {1 -1 3 -3 1 -1 -1 1}
-    for {set i 0} {$i < 305} {incr i} {
+    for {set i 0} {$i < 177} {incr i} {
         if {$i <= $saturated_to} {
             lappend levels [expr {7 * $sign}]
         } else {
@@ -46,43 +46,47 @@ test overload-4 "overload: full scale of either sign makes a run" {
     recovery [overload_record 60 1 {100 7 101 -7 102 7 103 -7}]
 } 55
 
-test overload-5 "overload: a run of three is not overload" {
+test overload-5 "overload: a run ending just past 64 clocks is counted" {
+    recovery [overload_record 60 1 {110 7 111 7 112 7 113 7}]
+} 65
+
+test overload-6 "overload: a run of three is not overload" {
     recovery [overload_record 60 1 {100 7 101 7 102 7}]
 } 12
 
-test overload-6 "overload: recovered before the release reads zero" {
+test overload-7 "overload: recovered before the release reads zero" {
     recovery [overload_record 30]
 } 0
 
-test overload-7 "overload: no full scale at all reads zero" {
+test overload-8 "overload: no full scale at all reads zero" {
     recovery [overload_record -1]
 } 0
 
 # ------------------------------------------------------------------------------
 # Records that must fail
 # ------------------------------------------------------------------------------
-test overload-8 "overload: a record that never recovers fails" {
-    fails {recovery [overload_record 304]}
+test overload-9 "overload: a record that never recovers fails" {
+    fails {recovery [overload_record 176]}
 } 1
 
-test overload-9 "overload: a record ending in a full-scale run fails" {
-    fails {recovery [overload_record 60 1 {300 -7 301 -7 302 -7 303 -7 304 -7}]}
+test overload-10 "overload: a record ending in a full-scale run fails" {
+    fails {recovery [overload_record 60 1 {172 -7 173 -7 174 -7 175 -7 176 -7}]}
 } 1
 
-test overload-10 "overload: a short record fails" {
-    fails {recovery [lrange [overload_record 60] 0 150]}
+test overload-11 "overload: a short record fails" {
+    fails {recovery [lrange [overload_record 60] 0 175]}
 } 1
 
-test overload-11 "overload: an even code fails" {
-    fails {recovery [overload_record 60 1 {200 2}]}
+test overload-12 "overload: an even code fails" {
+    fails {recovery [overload_record 60 1 {150 2}]}
 } 1
 
-test overload-12 "overload: a code beyond full scale fails" {
-    fails {recovery [overload_record 60 1 {200 9}]}
+test overload-13 "overload: a code beyond full scale fails" {
+    fails {recovery [overload_record 60 1 {150 9}]}
 } 1
 
-test overload-13 "overload: a garbled code fails" {
-    fails {recovery [overload_record 60 1 {200 x}]}
+test overload-14 "overload: a garbled code fails" {
+    fails {recovery [overload_record 60 1 {150 x}]}
 } 1
 
 # ------------------------------------------------------------------------------
@@ -117,15 +121,19 @@ proc overload_post_run {levels} {
     return $output
 }
 
-test overload-14 "overload: post script prints the count" {
+test overload-15 "overload: post script prints the count" {
     overload_post_run [overload_record 60]
 } {recovery_clocks = 12}
 
-test overload-15 "overload: post script fails on a short run" {
-    fails {overload_post_run [lrange [overload_record 60] 0 199]}
+test overload-16 "overload: post script fails on a short run" {
+    fails {overload_post_run [lrange [overload_record 60] 0 150]}
 } 1
 
-test overload-16 "overload: post script fails on a missing record" {
+test overload-17 "overload: post script fails on a run longer than the deck's" {
+    fails {overload_post_run [concat [overload_record 60] {1 -1 1 -1}]}
+} 1
+
+test overload-18 "overload: post script fails on a missing record" {
     fails {exec env SIGNOFF_DIR=/nonexistent tclsh [file join $root benches overload_post.tcl]}
 } 1
 
