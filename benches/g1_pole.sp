@@ -88,9 +88,9 @@ Xquant     loopvp loopvn clk vrefp vrefn qq0 qq1 qq2 qq3 qq4 qq5 qq6 qqb0 qqb1 q
 
 .control
 set num_threads=1
-op
 
 * pole seen from the DAC3 switch nodes; both references carry the drive
+* Every ac solves its own operating point, so no op is run before them.
 alter @vrefp[acmag] = 1
 alter @vrefn[acmag] = 1
 ac dec 40 100k 1g
