@@ -566,3 +566,86 @@ The model's build takes about 9 s and its three tones and the test mode about 4 
 ### 13.6 Planted fault
 
 `tests/faults/dac1_unit_six_segments.patch` starts the metal2 jumper above the third segment of DAC1 unit P4 at that segment's lower contact in the layout script, so the unit is drawn with six segments (60 kΩ). Applied to a copy of the project and rebuilt with `make layout`, the model bench read weight 1.071 for unit 4 against 0.988 for the others, sndr_db of 40.2 and 40.4 dB (tt, two samples) and offset_word_error_mv of 4.9 and 5.0 mV, so the sndr row fails. Without the patch the same row holds at 63.64 dB and above (tt, five samples).
+
+## 16 Simulation time
+
+A whole-modulator run on transistors spends its time in device evaluation. In the last sign-off the tone testbench at tt, mismatch sample 1, took 1751 s of analysis, 1500 s of it in matrix load, for 79274 time points (146 a clock) and 262389 iterations. The records are fixed by the rows (32 settling and 512 recorded clocks for the tone, 32 and 256 for the DC transfer), so the time of each clock was cut, and the start-up and overload runs lost the clocks that their rows do not need. Every run of this section was simulated on the schematic, with opamp1 and input_network from their extracted layouts, at one thread.
+
+### 16.1 Solver settings
+
+The settings were compared on the tone testbench's circuit and start at tt, mismatch sample 1 (the netlist of the last sign-off), over its first 33 clocks. Each run wrote the differential x1 and v at every rising clock edge and the code at the following sample, and was held against a reference run with a 50 ps step limit and reltol 1e-5. One quantizer step is 71 mV at v.
+
+The first comparison found the start undefined. The operating point leaves every comparator output near 0.07 V, between the rails. With a 50 ps or 200 ps step limit the SR latches resolved within 2 ns, with a limit of 400 ps or more, or none, they held until the first clock edge, and the first code already differed (x1 of -25 mV against -0.4 mV at the first edge). The tone, DC, overload and long-record testbenches now set the comparators' SR latches to code +1 by `.ic`, beside the integrators' reset. The start-up testbench starts from a supply ramp and is unchanged.
+
+With that start, the table below gives each setting's cost and its largest deviation from the reference over the clocks whose codes agree. Gear and KLU are kept unless the table says otherwise. CPU times come from a shared machine and vary by 20 % with its load, so the iterations are the better measure of cost.
+
+| Step limit | Other options | Iterations | Time points | CPU | x1 deviation | v deviation | Codes equal to the reference |
+|---|---|---|---|---|---|---|---|
+| 50 ps | reltol 1e-5 (reference) | 67675 | 21922 | 289 s | | | |
+| 50 ps | reltol 1e-4 | 46393 | 15317 | 207 s | 0.01 mV | 0.24 mV | all 32 clocks |
+| 200 ps | reltol 1e-3 (before) | 15992 | 4817 | 69 s | 0.05 mV | 1.13 mV | clocks 0 to 26 |
+| 400 ps | reltol 1e-3 | 13107 | 3713 | 62 s | 0.04 mV | 0.96 mV | clocks 0 to 26 |
+| 1 ns | reltol 1e-3 | 11484 | 3145 | 46 s | 0.05 mV | 1.14 mV | clocks 0 to 26 |
+| none | reltol 1e-3 (chosen) | 11255 | 3038 | 45 s | 0.05 mV | 1.13 mV | clocks 0 to 26 |
+| none | reltol 1e-3, maxord 3 | 11255 | 3038 | 52 s | 0.05 mV | 1.13 mV | clocks 0 to 26 |
+| none | reltol 1e-3, vntol 10 µV, abstol 100 pA | 10972 | 3038 | 51 s | 0.05 mV | 1.14 mV | clocks 0 to 26 |
+| none | reltol 1e-3, trtol 14 | 9104 | 2233 | 45 s | 0.08 mV | 2.14 mV | clocks 0 to 26 |
+| none | reltol 2e-3 | 8892 | 2234 | 42 s | 0.08 mV | 2.16 mV | clocks 0 to 26 |
+| none | reltol 5e-4 | 14525 | 3980 | 59 s | 0.03 mV | 0.57 mV | all 32 clocks |
+| none | reltol 1e-3, trapezoidal | 8074 | 2062 | 36 s | 0.13 mV | 2.03 mV | all 32 clocks |
+| none | reltol 5e-4, trapezoidal | 10242 | 2683 | 41 s | 0.07 mV | 1.13 mV | all 32 clocks |
+
+At clock 27 the reference's v lay within 0.5 mV of where that comparator's decision turns, and every setting at reltol 1e-3 under gear decided the other way there, the old one included. The deviation at v follows reltol, not the step, and it is a change of v by about 1 % of its value rather than an error that grows from clock to clock. Without a limit the steps never exceeded 2.9 ns, and the points gather at the clock edges, where the breakpoints, the latch regeneration and the DAC switching set them.
+
+A setting was taken as acceptable if v stays within 2 % of a quantizer step (1.4 mV) and x1 within 0.1 mV of the reference, and the codes agree up to the reference's first decision within 0.5 mV of its threshold. The bound at v is an eighth of the comparators' threshold spread of 11 mV rms (Section 13.3). No step limit with reltol 1e-3 meets it with the accuracy of the old setting and 30 % fewer iterations. A bound of 1 mV at v would reject the old setting too, and would take reltol 5e-4 without a step limit, 0.57 mV at 9 % fewer iterations than the old setting. A limit of 1 ns or more makes no difference, maxord 3 changed nothing under gear, and looser Newton tolerances saved 3 % of the iterations. Reltol 2e-3 or trtol 14 double the deviation. The trapezoidal method doubles it at reltol 1e-3 and saves 9 % of the iterations at 5e-4 with a larger deviation at x1, and gear is kept, since it is the kit's cure for 'timestep too small' stops (Kit and tool notes, Section 2).
+
+The whole-modulator decks (`tone_run.inc` for `tone` and `tone_edge`, `tone_long`, `startup`, `overload`, `dc_transfer`) now run `tran 15.625n` to their stop time with no step limit, under `.option klu reltol=1e-3`. Without a limit ngspice takes the print step, one clock, as the largest step.
+
+### 16.2 Record lengths
+
+The start-up run was 3 µs (192 clocks) against a row of at most 1.0 µs that read 0.391 µs to 0.469 µs. It now runs 1.5 µs (96 clocks), so that a 16-clock mean that settles at the row's 64th clock is still checked over two windows after it. The post script fails on a record of fewer than 96 clocks, and a record that never settles reads one clock past its end (1.516 µs), which fails the row.
+
+The overload run was 304 clocks, 48 under overload and a tail of 256, against a recovery row of at most 64 clocks that read 5 and 9. It now runs 176 clocks, a tail of 128, twice the row. The tail holds the tone's negative peak (85 clocks after the release), and a run of full-scale codes that ends 65 clocks after the release is still counted. The post script requires exactly 177 codes, and fails as before on a record that ends inside a run of full-scale codes.
+
+### 16.3 G1 pole testbench
+
+`g1_pole` ran an `op` and then four ac sweeps, each of which solves its own operating point again. Under mismatch every one of the five went through gmin stepping, about 5 s each at tt sample 1. The separate `op` is gone, and the figures are unchanged to the last printed digit at every corner without mismatch and at tt sample 1 in the model bench's form of the deck. Two other changes were tried in a scratch copy of the model bench's deck at tt sample 1 and not kept. Skipping gmin stepping for source stepping (`gminsteps=0`) landed on another operating point, which moved `inloop_pole` from 2.556 to 2.804, and `noopiter` saved about 3 s there. The four sweeps drive different sources, and the two networks share the references through 10 Ω, so no two sweeps were merged.
+
+The table below compares `g1_pole` before (the last sign-off) and after (`signoff sim signoff/rotdsm.toml g1_pole --corner C --out /tmp/speed/runs/g1_C`, no mismatch). Every printed figure is the same.
+
+| Corner | sp_magnitude | inloop_pole | CPU before | CPU after |
+|---|---|---|---|---|
+| tt | 3.380 | 2.555 | 2.4 s | 1.4 s |
+| slow_cold | 2.831 | 2.204 | 2.9 s | 1.6 s |
+| slow_hot | 2.783 | 2.047 | 18.8 s | 7.6 s |
+| fast | 4.169 | 3.204 | 20.4 s | 8.1 s |
+
+In the model bench's form at tt sample 1 the deck took 27.4 s before and 20.2 s after on this machine (53 s in the last sign-off, under its load), and in `dc_transfer` at tt without mismatch 8.1 s before and 5.3 s after.
+
+### 16.4 Testbench runs
+
+The table below gives each testbench before (the last sign-off, `.ci/run`) and after (`signoff sim signoff/rotdsm.toml BENCH --corner C --samples 0 --out /tmp/speed/runs/NAME`, one corner at a time, at most three runs at once). `signoff sim` takes no `--samples 1`, so the tone ran with `--samples 2`, samples 1 and 2 side by side. Records scatter by about ±3 dB in SNDR, so the SNDR figures do not test the setting, and the tone records start from the new latch state and are different records. The sign-off ran eight decks on eight cores and took 6.1 ms to 7.1 ms of CPU an iteration, where these runs took 3.8 ms to 4.7 ms, so the iterations compare the settings and the CPU times do not.
+
+| Bench | Corner, samples | Record | Figures before | Figures after | Iterations before | Iterations after | CPU before | CPU after |
+|---|---|---|---|---|---|---|---|---|
+| `tone` | tt, sample 1 | 32 + 512 clocks | 61.23 dB, 3.059 mW | 63.01 dB, 3.060 mW | 262389 | 185127 | 1751 s | 750 s |
+| `tone` | tt, sample 2 | 32 + 512 clocks | 63.87 dB, 3.007 mW | 66.73 dB, 3.006 mW | 251271 | 175876 | 1720 s | 726 s |
+| `tone_edge` | tt, none | 32 + 512 clocks | 66.47 dB, 3.019 mW | 66.40 dB, 3.020 mW | 257550 | 183647 | 1637 s | 746 s |
+| `startup` | tt, none | 192, then 96 clocks | 0.391 µs | 0.391 µs | 139210 | 56084 | 848 s | 264 s |
+| `startup` | slow_cold, none | 192, then 96 clocks | 0.469 µs | 0.469 µs | 143766 | 61837 | 894 s | 232 s |
+| `startup` | slow_hot, none | 192, then 96 clocks | 0.391 µs | 0.391 µs | 128811 | 54818 | 801 s | 222 s |
+| `startup` | fast, none | 192, then 96 clocks | 0.391 µs | 0.391 µs | 144021 | 59743 | 855 s | 236 s |
+| `overload` | tt, none | 304, then 176 clocks | 5 clocks | 5 clocks | 217024 | 102970 | 1389 s | 419 s |
+| `overload` | slow_hot, none | 304, then 176 clocks | 9 clocks | 9 clocks | 208093 | 101550 | 1325 s | 422 s |
+| `dc_transfer` | tt, none | 32 + 256 clocks | 0.067 %, model -0.335 % FS | 0.067 %, model -0.335 % FS | 136330 | 98060 | 973 s | 372 s |
+
+At the sign-off's cost an iteration, the runs above come to about 20 minutes of CPU for a tone sample or the band-edge tone (29 and 27 before), 11 minutes for an overload corner (23), 6 minutes for a start-up corner (14) and 12 minutes for the DC transfer's transistor run at tt (16). The model's block decks in `dc_transfer` took 116 s after against 157 s before at tt.
+
+### 16.5 Not run
+
+The long-record testbench (`tone_long`) and the tone testbench's samples 3 and 4 were not run with the new setting, nor was `dc_transfer` at slow_cold, slow_hot and fast. No full `signoff run` was made, and the model bench was not run on its own.
+
+### 16.6 Failures met
+
+1. The tone, DC, overload and long-record testbenches started with every comparator's SR latch between its states, because the operating point found no reason to choose. The first half clock then depended on the solver's step, and with a 50 ps or 200 ps limit the first code differed from that under a 400 ps limit. The latches now start at code +1 by `.ic`.
+2. The startup post script ran as a bare script, so no test could reach it, and it judged a record of any length from 150 samples up. It is now a procedure with tests (`tests/startup.test`), and it fails below 96 clocks.
