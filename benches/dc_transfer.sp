@@ -8,8 +8,8 @@
 .include circuits/rotdsm.sp
 .include benches/rotdsm_fixture.inc
 
-* KLU and a relaxed reltol, with gear kept, and no step limit on the tran
-* line, as in the tone testbench.
+* KLU and a relaxed reltol, with gear kept, and the tone testbench's 1 ns
+* step limit.
 * A 1 Tohm shunt at every node: without it KLU met a singular matrix at the
 * internal node of a ladder resistor at slow_cold, and the run stopped with
 * 'timestep too small' at vrefp after 149 ns.
@@ -46,7 +46,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xdut.x1p) v(xdut.x1n)
-tran 15.625n 4.5u
+tran 15.625n 4.5u 0 1n
 linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xdut.x1p) v(xdut.x1n)
 wrdata dc_q.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xdut.x1p) v(xdut.x1n)
 rusage everything

@@ -53,7 +53,7 @@ save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(inp) v(inn)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.vp) v(xdut.vn)
 
 * 48 clocks of overload and a tail of 128, twice the recovery row's 64
-tran 15.625n 2.75u
+tran 15.625n 2.75u 0 1n
 
 linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(inp) v(inn)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.vp) v(xdut.vn)

@@ -9,8 +9,8 @@
 .include benches/rotdsm_fixture.inc
 .include benches/logic_reset.inc
 
-* KLU and a relaxed reltol, with gear kept, and no step limit on the tran
-* line, as in the tone testbench.
+* KLU and a relaxed reltol, with gear kept, and the tone testbench's 1 ns
+* step limit.
 .option klu reltol=1e-3
 
 .param offset=0.1
@@ -30,7 +30,7 @@ set wr_vecnames
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
 
 * 96 clocks reach two 16-clock windows past the settling row's 1 us
-tran 15.625n 1.5u uic
+tran 15.625n 1.5u 0 1n uic
 linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
 wrdata startup_q.txt v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
 rusage everything

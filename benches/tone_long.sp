@@ -47,7 +47,7 @@ let stop = (settle + 2048)*15.625e-9
 let start = settle*15.625e-9
 echo "settle_clocks = $&settle"
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) vvdd#branch v(vrefp) v(vrefn)
-tran 15.625n $&stop
+tran 15.625n $&stop 0 1n
 
 * power and reference ripple over the record
 meas tran supply_current avg vvdd#branch from=$&start to=$&stop

@@ -9,9 +9,10 @@
 .include circuits/rotdsm.sp
 .include benches/rotdsm_fixture.inc
 
-* KLU and a relaxed reltol, with gear kept. The tran line sets no step limit,
-* so the clock's edges and the truncation error set the step; a 200 ps limit
-* took 40 % more iterations for no gain in accuracy (Design notes, Section 16).
+* KLU and a relaxed reltol, with gear kept. The 1 ns step limit on the tran
+* line takes 28 % fewer iterations than 200 ps for the same accuracy. Without
+* a limit the DC testbench stopped with 'timestep too small' at vrefp at
+* slow_cold and fast (Design notes, Section 16).
 .option klu reltol=1e-3
 
 * 0.125 V per side is -6 dBFS
@@ -45,7 +46,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) vvdd#branch vrefp#branch vrefn#branch
-tran 15.625n 8.5u
+tran 15.625n 8.5u 0 1n
 
 * power over the recorded 512 clocks
 meas tran supply_current avg vvdd#branch from=0.515625u to=8.5u
