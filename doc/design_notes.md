@@ -585,8 +585,8 @@ With that start, the table below gives each setting's cost and its largest devia
 | 50 ps | reltol 1e-4 | 46393 | 15317 | 207 s | 0.01 mV | 0.24 mV | all 32 clocks |
 | 200 ps | reltol 1e-3 (before) | 15992 | 4817 | 69 s | 0.05 mV | 1.13 mV | clocks 0 to 26 |
 | 400 ps | reltol 1e-3 | 13107 | 3713 | 62 s | 0.04 mV | 0.96 mV | clocks 0 to 26 |
-| 1 ns | reltol 1e-3 | 11484 | 3145 | 46 s | 0.05 mV | 1.14 mV | clocks 0 to 26 |
-| none | reltol 1e-3 (chosen) | 11255 | 3038 | 45 s | 0.05 mV | 1.13 mV | clocks 0 to 26 |
+| 1 ns | reltol 1e-3 (chosen) | 11484 | 3145 | 46 s | 0.05 mV | 1.14 mV | clocks 0 to 26 |
+| none | reltol 1e-3 | 11255 | 3038 | 45 s | 0.05 mV | 1.13 mV | clocks 0 to 26 |
 | none | reltol 1e-3, maxord 3 | 11255 | 3038 | 52 s | 0.05 mV | 1.13 mV | clocks 0 to 26 |
 | none | reltol 1e-3, vntol 10 µV, abstol 100 pA | 10972 | 3038 | 51 s | 0.05 mV | 1.14 mV | clocks 0 to 26 |
 | none | reltol 1e-3, trtol 14 | 9104 | 2233 | 45 s | 0.08 mV | 2.14 mV | clocks 0 to 26 |
@@ -597,9 +597,9 @@ With that start, the table below gives each setting's cost and its largest devia
 
 At clock 27 the reference's v lay within 0.5 mV of where that comparator's decision turns, and every setting at reltol 1e-3 under gear decided the other way there, the old one included. The deviation at v follows reltol, not the step, and it is a change of v by about 1 % of its value rather than an error that grows from clock to clock. Without a limit the steps never exceeded 2.9 ns, and the points gather at the clock edges, where the breakpoints, the latch regeneration and the DAC switching set them.
 
-A setting was taken as acceptable if v stays within 2 % of a quantizer step (1.4 mV) and x1 within 0.1 mV of the reference, and the codes agree up to the reference's first decision within 0.5 mV of its threshold. The bound at v is an eighth of the comparators' threshold spread of 11 mV rms (Section 13.3). No step limit with reltol 1e-3 meets it with the accuracy of the old setting and 30 % fewer iterations. A bound of 1 mV at v would reject the old setting too, and would take reltol 5e-4 without a step limit, 0.57 mV at 9 % fewer iterations than the old setting. A limit of 1 ns or more makes no difference, maxord 3 changed nothing under gear, and looser Newton tolerances saved 3 % of the iterations. Reltol 2e-3 or trtol 14 double the deviation. The trapezoidal method doubles it at reltol 1e-3 and saves 9 % of the iterations at 5e-4 with a larger deviation at x1, and gear is kept, since it is the kit's cure for 'timestep too small' stops (Kit and tool notes, Section 2).
+A setting was taken as acceptable if v stays within 2 % of a quantizer step (1.4 mV) and x1 within 0.1 mV of the reference, and the codes agree up to the reference's first decision within 0.5 mV of its threshold. The bound at v is an eighth of the comparators' threshold spread of 11 mV rms (Section 13.3). A limit of 1 ns or none, with reltol 1e-3, meets it with the accuracy of the old setting and 28 % to 30 % fewer iterations. A bound of 1 mV at v would reject the old setting too, and would take reltol 5e-4 without a step limit, 0.57 mV at 9 % fewer iterations than the old setting. Maxord 3 changed nothing under gear, and looser Newton tolerances saved 3 % of the iterations. Reltol 2e-3 or trtol 14 double the deviation. The trapezoidal method doubles it at reltol 1e-3 and saves 9 % of the iterations at 5e-4 with a larger deviation at x1, and gear is kept, since it is the kit's cure for 'timestep too small' stops (Kit and tool notes, Section 2).
 
-The whole-modulator decks (`tone_run.inc` for `tone` and `tone_edge`, `tone_long`, `startup`, `overload`, `dc_transfer`) now run `tran 15.625n` to their stop time with no step limit, under `.option klu reltol=1e-3`. Without a limit ngspice takes the print step, one clock, as the largest step.
+Without a step limit, `dc_transfer` stopped with 'timestep too small' at vrefp at slow_cold and fast (Section 16.6), and with a 1 ns limit it ran through at both. The whole-modulator decks (`tone_run.inc` for `tone` and `tone_edge`, `tone_long`, `startup`, `overload`, `dc_transfer`) now run `tran 15.625n` with a 1 ns step limit under `.option klu reltol=1e-3`.
 
 ### 16.2 Record lengths
 
@@ -624,12 +624,14 @@ In the model bench's form at tt sample 1 the deck took 27.4 s before and 20.2 s 
 
 ### 16.4 Testbench runs
 
-The table below gives each testbench before (the last sign-off, `.ci/run`) and after (`signoff sim signoff/rotdsm.toml BENCH --corner C --samples 0 --out /tmp/speed/runs/NAME`, one corner at a time, at most three runs at once). `signoff sim` takes no `--samples 1`, so the tone ran with `--samples 2`, samples 1 and 2 side by side. Records scatter by about ±3 dB in SNDR, so the SNDR figures do not test the setting, and the tone records start from the new latch state and are different records. The sign-off ran eight decks on eight cores and took 6.1 ms to 7.1 ms of CPU an iteration, where these runs took 3.8 ms to 4.7 ms, so the iterations compare the settings and the CPU times do not.
+The table below gives each testbench before (the last sign-off, `.ci/run`) and after (`signoff sim signoff/rotdsm.toml BENCH --corner C --samples 0 --out /tmp/speed/runs/NAME`, one corner at a time, at most three runs at once). `signoff sim` takes no `--samples 1`, so the tone ran with `--samples 2`, samples 1 and 2 side by side. Records scatter by about ±3 dB in SNDR, so the SNDR figures do not test the setting, and the tone records start from the new latch state and are different records. The sign-off ran eight decks on eight cores and took 6.1 ms to 7.1 ms of CPU an iteration, where these runs took 3.8 ms to 4.7 ms, so the iterations compare the settings and the CPU times do not. The runs were made without a step limit, before the DC testbench's stops set the 1 ns limit. The rows marked 1 ns were made with it, and the `dc_transfer` run at fast under 1 ns is the testbench's deck run alone by ngspice on the netlist that `signoff sim` wrote, so it carries no model figure.
 
 | Bench | Corner, samples | Record | Figures before | Figures after | Iterations before | Iterations after | CPU before | CPU after |
 |---|---|---|---|---|---|---|---|---|
 | `tone` | tt, sample 1 | 32 + 512 clocks | 61.23 dB, 3.059 mW | 63.01 dB, 3.060 mW | 262389 | 185127 | 1751 s | 750 s |
 | `tone` | tt, sample 2 | 32 + 512 clocks | 63.87 dB, 3.007 mW | 66.73 dB, 3.006 mW | 251271 | 175876 | 1720 s | 726 s |
+| `tone`, 1 ns | tt, sample 1 | 32 + 512 clocks | 61.23 dB, 3.059 mW | 61.69 dB, 3.059 mW | 262389 | 186590 | 1751 s | 787 s |
+| `tone`, 1 ns | tt, sample 2 | 32 + 512 clocks | 63.87 dB, 3.007 mW | 66.73 dB, 3.006 mW | 251271 | 178577 | 1720 s | 762 s |
 | `tone_edge` | tt, none | 32 + 512 clocks | 66.47 dB, 3.019 mW | 66.40 dB, 3.020 mW | 257550 | 183647 | 1637 s | 746 s |
 | `startup` | tt, none | 192, then 96 clocks | 0.391 µs | 0.391 µs | 139210 | 56084 | 848 s | 264 s |
 | `startup` | slow_cold, none | 192, then 96 clocks | 0.469 µs | 0.469 µs | 143766 | 61837 | 894 s | 232 s |
@@ -638,14 +640,20 @@ The table below gives each testbench before (the last sign-off, `.ci/run`) and a
 | `overload` | tt, none | 304, then 176 clocks | 5 clocks | 5 clocks | 217024 | 102970 | 1389 s | 419 s |
 | `overload` | slow_hot, none | 304, then 176 clocks | 9 clocks | 9 clocks | 208093 | 101550 | 1325 s | 422 s |
 | `dc_transfer` | tt, none | 32 + 256 clocks | 0.067 %, model -0.335 % FS | 0.067 %, model -0.335 % FS | 136330 | 98060 | 973 s | 372 s |
+| `dc_transfer` | slow_hot, none | 32 + 256 clocks | 0.179 %, model -0.446 % FS | 0.067 %, model -0.335 % FS | 118418 | 87212 | 861 s | 343 s |
+| `dc_transfer` | slow_cold, none | 32 + 256 clocks | 0.179 %, model -0.446 % FS | stopped at 1.82 µs | 134730 | | 969 s | |
+| `dc_transfer` | fast, none | 32 + 256 clocks | 0.179 %, model -0.335 % FS | stopped at 3.79 µs | 144540 | | 1023 s | |
+| `dc_transfer`, 1 ns | slow_cold, none | 32 + 256 clocks | 0.179 %, model -0.446 % FS | 0.179 %, model -0.446 % FS | 134730 | 99715 | 969 s | 404 s |
+| `dc_transfer`, 1 ns | fast, none | 32 + 256 clocks | 0.179 % | 0.179 % | 144540 | 104121 | 1023 s | 430 s |
 
-At the sign-off's cost an iteration, the runs above come to about 20 minutes of CPU for a tone sample or the band-edge tone (29 and 27 before), 11 minutes for an overload corner (23), 6 minutes for a start-up corner (14) and 12 minutes for the DC transfer's transistor run at tt (16). The model's block decks in `dc_transfer` took 116 s after against 157 s before at tt.
+At the sign-off's cost an iteration, the runs above come to about 21 minutes of CPU for a tone sample or the band-edge tone (29 and 27 before), 11 minutes for an overload corner (23), 6 minutes for a start-up corner (14) and 12 minutes for the DC transfer's transistor run at tt (16). The model's block decks in `dc_transfer` took 116 s after against 157 s before at tt.
 
 ### 16.5 Not run
 
-The long-record testbench (`tone_long`) and the tone testbench's samples 3 and 4 were not run with the new setting, nor was `dc_transfer` at slow_cold, slow_hot and fast. No full `signoff run` was made, and the model bench was not run on its own.
+The long-record testbench (`tone_long`) and the tone testbench's samples 3 and 4 were not run with the new setting. `startup`, `overload`, `tone_edge` and `dc_transfer` at tt and slow_hot were run without a step limit and not again with the 1 ns limit. No full `signoff run` was made, and the model bench was not run on its own.
 
 ### 16.6 Failures met
 
 1. The tone, DC, overload and long-record testbenches started with every comparator's SR latch between its states, because the operating point found no reason to choose. The first half clock then depended on the solver's step, and with a 50 ps or 200 ps limit the first code differed from that under a 400 ps limit. The latches now start at code +1 by `.ic`.
-2. The startup post script ran as a bare script, so no test could reach it, and it judged a record of any length from 150 samples up. It is now a procedure with tests (`tests/startup.test`), and it fails below 96 clocks.
+2. Without a step limit `dc_transfer` stopped with 'timestep too small' at vrefp (timestep 2e-20 s) at slow_cold after 1.82 µs and at fast after 3.79 µs, each time at a rising clock edge, where the 200 ps limit had run through. A 1 ns limit ran through at both corners, as did 400 ps at slow_cold (113808 iterations against 99715 for 1 ns). The decks keep the 1 ns limit. A limit does not rule such a stop out, and the corners and samples that were not run may still meet one.
+3. The startup post script ran as a bare script, so no test could reach it, and it judged a record of any length from 150 samples up. It is now a procedure with tests (`tests/startup.test`), and it fails below 96 clocks.
