@@ -93,7 +93,7 @@ Xdac23     hx1p hx1n inp inn hvg2p hvg2n vp vn vp vn
 .nodeset   v(xquant.xcomp5.state)={vdd} v(xquant.xcomp5.stateb)=0 v(xquant.xcomp5.hold)={vdd}
 .nodeset   v(xquant.xcomp6.state)={vdd} v(xquant.xcomp6.stateb)=0 v(xquant.xcomp6.hold)={vdd}
 
-* KLU, reltol 1e-3 and a 200 ps step limit as in the whole-modulator benches
+* KLU, reltol 1e-3 and a 200 ps step limit, which resolves the DAC edges
 .option klu reltol=1e-3 rshunt=1e12
 
 .control

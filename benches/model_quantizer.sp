@@ -90,7 +90,7 @@ Xdac23     hx1p hx1n inp inn hvg2p hvg2n vp vn vp vn
 .nodeset   v(xquant.xcomp5.state)={vdd} v(xquant.xcomp5.stateb)=0 v(xquant.xcomp5.hold)={vdd}
 .nodeset   v(xquant.xcomp6.state)={vdd} v(xquant.xcomp6.stateb)=0 v(xquant.xcomp6.hold)={vdd}
 
-* KLU and a 200 ps step limit as in the whole-modulator benches. reltol stays
+* KLU and a 200 ps step limit. reltol stays
 * at the sign-off's 1e-4: at 1e-3 the search stopped with 'timestep too small'
 * at vrefp after 25 edges (slow_cold, mismatch sample 2).
 .option klu rshunt=1e12

@@ -82,7 +82,7 @@ The project needs these tools on the path: `signoff` (the sign-off command), ngs
 | `make sweep` | regenerates `doc/loop_sweep.txt` (about twenty minutes) |
 | `make layout` | draws opamp1, input_network and integrator1 in Magic and writes their GDS to `build/layout/` |
 | `make png` | regenerates `doc/integrator1_layout.png` |
-| `make floor` | runs the 2048-clock tone record at tt without mismatch and on two mismatch samples (about 90 minutes of CPU a run) |
+| `make floor` | runs the 2048-clock tone record at tt without mismatch and on two mismatch samples (about 110 minutes of CPU a run before the 1 ns step limit, not rerun since) |
 | `make crossings` | runs the block benches at the crossing corners of `benches/crossings.toml`, and the tone at two of them |
 
 `make test` is the test command, and `.ci/run` calls it on a clean clone.
