@@ -65,7 +65,7 @@ The plan was reviewed before circuit design by reviewers who had only the specif
      - The offset word was compared with Vos instead of the input-referred 2·Vos.
      - Major
      - The model takes the input-referred offset from the offset bench.
-     - test_mode_offset row (``model``, four corners, 5 samples). The circuit's TEST short at the Rin taps gives opamp1's offset a gain of 3 in test mode against 2 in operation, which the model does not carry yet (pending list, test_mode_gain).
+     - test_mode_offset row (``model``, four corners, 5 samples). The circuit's TEST short at the Rin taps gives opamp1's offset a gain of 3 in test mode against 2 in operation. The model shorts the taps as the circuit does, and the logic divides the gain of 3/2 out of the word; the model bench prints the circuit's test-mode gain from ``model_test`` beside the model's (1.4951 to 1.5030 against 1.4988, design notes, Section 15).
    * - R11
      - The TEST switch cannot conduct at slow_cold with short devices.
      - Minor
@@ -170,7 +170,7 @@ The first whole-modulator cut was reviewed after it converted at tt. Two reviewe
 3 Findings on the comparator
 ============================
 
-The comparator departs from the plan: its clocked switches sit above two untailed NMOS input pairs, and small MOS capacitors to ckb cancel the drain kick. It was reviewed on its own after the model bench had measured its thresholds, by a reviewer who had no part in its design and who worked from the netlists, the kit's mismatch figures and the runs recorded in the design notes, without new simulation. The table below keeps each finding in the same form. None of them is fixed yet, and each stands in the pending list.
+The comparator departs from the plan: its clocked switches sit above two untailed NMOS input pairs, and small MOS capacitors to ckb cancel the drain kick. It was reviewed on its own after the model bench had measured its thresholds, by a reviewer who had no part in its design and who worked from the netlists, the kit's mismatch figures and the runs recorded in the design notes, without new simulation. The table below keeps each finding in the same form. C3 and C4 are closed in the decks, C1 is closed for the sndr row with a thin margin, and C2's budget is not met and stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -184,22 +184,22 @@ The comparator departs from the plan: its clocked switches sit above two untaile
    * - C1
      - slow_hot, five mismatch samples: the model reads 59.3, 60.5 and 62.0 dB on three of them, under the 62 dB sndr row, from threshold deviations of 11 mV rms. The input pairs (3/0.6 µm, four devices at unit weight) account for about 5.9 mV, so about 9 mV comes from the latch NMOS (2/0.3 µm), the latch PMOS (2/0.13 µm) and the two clocked switches (10/0.13 µm, a pair that the plan's single tail switch did not have). With ideal input pairs sample 2 would still read about 60.4 dB.
      - Blocking
-     - Open. Size the whole regeneration path for offset, after a sensitivity run measures each device group's share; the input pairs alone do not close the row.
-     - Pending: a sensitivity deck of one comparator at the slow corners, then ``model`` at slow_hot with five samples and ``quantizer_delay`` at both slow corners (0.21 ns of margin).
+     - Fixed for the row. A sensitivity deck of 28 comparators at slow_hot showed the pairs giving no gain ahead of the latch, because the pair drains pull drainn and drainp down at once. A 20 fF cap_cmim on each of drainn and drainp lets the pairs integrate first, which took the deck's deviation from 13.4 to 8.7 mV rms (design notes, Section 14).
+     - ``model`` at slow_hot, five samples: 62.10 to 62.54 dB (sndr row met, 0.10 dB to spare); ``quantizer_delay`` 2.40 ns (slow_cold) and 2.36 ns (slow_hot); ``ota2_loop`` at slow_hot 127.7°.
    * - C2
      - The plan's comparator budget of 10 mV sigma gives about 60.1 dB at slow_hot on sample 2, and the plan's SNDR budget has no line for threshold errors.
      - Major
-     - Open. Budget at most about 5.5 mV rms of threshold deviation, systematic part included, and a threshold line of about 1.1 dB at slow_hot in the SNDR budget.
-     - Pending: ``model`` at slow_hot with each sample's measured threshold deviations scaled by 0.5, 0.7 and 0.9.
+     - Open. The 5.5 mV rms budget is not met: the committed comparator reads 8.7 mV rms in the sensitivity deck and 10.1 mV rms over the 35 thresholds of the slow_hot model run. Variants that reach about 6 mV (100 fF with 6/1.2 µm pairs) miss the delay row by about 0.2 ns at slow_cold.
+     - Pending (comparator_offset). The run with the deviations scaled by 0.5, 0.7 and 0.9 was not made.
    * - C3
      - The thresholds move by 0.45 to 0.55 mV per mV of v's common mode against the ladder's midpoint at ±214 mV (design notes, Section 5), and ota2's output common mode lies 4 to 14 mV from 0.6 V, so the outer thresholds sit up to about 7 mV from those that ``model_quantizer`` measures with v's common mode at 0.6 V.
      - Minor
-     - Open. Drive v in ``model_quantizer`` and ``model_delay`` at ota2's output common mode measured at the same corner.
-     - Pending: ``model`` at all four corners, thresholds compared with the present ones.
+     - Fixed. ``model_quantizer`` and ``model_delay`` drive v at ota2's output common mode, read from an operating point of an ota2 copy at the run's corner and sample, and print it as v_common_mv.
+     - ``model`` at slow_hot, five samples: v_common_mv 599.2 to 612.6 mV. Thresholds with and without it were not compared side by side.
    * - C4
      - ``quantizer_delay`` and ``model_delay`` drive v through 1.5 kΩ, worked out from the first cut's gm; the kept ota2 gives 1/(gm·β) = 1.71 kΩ at slow_cold and 2.13 kΩ at slow_hot, which slows the recovery from each decision's kick from about 1.35 ns to 1.9 ns at slow_hot.
      - Minor
-     - Open. Take each corner's 1/(gm·β) from ``ota2_params``, or 2.2 kΩ.
-     - Pending: ``quantizer_delay`` at both slow corners and ``model_delay`` at slow_hot.
+     - Fixed. ``quantizer_delay`` and ``model_delay`` drive v through 2.2 kΩ per side, and ``quantizer_delay`` trims in six passes.
+     - ``quantizer_delay`` at slow_cold and slow_hot (2.40 and 2.36 ns; the comparator before Section 14 read 2.29 ns at slow_cold with the same deck).
 
 The reviewer recomputed and found consistent the ladder's thresholds and their 1.2 mV mismatch, the tap decoupling's settling at slow_cold, the delay budget against the recorded 2.29 ns, the metastability rate (a decision later than 2.5 ns at slow_cold needs v within about 11 µV of a threshold), the retiming latch's DAC2 delay of 0.070 to 0.091 Ts, the comparator's power and its headroom at the outer thresholds.
