@@ -227,21 +227,32 @@ module rotdsm_logic #(
                        : whole < WORD_MIN ? 16'sh8000
                        : whole[15:0];
 
-    always_ff @(posedge clk or negedge reset_n)
+    // Clock gates
+    // The enables are taken from the same conditions as the registers' own
+    // updates, so a gated register sees an edge on every clock that could
+    // change it and keeps its function cycle for cycle.
+    logic test_enable, test_clock;
+    logic result_enable, result_clock;
+
+    assign test_enable   = test_start || running;
+    assign result_enable = test_start
+                        || running && (step == STEP_BITS'(SATURATE) || step == STEP_BITS'(COMPARE));
+
+    rotdsm_clock_gate test_gate (.clk(clk), .enable(test_enable), .gated_clk(test_clock));
+    rotdsm_clock_gate result_gate (.clk(clk), .enable(result_enable), .gated_clk(result_clock));
+
+    // Step and sum
+    always_ff @(posedge test_clock or negedge reset_n)
         if (!reset_n) begin
-            running     <= 1'b0;
-            step        <= '0;
-            whole       <= '0;
-            part        <= HALF;
-            offset_word <= '0;
-            pass        <= 1'b0;
-            valid       <= 1'b0;
+            running <= 1'b0;
+            step    <= '0;
+            whole   <= '0;
+            part    <= HALF;
         end else if (test_start) begin
             running <= 1'b1;
             step    <= '0;
             whole   <= '0;
             part    <= HALF;
-            valid   <= 1'b0;
         end else if (running && !test_on) begin
             running <= 1'b0;
         end else if (running) begin
@@ -253,13 +264,25 @@ module rotdsm_logic #(
                                : PART_BITS'(part_sum);
             end
 
+            if (step == STEP_BITS'(COMPARE))
+                running <= 1'b0;
+        end
+
+    // Result
+    always_ff @(posedge result_clock or negedge reset_n)
+        if (!reset_n) begin
+            offset_word <= '0;
+            pass        <= 1'b0;
+            valid       <= 1'b0;
+        end else if (test_start) begin
+            valid <= 1'b0;
+        end else if (running && test_on) begin
             if (step == STEP_BITS'(SATURATE))
                 offset_word <= saturated;
 
             if (step == STEP_BITS'(COMPARE)) begin
-                pass    <= offset_word >= window_low && offset_word <= window_high;
-                valid   <= 1'b1;
-                running <= 1'b0;
+                pass  <= offset_word >= window_low && offset_word <= window_high;
+                valid <= 1'b1;
             end
         end
 
@@ -274,14 +297,22 @@ module rotdsm_logic #(
     logic        write;
     logic        serial_out;
 
-    always_ff @(posedge clk or negedge reset_n)
+    logic port_enable, port_clock;
+    logic window_enable, window_clock;
+
+    assign port_enable   = frame_start || frame_end || frame_on && (sclk_rise || sclk_fall);
+    assign window_enable = frame_end;
+
+    rotdsm_clock_gate port_gate (.clk(clk), .enable(port_enable), .gated_clk(port_clock));
+    rotdsm_clock_gate window_gate (.clk(clk), .enable(window_enable), .gated_clk(window_clock));
+
+    // Shift register
+    always_ff @(posedge port_clock or negedge reset_n)
         if (!reset_n) begin
-            shift       <= '0;
-            bit_count   <= '0;
-            write       <= 1'b0;
-            serial_out  <= 1'b0;
-            window_low  <= RESET_LOW;
-            window_high <= RESET_HIGH;
+            shift      <= '0;
+            bit_count  <= '0;
+            write      <= 1'b0;
+            serial_out <= 1'b0;
         end else if (frame_start) begin
             shift      <= {offset_word, pass, valid, 14'b0};
             bit_count  <= '0;
@@ -289,10 +320,6 @@ module rotdsm_logic #(
             serial_out <= offset_word[15];
         end else if (frame_end) begin
             serial_out <= 1'b0;
-            if (write && bit_count == 6'(FRAME_BITS)) begin
-                window_low  <= shift[31:16];
-                window_high <= shift[15:0];
-            end
         end else if (frame_on && sclk_rise) begin
             shift <= {shift[30:0], serial_in};
             if (bit_count == '0)  write     <= serial_in;
@@ -301,6 +328,41 @@ module rotdsm_logic #(
             serial_out <= shift[31];
         end
 
+    // Window
+    always_ff @(posedge window_clock or negedge reset_n)
+        if (!reset_n) begin
+            window_low  <= RESET_LOW;
+            window_high <= RESET_HIGH;
+        end else if (frame_end && write && bit_count == 6'(FRAME_BITS)) begin
+            window_low  <= shift[31:16];
+            window_high <= shift[15:0];
+        end
+
     assign sdo = serial_out;
+
+endmodule
+
+
+// =============================================================================
+// Integrated clock gate
+// =============================================================================
+// The kit's latch_posedge cell in synthesis, and the same latch and AND in
+// simulation: the enable passes while CLK is low and is held while it is high.
+module rotdsm_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+    sg13g2_lgcp_1 gate (.CLK(clk), .GATE(enable), .GCLK(gated_clk));
+`else
+    logic enable_latch;
+
+    always_latch
+        if (!clk) enable_latch = enable;
+
+    assign gated_clk = clk && enable_latch;
+`endif
 
 endmodule
