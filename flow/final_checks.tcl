@@ -1,5 +1,5 @@
 # ==============================================================================
-# final_checks.tcl        Slack at both corners and antennas after the flow
+# final_checks.tcl        Slack, clock gating checks and antennas after the flow
 # ==============================================================================
 set results $::env(RESULTS_DIR)
 
@@ -30,6 +30,26 @@ foreach corner $::env(CORNERS) {
     report_checks -path_delay max -corner $corner -format full_clock_expanded -digits 3
     report_checks -path_delay min -corner $corner -format full_clock_expanded -digits 3
 }
+
+# ------------------------------------------------------------------------------
+# Clock gates
+# ------------------------------------------------------------------------------
+# Each gate's enable must meet a setup and a hold check against its clock.
+set gates [get_cells -quiet -filter "ref_name == sg13g2_lgcp_1"]
+set unchecked 0
+foreach gate $gates {
+    set pin [get_pins [get_full_name $gate]/GATE]
+    foreach property {slack_max slack_min} {
+        set slack [get_property $pin $property]
+        if {![string is double -strict $slack] || $slack != $slack || abs($slack) > 1e6} {
+            puts "unchecked [get_full_name $pin] $property = $slack"
+            incr unchecked
+        }
+    }
+    report_checks -to $pin -path_delay min_max -digits 3
+}
+puts "clock_gates = [llength $gates]"
+puts "unchecked_gate_checks = $unchecked"
 
 # ------------------------------------------------------------------------------
 # Antennas

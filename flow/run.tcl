@@ -1,11 +1,13 @@
 # ==============================================================================
-# run.tcl        OpenROAD flow of rotdsm_logic, slack and violations
+# run.tcl        OpenROAD flow of rotdsm_logic, slack, violations, power
 # ==============================================================================
 package require Tcl 8.6
 
 namespace eval flow {
     variable root     [file dirname [file dirname [file normalize [info script]]]]
     variable corners  {slow fast}
+    variable power_corners {slow fast typ}
+    variable workloads {operation test}
     variable platform ihp-sg13g2
     variable design   rotdsm_logic
 }
@@ -65,6 +67,35 @@ proc flow::count {text pattern what} {
     return $value
 }
 
+# Lines "power ACTIVITY CORNER = MW" from power.tcl, exactly one for every
+# corner. Returns a dict keyed by corner.
+proc flow::powers {text activity corners} {
+    set powers {}
+    foreach line [split $text \n] {
+        if {[regexp {^power (\S+) (\S+) = (.*)$} $line -> name corner value]} {
+            if {$name ne $activity} {
+                error "flow: power of $name in the $activity run"
+            }
+            if {[dict exists $powers $corner]} {
+                error "flow: power $activity $corner printed twice"
+            }
+            if {![string is double -strict $value] || $value != $value || $value < 0 || $value > 1e3} {
+                error "flow: power $activity $corner = '$value'"
+            }
+            dict set powers $corner $value
+        }
+    }
+    foreach corner $corners {
+        if {![dict exists $powers $corner]} {
+            error "flow: no $activity power at $corner"
+        }
+    }
+    if {[dict size $powers] != [llength $corners]} {
+        error "flow: $activity power at corners other than $corners"
+    }
+    return $powers
+}
+
 # Markers in the detailed router's report; an empty report has none.
 proc flow::router_markers {text} {
     set markers [regexp -all -line {^\s*violation type:} $text]
@@ -98,6 +129,8 @@ proc flow::run {log args} {
 proc flow::main {} {
     variable root
     variable corners
+    variable power_corners
+    variable workloads
     variable platform
     variable design
 
@@ -113,6 +146,31 @@ proc flow::main {} {
     set results [file join $folder results $platform $design base]
     set reports [file join $folder reports $platform $design base]
 
+    # Workload records of the logic around the model
+    set workload [file join $folder workload]
+    file mkdir $workload
+    file copy [file join $root model nominal.params] [file join $workload model.params]
+    run [file join $workload verilator.log] verilator --binary --timing --trace -j 2 \
+        -Wno-ZERODLY --timescale 1ns/1ps --top-module logic_workload \
+        -Mdir [file join $workload obj] -MAKEFLAGS "OBJCACHE=" \
+        [file join $root tests logic logic_workload.sv] \
+        [file join $root model rotdsm_model.sv] \
+        [file join $root rtl rotdsm_logic.sv]
+    foreach name $workloads {
+        set here [pwd]
+        cd $workload
+        set status [catch {run [file join $workload $name.log] [file join $workload obj Vlogic_workload] \
+                               +case=$name +vcd=[file join $workload $name.vcd]} text]
+        cd $here
+        if {$status} {
+            error $text
+        }
+        set failures [count $text {^failures = (\S+)$} "$name workload failures"]
+        if {$failures != 0} {
+            error "flow: the $name workload failed $failures times (see $workload/$name.log)"
+        }
+    }
+
     # Stock flow to the final layout
     run [file join $folder make.log] {*}$make finish
 
@@ -121,6 +179,19 @@ proc flow::main {} {
                   RUN_SCRIPT=[file join $root flow final_checks.tcl]]
     set worst [worst [slacks $text $corners]]
     set antennas [count $text {^antenna_nets = (\S+)$} "antenna nets"]
+    set gates [count $text {^clock_gates = (\S+)$} "clock gates"]
+    set unchecked [count $text {^unchecked_gate_checks = (\S+)$} "unchecked gate checks"]
+    if {$gates == 0 || $unchecked != 0} {
+        error "flow: $unchecked of the clock gating checks of $gates gates are not timed"
+    }
+
+    # Power with the default activity and with each workload's
+    set power {}
+    foreach activity [list default {*}$workloads] {
+        set text [run [file join $folder power_$activity.log] env POWER_ACTIVITY=$activity \
+                      WORKLOAD_DIR=$workload {*}$make run RUN_SCRIPT=[file join $root flow power.tcl]]
+        dict set power $activity [powers $text $activity $power_corners]
+    }
 
     # Router markers and the kit's rules on the GDS. Density rules are left
     # out because they apply to a finished tile, which this block is not.
@@ -134,6 +205,12 @@ proc flow::main {} {
 
     puts [format "slack_ns = %.3f" $worst]
     puts "violations = [expr {$markers + $antennas + $errors}]"
+    puts "clock_gates = $gates"
+    dict for {activity values} $power {
+        dict for {corner value} $values {
+            puts [format "power_%s_%s_mw = %.4f" $activity $corner $value]
+        }
+    }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
