@@ -421,32 +421,63 @@ The model's input gain of 10 kΩ / 10.05 kΩ (Section 11.2) takes 30 mV to 29.85
 
 The planted fault `tests/faults/logic_sum_4095.patch` stops the sum one code early. Applied to a copy of the project, it gave 72 failures in the logic bench.
 
-### 12.4 Flow
+### 12.4 Clock gating and flow
 
-`flow/run.tcl` (the flow bench) runs the kit's stock OpenROAD flow scripts on rotdsm_logic in its run folder with `flow/config.mk` and `flow/rotdsm_logic.sdc`. The flow synthesises with the slang front end and the ABC area script and places at 40 % core utilisation. It times and repairs at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries together, with a hold margin of 0.1 ns, clusters of eight clock sinks and the cells' own track pitches. The SDC runs CLK at 15.625 ns with a 5 % early and late derate, 0.1 ns of setup and 0.05 ns of hold uncertainty, and buf_4 drivers with 20 fF loads. Q has an input delay of 2.5 ns (max) and 0 (min) against the rising CLK edge. SCLK, CS_N, SDI and TEST are timed against a virtual SCLK clock of 125 ns, bounded at 4 ns into their synchronisers and without a hold check, and RST_N is a false path. The outputs have 2 ns (max) and 0 (min) against CLK. After the flow, `flow/final_checks.tcl` reads the final database with its extracted parasitics at both corners and reports the worst setup and hold slack and check_antennas. The script adds the detailed router's markers and the errors of the platform's maximal KLayout deck on the final GDS, run on one thread without the density rules, which apply to a finished tile.
+In operation only the code register, the overload reset and the synchronisers need CLK, so the offset test and the serial port run on four integrated clock gates (`rotdsm_clock_gate`). Each gate is enabled on exactly the clocks on which one of its registers can change, and the registers keep their own update conditions, so the logic works cycle for cycle as without the gates. The gates are listed below.
 
-The figures are given below (`signoff sim signoff/rotdsm.toml flow`, extracted layout, slow and fast libraries, one OpenRCX rule set for both).
+| Gate | Registers | Count | Enabled |
+|---|---|---|---|
+| test_gate | running, step, whole, part | 43 | as the synchronised TEST rises, and while a test runs |
+| result_gate | offset_word, pass, valid | 18 | as a test starts, and at edges 4164 and 4165 of a test |
+| port_gate | shift, bit_count, write, serial_out | 40 | as CS_N falls or rises, and on each synchronised SCLK edge of a frame |
+| window_gate | window_low, window_high | 32 | as CS_N rises |
+| none (CLK) | code register, overload reset, reset and input synchronisers | 26 | always |
 
-| Figure | Value |
-|---|---|
-| worst setup slack | 3.256 ns at slow (code register to the sum, half a period) |
-| worst hold slack | 0.098 ns at fast (TEST synchroniser, second to third stage) |
-| slack_ns | 0.098 ns |
-| router markers, antenna nets, KLayout errors | 0, 0, 0 |
-| violations | 0 |
-| synthesised cells | 1020 (15105 µm²), of which 158 registers |
-| placed instances, fill aside | 1125, 45 % utilisation |
-| die | 229.3 µm × 229.3 µm |
-| power, default switching activity | 0.82 mW at slow, 1.26 mW at fast |
-| wall time | 4 min 39 s on two cores (flow 97 s, KLayout 135 s) |
+In synthesis the gate is the kit's sg13g2_lgcp_1, a latch_posedge integrated clock gate, selected by the SYNTHESIS define that the flow's slang front end sets. In Verilator and Icarus it is the same function, a latch that is transparent while CLK is low followed by an AND. The gate module is placed in `rtl/rotdsm_logic.sv` itself, because the model's vector runner compiles that file alone. In operation (TEST low, no frame) the four enables stay low, so 133 of the 159 registers get no clock edge.
 
-The power report exceeds the 0.4 mW that the plan's power budget gives the logic. Most of it is clocking: the registers take 0.46 mW and the clock tree 0.28 mW at slow. This is a figure of the flow's default activity and no workload was simulated. The signoff command's own timing and layout checks of a digital block were not run on this layout, since the configuration is of kind models.
+`flow/run.tcl` (the flow bench) runs the kit's stock OpenROAD flow scripts on rotdsm_logic in its run folder with `flow/config.mk` and `flow/rotdsm_logic.sdc`. The flow synthesises with the slang front end and the ABC area script and places at 40 % core utilisation. It times and repairs at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries together, with a hold margin of 0.1 ns, clusters of eight clock sinks and the cells' own track pitches. CTS builds a tree for each gated clock below its gate and delays the ungated branch to match. The SDC runs CLK at 15.625 ns with a 5 % early and late derate, 0.1 ns of setup and 0.05 ns of hold uncertainty, and buf_4 drivers with 20 fF loads. Q has an input delay of 2.5 ns (max) and 0 (min) against the rising CLK edge. SCLK, CS_N, SDI and TEST are timed against a virtual SCLK clock of 125 ns, bounded at 4 ns into their synchronisers and without a hold check, and RST_N is a false path. The outputs have 2 ns (max) and 0 (min) against CLK.
+
+After the flow, `flow/final_checks.tcl` reads the final database with its extracted parasitics at both corners, runs check_setup and reports the worst setup and hold slack and check_antennas. It also requires a timed setup and hold check on the enable of every clock gate, which the timing analysis takes from the gate's Liberty as a clock gating check, and the flow bench fails without them. The bench adds the detailed router's markers and the errors of the platform's maximal KLayout deck on the final GDS, run on one thread without the density rules, which apply to a finished tile.
+
+Power is reported by `flow/power.tcl` on the final database and its parasitics at the slow, fast and typical libraries, the typical one (sg13g2_stdcell_typ_1p20V_25C.lib, 1.2 V, 25 C) for power only. It is run once with the analysis' default activity and once with each of two workload records, and the bench prints the totals as power_ACTIVITY_CORNER_mw. The records come from `tests/logic/logic_workload.sv`, which the flow bench builds with Verilator and runs before the flow. It drives the logic from the model (`model/nominal.params`) with Q delayed by 0.2 ns, as the logic testbench does, and dumps a VCD of the logic.
+
+| Record | Content | Length |
+|---|---|---|
+| operation | a -6 dBFS tone (0.25 V, 67 cycles in 4096 clocks, 1.047 MHz) after 64 clocks of settling, TEST low, no frame | 4096 clocks, 64.0 µs |
+| test | TEST high through one whole offset test (4200 clocks), then an 18-bit read frame at 8 MHz | 68.2 µs |
+
+The analysis' own VCD reader matches only the 19 port bits to the flattened netlist. `flow/activity.tcl` therefore counts the transitions and the high time of every bit in the record, and power.tcl gives them to each net of the same name, which covers the registers, the enables and the gated clocks (147 nets, 966 pins). A buffer passes its input's activity on, so each gated clock's activity reaches every clock pin of its branch. Nets that the flow named itself take the activity that the analysis propagates from these. With the default activity the analysis propagates an activity through the gates from the default activity of their enables (test_gate's output at 0.60 of the clock's transition rate), so the default figures describe no workload either.
+
+The figures are given below, before and with the gating. Both columns come from `tclsh flow/run.tcl` with SIGNOFF_DIR set to a scratch folder, the flow bench's command (extracted layout, one OpenRCX rule set for all corners, wall time 4 min 7 s on two cores with the gating). The column before the gating is the flow at the parent commit, the ungated logic, with power.tcl run by hand on its final database and the same two records, whose register values are the same cycle for cycle.
+
+| Figure | Before gating | With gating |
+|---|---|---|
+| worst setup slack | 2.665 ns at slow | 3.063 ns at slow (code register to the sum, half a period) |
+| worst hold slack | 0.098 ns at fast | 0.109 ns at fast (TEST synchroniser to running) |
+| worst clock gating check, both corners | none | 13.18 ns setup, 0.303 ns hold |
+| slack_ns | 0.098 ns | 0.109 ns |
+| router markers, antenna nets, KLayout errors | 0, 0, 0 | 0, 0, 0 |
+| violations | 0 | 0 |
+| check_setup | clean | clean |
+| synthesised cells | 1055 (15344 µm²), 159 registers | 1038 (15382 µm²), 159 registers, 4 clock gates |
+| placed instances, fill aside | 1161, 45.0 % utilisation | 1160, 45.0 % utilisation |
+| die | 230.9 µm × 230.9 µm | 231.1 µm × 231.1 µm |
+| setup clock skew | 0.17 ns | 0.60 ns |
+| power, default activity (slow, fast, typ) | 0.873, 1.336, 1.089 mW | 0.547, 0.835, 0.682 mW |
+| power, operation record (slow, fast, typ) | 0.786, 1.201, 0.980 mW | 0.215, 0.328, 0.267 mW |
+| power, test record (slow, fast, typ) | 1.043, 1.590, 1.295 mW | 0.642, 0.976, 0.794 mW |
+
+In operation the logic now stays within the 0.4 mW that the plan's power budget gives it at every corner. At slow the registers take 0.079 mW, mostly the 26 that stay on CLK, the clock tree 0.074 mW and the rest of the logic 0.063 mW. The test record takes more because the sum runs on every clock of the test, but it lasts only 65 µs a test. The gated branches start later than the gate's own clock pin, which raises the setup skew to 0.60 ns, and hold is repaired at the paths from the ungated synchronisers into the gated registers.
+
+No gate-level simulation was run. Icarus cannot compile the kit's cell models ("ifnone with an edge-sensitive path is not supported"), so the activity of the nets that the flow named comes from propagation and not from simulation. Only the typical library at 1.2 V was used for the typical figures. The signoff command's own timing and layout checks of a digital block were not run on this layout, since the configuration is of kind models.
 
 ### 12.5 Failures met
 
 1. In the first cut every register ran on the falling edge. sg13g2_stdcell has no falling-edge flip-flop, so each register took an inverted clock, and the flow's clock inverter repair placed 160 inverters beside the registers (1286 instances, and 0.34 mW of 0.87 mW in the clock tree at slow). Only the code register and the overload reset stay on the falling edge now, which leaves 15 clock inverters, 1130 instances and 0.28 mW in the clock tree.
 2. The platform's minimal KLayout deck found 14 errors on the first routed layout, every one a density rule (the global density of Activ and of Metal1 to Metal5, the 800 µm window coverage and TopMetal1 and TopMetal2). The flow's metal fill left 10 of them, since a 0.23 mm block cannot reach the global Activ density of 35 %. Density is a rule of the finished tile, so the flow now runs the maximal deck without the density rules and leaves fill to the tile. That deck found no error.
 3. The testbench's first runs judged the outputs before RST_N had ever fallen. Verilator starts every register at zero, so no reset edge had occurred and the code read -7 in place of its reset value of +1. The checks now start at the first RST_N, which the testbench gives after four clocks.
+4. Verilator stopped the first build of the clock gate's latch model with COMBDLY, a fatal warning for a non-blocking assignment in a latch, which it would have run as a blocking one. The latch now assigns with a blocking assignment, which gives the same result because the latch is closed while the rising-edge registers update.
+5. The first workload figure read 1.49 mW at slow in operation, more than the default. set_power_activity takes densities in transitions per library time unit, and they had been given per second. power.tcl now scales them by the library's time unit, which gave 0.215 mW.
 
 ## 13 Model parameters
 
