@@ -65,42 +65,43 @@ The table below gives each row of the specification with its limit and its figur
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| SNDR, transistors (transistor_sndr) | ≥ 62 dB, mean of 4 samples | 63.6 dB (61.2, 63.9, 64.0, 65.2) | `tone`, tt, 512 clocks, sign-off | schematic |
-| SNDR, band edge (project row) | ≥ 62 dB | 66.5 dB | `tone_edge`, tt, 1.875 MHz, sign-off | schematic |
-| SNDR, model (sndr) | ≥ 62 dB | 63.4 dB (tt) to 67.5 dB (fast); 59.2 to 62.8 dB at slow_hot, not met | `model`, four corners, 5 samples a corner, sign-off | model |
-| SNDR, RC ±15 %, model (sndr_rc) | ≥ 56 dB | 58.2 dB (slow_hot) to 66.4 dB (fast) | `model`, four corners, 5 samples a corner, sign-off | model |
+| SNDR, transistors (transistor_sndr) | ≥ 62 dB, mean of 4 samples | 64.2 dB (60.9, 66.3, 63.6, 65.9) | `tone`, tt, 512 clocks, sign-off | schematic |
+| SNDR, band edge (project row) | ≥ 62 dB | 69.6 dB | `tone_edge`, tt, 1.875 MHz, sign-off | schematic |
+| SNDR, model (sndr) | ≥ 62 dB | 62.1 dB (slow_hot) to 67.1 dB (fast) | `model`, four corners, 5 samples a corner, sign-off | model |
+| SNDR, RC ±15 %, model (sndr_rc) | ≥ 56 dB | 59.9 dB (slow_hot) to 65.6 dB (fast) | `model`, four corners, 5 samples a corner, sign-off | model |
 | Input-referred offset, \|mean\| + 3σ (input_offset) | ≤ 8 mV | 3.34 mV | `offset`, tt, 30 samples, `signoff run signoff/integrator1.toml` | extracted |
 | opamp1 loaded DC gain (opamp1_loop_gain) | ≥ 40 dB | 46.3 dB (slow_hot) to 50.8 dB (fast) | `opamp1_loop`, four corners, sign-off | extracted |
 | opamp1 phase margin (opamp1_phase_margin) | ≥ 55° | 61.7° (fast) to 71.8° (slow_hot) | `opamp1_loop`, four corners, sign-off | extracted |
 | opamp1 common-mode phase margin | ≥ 45° | 53.5° (fast) to 66.0° (slow_cold) | `opamp1_loop`, four corners, sign-off | extracted |
 | ota2 phase margin | ≥ 55° | 116.0° (slow_cold) to 127.7° (slow_hot) | `ota2_loop`, four corners, sign-off | schematic |
 | ota2 common-mode phase margin | ≥ 45° | 68.1° (fast) to 71.0° (slow_hot) | `ota2_loop`, four corners, sign-off | schematic |
-| Quantizer decision and DAC switching (quantizer_dac_delay) | ≤ 2.5 ns | 2.29 ns (slow_cold), 2.24 ns (slow_hot) | `quantizer_delay`, 1 mV overdrive, sign-off | schematic |
+| Quantizer decision and DAC switching (quantizer_dac_delay) | ≤ 2.5 ns | 2.40 ns (slow_cold), 2.36 ns (slow_hot) | `quantizer_delay`, 1 mV overdrive, sign-off | schematic |
 | Enhancement pole \|Sp\|·Ts (enhancement_pole) | ≥ 2.5 | 2.78 (slow_hot) to 4.17 (fast) | `g1_pole`, four corners, sign-off | schematic |
-| Supply power (power) | ≤ 7 mW at tt | 2.99 to 3.06 mW | `tone`, tt, 4 samples, sign-off | schematic |
-| DC transfer at 40 % of full scale (dc_transfer) | within ±1 % FS | 0.07 % FS (tt), 0.18 % FS (slow_cold, slow_hot, fast) | `dc_transfer`, four corners, sign-off | schematic |
-| Model against transistors (model_agreement) | within ±0.5 % FS | -0.34 % FS (tt, fast), -0.45 % FS (slow_cold, slow_hot) | `dc_transfer`, four corners, sign-off | model and schematic |
-| Test-mode word against the model's offset (test_mode_offset) | ≤ 1 mV | at most 0.172 mV (fast) | `model`, four corners, 5 samples a corner, sign-off | model |
+| Supply power (power) | ≤ 7 mW at tt | 3.02 to 3.09 mW | `tone`, tt, 4 samples, sign-off | schematic |
+| DC transfer at 40 % of full scale (dc_transfer) | within ±1 % FS | 0.07 % FS (tt, slow_cold), 0.18 % FS (slow_hot, fast) | `dc_transfer`, four corners, sign-off | schematic |
+| Model against transistors (model_agreement) | within ±0.5 % FS | -0.22 % FS (slow_cold) to -0.45 % FS (tt, slow_hot) | `dc_transfer`, four corners, sign-off | model and schematic |
+| Test-mode word against the model's offset (test_mode_offset) | ≤ 1 mV | at most 0.094 mV (slow_hot) | `model`, four corners, 5 samples a corner, sign-off | model |
 | Start-up (startup) | ≤ 1 µs | 0.391 µs (tt, slow_hot, fast) to 0.469 µs (slow_cold) | `startup`, four corners, sign-off | schematic |
 | Overload recovery (project row) | ≤ 64 clocks | 5 clocks (tt), 9 clocks (slow_hot) | `overload`, sign-off | schematic |
 | TEST short residual (project row) | ≤ 0.5 mV | 0.10 mV (fast) to 0.37 mV (slow_hot) | `test_short`, four corners, sign-off | schematic |
+| Largest DAC1 unit error (project row) | ≤ 0.1 % | below 10⁻⁹ % | `dac_units`, four corners, sign-off | extracted |
 | Logic testbench failures (logic_bench) | 0 | 0 | `logic`, sign-off | RTL and model |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | `logic`, Icarus, sign-off | RTL |
-| Flow slack at slow and fast, 5 % derate (flow_slack) | ≥ 0 ns | 0.098 ns (hold, fast); setup 3.256 ns (slow, `signoff sim`) | `flow`, sign-off | routed layout |
+| Flow slack at slow and fast, 5 % derate (flow_slack) | ≥ 0 ns | 0.109 ns (hold, fast); setup 3.063 ns (slow, `tclsh flow/run.tcl`) | `flow`, sign-off | routed layout |
 | Flow violations (flow_violations) | 0 | 0 | `flow`, sign-off | routed layout |
 
-The sign-off run is `.ci/run` on a clean clone of the design as described here, whose last change before this datasheet's figures was the threshold deck's tolerance (design notes, Section 13.5). The input offset comes from the first integrator's own configuration in the same run. The model's SNDR row is not met at slow_hot: the comparators' threshold offsets (about 11 mV rms) cost up to 3 dB there, and sample 2 read 63.2 dB with nominal thresholds in a single run (design notes, Section 13). The stretch rows (68 dB SNDR and a 5 mV offset) gate nothing; the model reads at most 65.8 dB and the extracted offset meets 5 mV.
+The sign-off run is `.ci/run` on a clean clone of the design as described here, made before the last change to this datasheet's figures, and it ended SIGNOFF PASS for both configurations. The input offset comes from the first integrator's own configuration in the same run. The model's SNDR row holds at slow_hot with 0.1 dB to spare on its worst sample: the comparators' threshold deviations, about 10 mV rms there, stay over the plan's budget (design notes, Section 14). The stretch rows (68 dB SNDR and a 5 mV offset) gate nothing; the model reads at most 67.1 dB and the extracted offset meets 5 mV. The extracted input network carries capacitance only, so its DAC1 units read equal.
 
 The figures of the model rows at every corner are given below, each line from runs of the `model` testbench (SystemVerilog model, parameters from fresh block runs at that corner and sample, 16384 clocks, noise estimate included).
 
-| Corner | sndr_db | sndr_rc_db | offset_word_error_mv | Run |
+| Corner | sndr_db | sndr_rc_db | offset_word_error_mv | Circuit test-mode gain |
 |---|---|---|---|---|
-| tt, no mismatch | 65.80 | 64.06 (x0.85: 67.36, x1.15: 64.06) | 0.000 | `signoff sim`, before the threshold deck's change |
-| slow_hot, no mismatch | 63.14 | 62.27 (x0.85: 65.25, x1.15: 62.27) | 0.000 | `signoff sim`, before the threshold deck's change |
-| tt, 5 samples | 63.38 to 65.75 | 61.89 to 64.06 | 0.012 to 0.147 | sign-off |
-| slow_cold, 5 samples | 63.69 to 65.45 | 61.98 to 64.02 | 0.009 to 0.133 | sign-off |
-| slow_hot, 5 samples | 59.24 to 62.79, three under 62 | 58.23 to 61.43 | 0.015 to 0.171 | sign-off |
-| fast, 5 samples | 64.97 to 67.53 | 63.83 to 66.36 | 0.002 to 0.172 | sign-off |
+| tt, 5 samples | 64.42 to 65.06 | 62.14 to 64.71 | 0.002 to 0.087 | 1.4997 to 1.5011 |
+| slow_cold, 5 samples | 63.96 to 65.15 | 62.48 to 63.64 | 0.009 to 0.083 | 1.4952 to 1.4967 |
+| slow_hot, 5 samples | 62.10 to 62.54 | 59.94 to 61.51 | 0.005 to 0.094 | 1.4944 to 1.4959 |
+| fast, 5 samples | 66.21 to 67.07 | 64.55 to 65.60 | 0.022 to 0.072 | 1.5018 to 1.5033 |
+
+Every line comes from the sign-off run. The circuit's test-mode gain (`model_test`) spans 1.4944 to 1.5033 over all twenty runs, within 0.3 % of the model's 1.4988.
 
 The parameters that the model took at tt and slow_hot without mismatch are listed in the design notes, Section 13.
 
@@ -118,7 +119,7 @@ The model's SNDR against the input level (nominal parameters, tone at 379 kHz, 1
 
 ![SNDR against input level, model](sndr_level.png)
 
-The model's SNDR against the RC scale is given for ota2's gm at -30 %, nominal and +30 % (`make rc_sweep`, nominal parameters otherwise). Every point from x0.65 to x1.45 converts without an overload reset and reads at least 59.5 dB.
+The model's SNDR against the RC scale is given for ota2's gm at -30 %, nominal and +30 % (`make rc_sweep`, nominal parameters otherwise). Every point from x0.65 to x1.45 converts without an overload reset and reads at least 60.2 dB.
 
 ![SNDR against RC scale, model](sndr_rc.png)
 
@@ -128,11 +129,11 @@ The layout of the first integrator (opamp1, input_network and their assembly) is
 
 ## 7 Test mode
 
-The tester raises TEST, which shorts the input inside the first integrator and starts a test in the logic. The logic waits 64 clocks, sums the next 4096 codes S, and loads the offset word
+The tester raises TEST, which shorts the input inside the first integrator and starts a test in the logic. The short joins the taps halfway along each input resistor, so opamp1's offset reaches the code with a gain of 3/2 against its gain in operation. The logic waits 64 clocks, sums the next 4096 codes S, and loads the offset word
 
-    offset_word = round(S · FS / (7 · 4096 · 10 µV))
+    offset_word = round(S · FS · 2 / (7 · 4096 · 10 µV · 3))
 
-in units of 10 µV, with FS = 0.5 V (the parameter FULL_SCALE_UV), halves rounded up and the word saturated to 16 bits. It then compares the word with the window (window_low ≤ offset_word ≤ window_high) and sets pass and valid, 65.1 µs after TEST rises. valid is cleared when a test starts, and a test cut short by TEST falling leaves it low. The word is the input-referred offset of the modulator, which is twice opamp1's offset plus the resistor terms. With 20 mV of DC left on the pins through 50 Ω, the short leaves at most 0.37 mV at the input (`test_short`, four corners, schematic, sign-off).
+in units of 10 µV, with FS = 0.5 V (the parameter FULL_SCALE_UV), the gain 3/2 (the parameters TEST_GAIN_NUMERATOR and TEST_GAIN_DENOMINATOR), halves rounded up and the word saturated to 16 bits. The model bench reads the circuit's own test-mode gain at 1.4944 to 1.5033 over the four corners and five samples each of the sign-off run, against 1.4988 in the model (`model_test`, design notes, Section 15). It then compares the word with the window (window_low ≤ offset_word ≤ window_high) and sets pass and valid, 65.1 µs after TEST rises. valid is cleared when a test starts, and a test cut short by TEST falling leaves it low. The word is the input-referred offset of the modulator, which is twice opamp1's offset plus the resistor terms. With 20 mV of DC left on the pins through 50 Ω, the short leaves at most 0.37 mV at the input (`test_short`, four corners, schematic, sign-off).
 
 The result registers are listed below.
 
@@ -175,5 +176,5 @@ The port's timing with the 64 MHz CLK is given below.
 - The logic resets the integrators for two clocks after eight full-scale codes in a row, which an input beyond full scale causes. After 48 clocks at 120 % of full scale the loop converts again within 5 clocks at tt and 9 at slow_hot (`overload`, schematic).
 - Inputs up to -6 dBFS are specified. The model converts up to -1 dBFS at its nominal parameters, and 0 dBFS overloads the loop (single model runs, design notes, Section 11.3).
 - VREFP and VREFN drive the DACs and the ladder. Each DAC1 unit draws the same current from each reference for every code, so the references carry only the switching edges.
-- The comparators decide and the DACs switch within 2.29 ns of the rising CLK edge at the slow corners (`quantizer_delay`, schematic), and Q holds until the next rising edge. The logic registers Q on the falling edge, and its flow constrains Q with 2.5 ns of input delay against the rising edge.
-- The logic's flow gives 0.82 mW at slow and 1.26 mW at fast with the flow's default switching activity (`flow`, `signoff sim`, routed layout), beside the macro's 3.0 mW (`tone`, schematic). No workload was simulated for that figure.
+- The comparators decide and the DACs switch within 2.40 ns of the rising CLK edge at the slow corners (`quantizer_delay`, schematic), and Q holds until the next rising edge. The logic registers Q on the falling edge, and its flow constrains Q with 2.5 ns of input delay against the rising edge.
+- In operation the logic draws 0.27 mW at typical, 0.22 mW at slow and 0.33 mW at fast, since clock gates stop the offset test, the result, the window and the serial port between tests and frames. An offset test with its read frame draws 0.79 mW at typical for its 65 µs. These are the flow's power reports on the routed and extracted layout with switching activity from simulated records of the logic around the model (`flow`, `tclsh flow/run.tcl`, design notes, Section 12.4), beside the macro's 3.0 mW (`tone`, schematic).

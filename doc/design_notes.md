@@ -338,7 +338,7 @@ The DC gain of the input is 10 kΩ / 10.05 kΩ with the 50 Ω source, so 0.2 V i
 
 ### 11.3 Sweeps
 
-`make rc_sweep` writes `doc/model_sweep.txt` from the model at `model/nominal.params` (tt figures, noise included, 16384 clocks). None of the 119 points from RC x0.65 to x1.45 and gm -30 % to +30 % failed (an overload reset, or SNDR under 56 dB), and the lowest SNDR is 59.5 dB at RC x1.45 with gm -30 %. At nominal gm the model reads 66.1 dB at RC x1.00, 67.3 dB at x0.85 and 63.9 dB at x1.15. From gm -30 % to +30 % SNDR rises by 2.0 to 5.8 dB at every RC scale, and neighbouring points scatter by about 1 dB. Against the input level it rises from 12.8 dB at -60 dBFS to 66.1 dB at -6 dBFS. At 0 dBFS the loop overloads, 6017 of the record's codes are at full scale and the logic's overload reset is high for 1530 clocks, so the record reads 16.3 dB. Single runs of the same tone at -5 to -1 dBFS (outside the sweep) read 66.8 to 71.0 dB without a reset, so the loop converts up to at least -1 dBFS. These are model figures at the tt parameters only, and no corner's parameters were swept.
+`make rc_sweep` writes `doc/model_sweep.txt` from the model at `model/nominal.params` (tt figures, noise included, 16384 clocks). None of the 119 points from RC x0.65 to x1.45 and gm -30 % to +30 % failed (an overload reset, or SNDR under 56 dB), and the lowest SNDR is 60.2 dB at RC x1.45 with gm -30 % and -20 %. At nominal gm the model reads 65.8 dB at RC x1.00, 66.7 dB at x0.85 and 64.5 dB at x1.15. From gm -30 % to +30 % SNDR rises by 2.0 to 6.2 dB at every RC scale, and neighbouring points scatter by about 1 dB. Against the input level it rises from 12.9 dB at -60 dBFS to 65.8 dB at -6 dBFS. At 0 dBFS the loop overloads, 6023 of the record's codes are at full scale and the logic's overload reset is high for 1526 clocks, so the record reads 16.2 dB. Single runs of the same tone at -5 to -1 dBFS (outside the sweep, before the model's input noise moved to Rin, Section 15) read 66.8 to 71.0 dB without a reset, so the loop converts up to at least -1 dBFS. These are model figures at the tt parameters only, and no corner's parameters were swept.
 
 ### 11.4 Failures met
 
@@ -796,7 +796,7 @@ At clock 27 the reference's v lay within 0.5 mV of where that comparator's decis
 
 A setting was taken as acceptable if v stays within 2 % of a quantizer step (1.4 mV) and x1 within 0.1 mV of the reference, and the codes agree up to the reference's first decision within 0.5 mV of its threshold. The bound at v is an eighth of the comparators' threshold spread of 11 mV rms (Section 13.3). A limit of 1 ns or none, with reltol 1e-3, meets it with the accuracy of the old setting and 28 % to 30 % fewer iterations. A bound of 1 mV at v would reject the old setting too, and would take reltol 5e-4 without a step limit, 0.57 mV at 9 % fewer iterations than the old setting. Maxord 3 changed nothing under gear, and looser Newton tolerances saved 3 % of the iterations. Reltol 2e-3 or trtol 14 double the deviation. The trapezoidal method doubles it at reltol 1e-3 and saves 9 % of the iterations at 5e-4 with a larger deviation at x1, and gear is kept, since it is the kit's cure for 'timestep too small' stops (Kit and tool notes, Section 2).
 
-Without a step limit, `dc_transfer` stopped with 'timestep too small' at vrefp at slow_cold and fast (Section 16.6), and with a 1 ns limit it ran through at both. The whole-modulator decks (`tone_run.inc` for `tone` and `tone_edge`, `tone_long`, `startup`, `overload`, `dc_transfer`) now run `tran 15.625n` with a 1 ns step limit under `.option klu reltol=1e-3`.
+Without a step limit, `dc_transfer` stopped with 'timestep too small' at vrefp at slow_cold and fast (Section 16.7), and with a 1 ns limit it ran through at both. The whole-modulator decks (`tone_run.inc` for `tone` and `tone_edge`, `tone_long`, `startup`, `overload`, `dc_transfer`) now run `tran 15.625n` with a 1 ns step limit under `.option klu reltol=1e-3`.
 
 ### 16.2 Record lengths
 
@@ -849,7 +849,11 @@ At the sign-off's cost an iteration, the runs above come to about 21 minutes of 
 
 The long-record testbench (`tone_long`) and the tone testbench's samples 3 and 4 were not run with the new setting. `startup`, `overload`, `tone_edge` and `dc_transfer` at tt and slow_hot were run without a step limit and not again with the 1 ns limit. No full `signoff run` was made, and the model bench was not run on its own.
 
-### 16.6 Failures met
+### 16.6 Sign-off run time
+
+`.ci/run` on a clean clone of the merged design (the comparator of Section 14, the test mode of Section 15 and the settings above, before the clock gating of Section 12.4), with an empty HOME on 8 cores, printed '242 passed, 0 failed' and ended SIGNOFF PASS for both configurations after 40 minutes. Its spec phase took 2242 s, against 4227 s in the run before these changes, and its fault phase 83 s, against 2563 s, since the DAC1 fault now reruns `dac_units` (Section 13.6) in place of twenty model runs. The runs start in the order of the rows, so `tone_edge` and `overload`, whose rows are the project's own and follow the specification's rows, started 25 minutes into the spec phase, and `tone_edge` alone ran in its last 14 minutes. The tone runs took 14.1 to 14.4 minutes each under that load, the model runs 3.0 to 4.6 minutes, `dc_transfer` 8.6 to 10.3 minutes, `startup` 3.9 to 4.4 minutes and `overload` 7.0 to 7.3 minutes.
+
+### 16.7 Failures met
 
 1. The tone, DC, overload and long-record testbenches started with every comparator's SR latch between its states, because the operating point found no reason to choose. The first half clock then depended on the solver's step, and with a 50 ps or 200 ps limit the first code differed from that under a 400 ps limit. The latches now start at code +1 by `.ic`.
 2. Without a step limit `dc_transfer` stopped with 'timestep too small' at vrefp (timestep 2e-20 s) at slow_cold after 1.82 µs and at fast after 3.79 µs, each time at a rising clock edge, where the 200 ps limit had run through. A 1 ns limit ran through at both corners, as did 400 ps at slow_cold (113808 iterations against 99715 for 1 ns). The decks keep the 1 ns limit. A limit does not rule such a stop out, and the corners and samples that were not run may still meet one.
