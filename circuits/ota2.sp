@@ -20,23 +20,23 @@ Xncfoot    ncfoot   ncasc    vss      vss  sg13_lv_nmos w=1u    l=1.5u          
 * ------------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------------
-Xtail      tail     ib       vss      vss  sg13_lv_nmos w=150u  l=0.5u  ng=15   $ 550 uA, Vds 0.17 V at slow_cold
-Xinp       foldn    inp      tail     vss  sg13_lv_nmos w=52u   l=0.5u  ng=4    $ gm/Id 15 and Vgs 0.43 V at slow_cold, L for ro
-Xinn       foldp    inn      tail     vss  sg13_lv_nmos w=52u   l=0.5u  ng=4    $ gm/Id 15 and Vgs 0.43 V at slow_cold, L for ro
+Xtail      tail     ib       vss      vss  sg13_lv_nmos w=200u  l=0.5u  ng=20   $ 733 uA, gm for wc 8 at slow_hot
+Xinp       foldn    inp      tail     vss  sg13_lv_nmos w=60u   l=0.5u  ng=4    $ Vgs near 0.43 V at slow_cold, L for ro
+Xinn       foldp    inn      tail     vss  sg13_lv_nmos w=60u   l=0.5u  ng=4    $ Vgs near 0.43 V at slow_cold, L for ro
 
 * ------------------------------------------------------------------------------
 * Folded cascode
 * ------------------------------------------------------------------------------
-Xtopp      foldp    pbias    vdd      vdd  sg13_lv_pmos w=130u  l=0.3u  ng=10   $ 225 uA fixed, gm/Id 13 for 0.18 V headroom
-Xtopn      foldn    pbias    vdd      vdd  sg13_lv_pmos w=130u  l=0.3u  ng=10   $ 225 uA fixed, gm/Id 13 for 0.18 V headroom
-Xtrimp     foldp    pctl     vdd      vdd  sg13_lv_pmos w=57u   l=0.3u  ng=4    $ 110 uA from the CMFB, range 0 to 235 uA
-Xtrimn     foldn    pctl     vdd      vdd  sg13_lv_pmos w=57u   l=0.3u  ng=4    $ 110 uA from the CMFB, range 0 to 235 uA
-Xpcascp    outp     pcasc    foldp    vdd  sg13_lv_pmos w=50u   l=0.4u  ng=4    $ 60 uA, gm/Id 14 for headroom, gm ro 55
-Xpcascn    outn     pcasc    foldn    vdd  sg13_lv_pmos w=50u   l=0.4u  ng=4    $ 60 uA, gm/Id 14 for headroom, gm ro 55
-Xncascp    outp     ncasc    sinkp    vss  sg13_lv_nmos w=8u    l=0.3u          $ 60 uA, gm/Id 13
-Xncascn    outn     ncasc    sinkn    vss  sg13_lv_nmos w=8u    l=0.3u          $ 60 uA, gm/Id 13
-Xsinkp     sinkp    ib       vss      vss  sg13_lv_nmos w=18u   l=0.5u  ng=2    $ 60 uA, L for ro
-Xsinkn     sinkn    ib       vss      vss  sg13_lv_nmos w=18u   l=0.5u  ng=2    $ 60 uA, L for ro
+Xtopp      foldp    pbias    vdd      vdd  sg13_lv_pmos w=208u  l=0.3u  ng=16   $ 360 uA fixed, 13 um fingers as the diode
+Xtopn      foldn    pbias    vdd      vdd  sg13_lv_pmos w=208u  l=0.3u  ng=16   $ 360 uA fixed, 13 um fingers as the diode
+Xtrimp     foldp    pctl     vdd      vdd  sg13_lv_pmos w=57u   l=0.3u  ng=4    $ 97 uA from the CMFB, range 0 to 235 uA
+Xtrimn     foldn    pctl     vdd      vdd  sg13_lv_pmos w=57u   l=0.3u  ng=4    $ 97 uA from the CMFB, range 0 to 235 uA
+Xpcascp    outp     pcasc    foldp    vdd  sg13_lv_pmos w=62.5u l=0.4u  ng=5    $ 90 uA, 12.5 um fingers keep gm/Id 14
+Xpcascn    outn     pcasc    foldn    vdd  sg13_lv_pmos w=62.5u l=0.4u  ng=5    $ 90 uA, 12.5 um fingers keep gm/Id 14
+Xncascp    outp     ncasc    sinkp    vss  sg13_lv_nmos w=12u   l=0.3u          $ 90 uA, gm/Id 13
+Xncascn    outn     ncasc    sinkn    vss  sg13_lv_nmos w=12u   l=0.3u          $ 90 uA, gm/Id 13
+Xsinkp     sinkp    ib       vss      vss  sg13_lv_nmos w=27u   l=0.5u  ng=3    $ 90 uA, passes more of the fold current
+Xsinkn     sinkn    ib       vss      vss  sg13_lv_nmos w=27u   l=0.5u  ng=3    $ 90 uA, passes more of the fold current
 
 * ------------------------------------------------------------------------------
 * Common-mode feedback
