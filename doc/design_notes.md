@@ -42,28 +42,30 @@ The op-amp's white noise meets its budget (4.9 nV/√Hz at 2 MHz, tt), but 1/f n
 
 ## 4 Second integrator
 
-ota2 is a folded cascode with an NMOS input pair and continuous-time CMFB. The input pair was characterised at slow_cold before sizing: at L = 0.5 µm and gm/Id 15 it needs Vgs = 0.43 V. Each input device carries 275 µA at W = 52 µm, each cascode branch 60 µA, and the fixed top sources carry the bulk of the folding current with the CMFB trim sources carrying the rest (0.81 mA in all at tt).
+ota2 is a folded cascode with an NMOS input pair and continuous-time CMFB. The input pair was characterised at slow_cold before sizing: at L = 0.5 µm and gm/Id 15 it needs Vgs = 0.43 V. In the present cut (the third) each input device carries 367 µA at W = 60 µm and each cascode branch 90 µA. The fixed top sources carry the bulk of the folding current and the CMFB trim sources the rest, 97 µA a side (1.05 mA in all at tt).
 
 The table below gives the figures of `ota2_loop` at each corner in the loop network of the design point (schematic, no mismatch, runs `signoff sim signoff/rotdsm.toml ota2_loop --corner C --samples 0`). The unity-gain frequency (`gbw_mhz`) is that of an open-loop copy of ota2 driving a copy of the network with its virtual grounds held, with the quantizer as load. The loop gain and margins are those of ota2 in integrator2 with C2 and G1 in place. gm, the output conductance and the capacitances are per side, from a third copy with v and VG2 held by sources, and do not depend on the network. beta is C2 over all the capacitance at VG2 at 3 MHz (C2, Cg, Cff, the feedforward, ota2's input and wiring), and wc = beta·2π·f_u/fs.
 
 | Figure | tt | slow_cold | slow_hot | fast |
 |---|---|---|---|---|
-| Unity-gain frequency, loaded | 422 MHz | 416 MHz | 329 MHz | 528 MHz |
-| Loaded DC gain | 38.0 dB | 38.6 dB | 36.3 dB | 39.0 dB |
-| Loop gain at 2 MHz | -7.0 dB | -4.1 dB | -6.1 dB | -9.0 dB |
-| Loop crossover | 128 MHz | 136 MHz | 95 MHz | 163 MHz |
-| Phase margin | 121.8° | 115.9° | 127.7° | 118.5° |
-| CM phase margin | 68.6° | 69.3° | 71.0° | 68.1° |
-| beta | 0.210 | 0.211 | 0.212 | 0.206 |
-| Closed-loop corner wc | 8.7 | 8.6 | 6.9 | 10.7 |
-| gm | 2.69 mS | 2.77 mS | 2.21 mS | 3.20 mS |
-| gm phase at -45° | 537 MHz | 547 MHz | 509 MHz | 561 MHz |
-| Output conductance | 6.0 µS | 7.3 µS | 8.7 µS | 5.1 µS |
-| Input capacitance | 241 fF | 242 fF | 226 fF | 258 fF |
-| Output capacitance | 61 fF | 62 fF | 65 fF | 59 fF |
-| Tail voltage | 0.226 V | 0.169 V | 0.205 V | 0.250 V |
+| Unity-gain frequency, loaded | 514 MHz | 506 MHz | 402 MHz | 640 MHz |
+| Loaded DC gain | 39.4 dB | 39.7 dB | 37.0 dB | 40.5 dB |
+| Loop gain at 2 MHz | -5.5 dB | -2.8 dB | -5.1 dB | -7.5 dB |
+| Loop crossover | 171 MHz | 175 MHz | 129 MHz | 214 MHz |
+| Phase margin | 111.0° | 107.5° | 116.2° | 108.0° |
+| CM phase margin | 76.9° | 77.2° | 79.7° | 77.1° |
+| beta | 0.207 | 0.209 | 0.210 | 0.204 |
+| Closed-loop corner wc | 10.5 | 10.4 | 8.3 | 12.8 |
+| gm | 3.44 mS | 3.53 mS | 2.80 mS | 4.11 mS |
+| gm phase at -45° | 602 MHz | 619 MHz | 570 MHz | 630 MHz |
+| Output conductance | 9.1 µS | 11.3 µS | 13.2 µS | 7.7 µS |
+| Input capacitance | 271 fF | 271 fF | 256 fF | 289 fF |
+| Output capacitance | 75 fF | 77 fF | 81 fF | 73 fF |
+| Tail voltage | 0.220 V | 0.165 V | 0.198 V | 0.245 V |
+| Output common mode | 0.610 V | 0.595 V | 0.634 V | 0.595 V |
+| Supply current | 1.05 mA | 0.98 mA | 1.02 mA | 1.09 mA |
 
-wc stays below 8 at slow_hot (6.9). A second cut raised the unity-gain frequency to 717 MHz at tt (1.39 mA: input devices of 100 µm at 440 µA, cascode branches of 185 µA), with wc of 14.1, 14.1, 11.2 and 17.1 and phase margins of 101° to 107° over the corners in the same network. The loop was refitted to it (Section 2, note 8), and the pair converted worse on transistors than the first cut in its own loop, so the first cut is kept. The second cut is kept in the history of `circuits/ota2.sp`.
+wc is at least 8 at every corner, with 8.3 at slow_hot. The cuts before it are described in Section 4.2.
 
 ### 4.1 Reading the loop phase
 
@@ -73,7 +75,47 @@ The deck now reads the margin from the unwrapped phase with a shared control fra
 
 The common-mode margin was read from out/(vcm - out) of a run driven from vcm, folded the same way. That ratio is not the CMFB's return ratio: the pairs' tail follows vcm, the outputs follow vcm with a gain of 1.08 at DC (second cut, tt), and the ratio starts at -180°. The deck now takes the return ratio as minus the product of the transfer from pctl to the outputs (vcm run) and the transfer from the outputs to pctl (a run with a common current into v). It reads 32 dB at DC for the first cut, where the old ratio read 23 dB, and margins 5° to 8° higher than the old figures.
 
-### 4.2 Failures met on the way
+### 4.2 Second attempt at wc
+
+The first cut (input devices of 52 µm at 275 µA, cascode branches of 60 µA, 0.81 mA at tt) read the figures below in the same runs and network.
+
+| Figure | tt | slow_cold | slow_hot | fast |
+|---|---|---|---|---|
+| Unity-gain frequency, loaded | 422 MHz | 416 MHz | 329 MHz | 528 MHz |
+| Phase margin | 121.8° | 115.9° | 127.7° | 118.5° |
+| CM phase margin | 68.6° | 69.3° | 71.0° | 68.1° |
+| Closed-loop corner wc | 8.7 | 8.6 | 6.9 | 10.7 |
+| gm | 2.69 mS | 2.77 mS | 2.21 mS | 3.20 mS |
+
+A second cut raised the unity-gain frequency to 717 MHz at tt (1.39 mA: input devices of 100 µm at 440 µA, cascode branches of 185 µA), with wc of 14.1, 14.1, 11.2 and 17.1 and phase margins of 101° to 107° over the corners. The loop was refitted to it (Section 2, note 8), and the pair converted worse on transistors than the first cut in its own loop, so it was not kept. It stays in the history of `circuits/ota2.sp`.
+
+The third cut keeps the loop network as it is and asks of ota2 only the 16 % of unity-gain frequency that wc needs at slow_hot. The tail goes from 550 µA to 733 µA and the input devices from 52 µm to 60 µm, which holds their Vgs and the tail's headroom at slow_cold. The cascode branches go from 60 µA to 90 µA, which passes more of the input pair's signal current past the fold node (note 7 of Section 4.3). The fixed tops grow to 16 fingers of 13 µm to match, and the PMOS and NMOS cascodes are widened in proportion to their current. The bias is unchanged. The steps are listed below, each from `signoff sim signoff/rotdsm.toml ota2_loop --corner C --samples 0` (schematic, no mismatch).
+
+| Step | Corner | f_u | wc | Phase margin | CM phase margin | Output CM | Current |
+|---|---|---|---|---|---|---|---|
+| tail 660 µA, inputs 52 µm, branches 90 µA | tt | 475 MHz | 9.79 | 115.8° | 76.2° | 0.601 V | 0.97 mA |
+| tail 660 µA, inputs 52 µm, branches 90 µA | slow_hot | 370 MHz | 7.72 | 121.2° | 78.8° | 0.621 V | 0.94 mA |
+| tail 733 µA, inputs 60 µm, tops 15 fingers | tt | 516 MHz | 10.47 | 111.1° | 78.0° | 0.580 V | 1.05 mA |
+| tail 733 µA, inputs 60 µm, tops 15 fingers | slow_hot | 404 MHz | 8.32 | 115.9° | 80.0° | 0.598 V | 1.01 mA |
+| tail 733 µA, inputs 60 µm, tops 15 fingers | slow_cold | 507 MHz | 10.39 | 107.6° | 78.2° | 0.568 V | 0.98 mA |
+| tail 733 µA, inputs 60 µm, tops 15 fingers | fast | 642 MHz | 12.80 | 108.2° | 77.9° | 0.570 V | 1.09 mA |
+
+With 15 fingers of fixed tops the output common mode sat 20 to 32 mV low (note 13 of Section 4.3). The third cut's 16 fingers bring it to 0.595 to 0.634 V, with the figures of the table in Section 4. The model was then run on the third cut with mismatch (`signoff sim signoff/rotdsm.toml model --corner C --samples 5 -j 2`, opamp1 and input_network extracted, the other blocks schematic, five samples). Its figures are model figures, on parameters that the run's block decks took from the third cut.
+
+The table below gives each sample's figures (16384 clocks, noise estimate from `.noise` included), beside the range of the last sign-off run with the first cut.
+
+| Run | Sample 1 | Sample 2 | Sample 3 | Sample 4 | Sample 5 | First cut, sign-off |
+|---|---|---|---|---|---|---|
+| sndr_db, slow_hot | 63.44 | 64.30 | 64.06 | 64.27 | 64.45 | 62.10 to 62.54 |
+| sndr_rc_db, slow_hot | 62.78 | 63.08 | 62.24 | 62.27 | 62.77 | 59.94 to 61.51 |
+| sndr_db, tt | 66.33 | 66.45 | 66.37 | 66.14 | 66.19 | 64.42 to 65.06 |
+| sndr_rc_db, tt | 65.44 | 65.35 | 64.79 | 65.32 | 64.71 | 62.14 to 64.71 |
+
+The sndr and sndr_rc rows hold on every sample, and the worst sndr at slow_hot rises by 1.3 dB to 63.44 dB. The offset word error stays within 0.12 mV. The model's peak |v| on the -6 dBFS tone reads 197 to 214 mV at slow_hot and 215 to 232 mV at tt, against the quantizer's 250 mV range.
+
+On transistors the third cut has not been run yet.
+
+### 4.3 Failures met on the way
 
 1. The cascode sinks were in triode (Vds 0.06 to 0.11 V), because a weak cascode diode set 0.55 V at every corner. A cascode-density diode on a triode foot now holds them at 0.16 to 0.25 V.
 2. The output common mode was off by up to -76 mV, because the CMFB steered the whole top current through one diode and ran out of range between corners, and its bias node (two 100 µm devices) held the CM phase margin to 30 to 40°. The top sources are now split into fixed devices and smaller CMFB-driven trim devices.
@@ -81,13 +123,19 @@ The common-mode margin was read from out/(vcm - out) of a run driven from vcm, f
 4. The PMOS cascode entered triode at slow_hot with +150 mV of output swing, and was widened.
 5. g1_pole first read 2.38 at tt. DAC3 units of 140 kΩ and the summing node added 1.8 ns of distributed RC delay, which the fit from the switch nodes folds into the pole. Single rppd units of the full DAC2 and DAC3 weight (0.5 to 1.2 MΩ) would spread their current over several clock periods. Each DAC now feeds seven 35 kΩ units into a summing node that reaches its target through one shared resistor, so a unit weighs 7·Rshared + Runit and the delay falls to 0.35 ns (DAC3) and 1.35 ns (DAC2, six segments a unit).
 6. Every operating point with the real quantizer as load fell from Newton to gmin stepping, from singular matrices at the internal nodes of the poly resistors, and the latches sat near metastability. The testbenches set nodesets on the latches.
-Notes 7 to 11 were met on the second cut, which is not in the design (Section 4).
+
+Notes 7 to 11 were met on the second cut, which is not in the design (Section 4.2).
 
 7. The first cut passed only 74 % of the input pair's signal current to the output. Its cascode branches carried 60 µA (gm 0.87 mS) against 0.31 mS of conductance at the fold node, and it measured 2.69 mS against a device gm of 3.52 mS. The second cut's branches carry 185 µA and pass 83 %.
 8. The first scaled cut (tail 870 µA, tops at their old share) left the output common mode at 0.42 V at tt and 0.15 V at slow_cold, because the trim sources reached their limit before the tops matched the tail and sinks. The second cut's fixed tops were cut to 60 % of the folding current and the trims widened to five times the CMFB diode.
 9. Sinks at L = 1 µm, mirrored from the L = 0.5 µm bias diode, carried 355 µA where 200 µA was meant. Every NMOS mirror of the second cut keeps the diode's L.
 10. The same total width of fixed tops in 19 µm fingers in place of 12.4 µm fingers lowered the output common mode by 90 mV (0.51 V at tt), because the mirror ratio to the 13 µm bias diode follows the finger width too. The second cut's fingers stay at 12.4 µm.
 11. PMOS cascodes at L = 0.4 µm raised the loaded gain by 0.7 dB but added 18 fF at the output and cost 35 MHz. The second cut's stay at L = 0.3 µm, since gain above about 50 dB buys nothing and 45 dB is already above the first cut.
+
+Notes 12 and 13 were met on the third cut.
+
+12. Its first step (tail 660 µA on the 52 µm input devices, cascode branches at 90 µA) reached wc of only 7.72 at slow_hot. gm rose by 14 %, but the wider cascodes added 16 fF at the output and the denser input devices lost gm/Id. A 733 µA tail on 60 µm input devices gives 8.3.
+13. Fixed tops of 15 fingers (337 µA) left 120 µA a side to the trim sources, and the output common mode fell to 0.568 V at slow_cold and 0.580 V at tt, since the CMFB corrects the mismatch between the tops and the tail plus sinks only in part. With 16 fingers (360 µA) the trims carry 97 µA, close to the first cut's 110 µA, and the common mode sits at 0.595 to 0.634 V.
 
 ## 5 Quantizer
 
