@@ -113,7 +113,7 @@ The table below gives each sample's figures (16384 clocks, noise estimate from `
 
 The sndr and sndr_rc rows hold on every sample, and the worst sndr at slow_hot rises by 1.3 dB to 63.44 dB. The offset word error stays within 0.12 mV. The model's peak |v| on the -6 dBFS tone reads 197 to 214 mV at slow_hot and 215 to 232 mV at tt, against the quantizer's 250 mV range.
 
-On transistors the third cut has not been run yet.
+On transistors (`signoff sim signoff/rotdsm.toml tone --corner tt --samples 2 -j 2`, schematic, 32 + 512 clocks, mismatch samples 1 and 2) the third cut reads 63.86 and 67.76 dB with 3.37 and 3.34 mW, against 60.91 and 66.30 dB with 3.09 and 3.04 mW for the first cut in the last sign-off run. Unlike the second cut, it also converts better on transistors, in the loop network that was fitted for the first cut. `signoff sim signoff/rotdsm.toml overload --corner slow_hot --samples 0` (schematic, no mismatch) reads 9 clocks of recovery, as the first cut did. The third cut is kept. Samples 3 and 4 of `tone` were not run, so the transistor_sndr row (mean of four samples) is not judged here. The model at slow_cold and fast, `overload` at tt, and `tone_edge`, `g1_pole` and `quantizer_delay` with the third cut were not run.
 
 ### 4.3 Failures met on the way
 
