@@ -662,6 +662,47 @@ Over the 35 thresholds of each five-sample run, taken from the ideal ladder valu
 
 The model at tt with five samples, slow_cold and fast, and the whole-modulator benches were not run on the new comparator. `model_quantizer` was not made faster. It took 72 to 85 s of CPU per sample in the slow_hot run above, against 146 s for sample 2 in the sign-off run of the last landing, under a shared load on both.
 
+### 14.4 Third attempt
+
+The third attempt held the integration capacitors with wider latch devices, and then with larger input pairs. The committed comparator is unchanged. At the present pair size the four input devices alone read 6.4 to 7.5 mV rms at two mismatch seeds, above the budget of about 5.5 mV (rotdsm design review, Section 3, C2), so no change of the regeneration path can bring the comparator to it. Every variant that keeps the present pairs ends at 7.6 to 7.7 mV. The one variant near 6 mV within the delay row doubles the comparator's input capacitance.
+
+The sensitivity deck was written again for this attempt in the arrangement of 14.1, with 28 comparators at slow_hot (mos_ss_mismatch and cap_wcs_mismatch), four clock drivers of seven comparators each, v through 150 Ω and 130 fF per side, the taps through 700 Ω and 1 pF, 100 fF on q and qb and 25 fF on d and db. Each comparator's threshold is found by twelve bisection decisions from a first step of 24 mV, which leaves 0.012 mV of resolution, and the search moves v in the reset half of each clock. The rms is taken from the ideal thresholds, so the systematic part is included. The same deck without mismatch read ±0.29 mV for the committed comparator. A run took 95 to 115 s of CPU. The committed comparator read 8.69 mV at seed 2, against 8.7 mV in the deck of 14.1.
+
+The delay figures of the variants come from scratch copies of the netlist that `signoff sim` wrote for the committed comparator at slow_cold, with the comparator replaced, `.temp 85` for slow_hot. B and E were run with four trim passes, and C with the deck's six. With four passes the falling edge's v lands up to 0.07 mV past its 1 mV target and reads a little early, so the three edges are given separately. The sign-off deck itself was run only on the committed comparator, and read 2.40 ns at slow_cold (2.38 rising, 2.37 falling, 2.40 after the large step), as in 14.3.
+
+The table below gives the commands. The generator and the decks of the first two rows are scratch files and are not kept.
+
+| Run | Command |
+|---|---|
+| sensitivity deck, one variant and seed | `tclsh /tmp/comp3/sens/gen.tcl VARIANT.sp 1 DECK.sp SEED`, then `ngspice -b DECK.sp`, and with 0 in place of 1 for the deck without mismatch |
+| delay of a variant | `ngspice -b run.sp` in a copy of the committed comparator's run folder |
+| delay of the committed comparator | `signoff sim signoff/rotdsm.toml quantizer_delay --corner slow_cold --out /tmp/comp3/qd_base_sc` |
+| input capacitance | `ngspice -b` of a single comparator at slow_hot without mismatch, CLK low, v at 0.6 V, ac current into inp at 10 MHz |
+
+The table below lists the variants. Every figure is from the schematic at mismatch seed 2 unless a second seed is given, and the pair size is that of all four input devices.
+
+| Variant | Pairs | drainn, drainp | Latch NMOS | Latch PMOS | Deviation, rms | Worst, seed 2 | Delay, slow_cold (rising, falling, after large) | Delay, slow_hot (rising, falling, after large) |
+|---|---|---|---|---|---|---|---|---|
+| committed | 3/0.6 µm | 20 fF | 2/0.3 µm | 2/0.13 µm | 8.69 mV, 6.88 mV at seed 3 | -15.5 mV | 2.38, 2.37, 2.40 ns | 2.36 ns (14.3) |
+| committed, mismatch on the pairs only | 3/0.6 µm | 20 fF | 2/0.3 µm | 2/0.13 µm | 7.52 mV, 6.44 mV at seed 3 | -12.5 mV | | |
+| B | 3/0.6 µm | 40 fF | 4/0.3 µm | 3/0.13 µm | 7.71 mV | -16.5 mV | 2.57, 2.55, 2.58 ns | not run |
+| E | 3/0.6 µm | 60 fF | 4/0.3 µm | 3/0.13 µm | 7.57 mV | -16.0 mV | 2.73, 2.71, 2.73 ns | not run |
+| C | 4.5/0.9 µm | 40 fF | 4/0.3 µm | 3/0.13 µm | 6.69 mV, 5.53 mV at seed 3 | -11.9 mV | 2.43, 2.41, 2.44 ns | 2.38, 2.44, 2.39 ns |
+| C, mismatch on the pairs only | 4.5/0.9 µm | 40 fF | 4/0.3 µm | 3/0.13 µm | 5.27 mV | -9.2 mV | | |
+| G | 6/1.2 µm | 40 fF | 4/0.3 µm | 3/0.13 µm | 7.34 mV | +15.5 mV | not run | not run |
+
+At seed 2 the pairs of the committed comparator read 7.5 mV against the 5.8 mV that the kit's Vth term gives for four 3/0.6 µm devices at unity gain, and at seed 3 they read 6.4 mV. The two seeds differ by 17 %, about the spread to be expected of 28 samples, and both lie above the Pelgrom estimate. The pairs of C read 5.3 mV at seed 2, close to the ratio of the square roots of the two gate areas, since the same seed draws the same normal values. Wider latch devices with 40 fF or 60 fF remove nearly all of the rest, so B and E land on the pairs' own figure, but they cost 0.18 and 0.33 ns at slow_cold and miss the delay row. The delay grows faster than the capacitance above about 40 fF, because drainn and drainp then stay above the latch NMOS turn-on after the charge sharing and the pairs must discharge the whole capacitor before regeneration starts.
+
+C reads 6.7 mV at seed 2 and 5.5 mV at seed 3, 6.1 mV rms over the 56 comparators, at about 2.44 ns at both slow corners. Its 0.9 µm pairs carry more current than the 0.6 µm ones at the same W/L and discharge the 40 fF sooner, which pays for the wider latch. G, with four times the pair area, read no better than C at seed 2 and was not taken further. C was not kept, because its input capacitance is 48.0 fF per comparator against 22.7 fF for the committed comparator (slow_hot, CLK low). Over seven comparators that adds about 177 fF to ota2's load Cq, which the loop synthesis puts at 188 fF per side (rotdsm loop synthesis, Section 2), and ota2_loop, the model and the whole-modulator benches were not run on it.
+
+Reaching 5.5 mV therefore needs input devices of about twice the present area, or devices with a lower mismatch coefficient (the kit's PMOS, 2.2 mV·µm against 3.9 mV·µm), and either change moves ota2's load. Such a change must come with ota2_loop at every corner, the loop synthesis's Cq and the model bench. The model bench was not run in this attempt, since no variant was committed.
+
+Failures met:
+
+1. Holding drainn and drainp with 60 fF and wider latch devices (E) read 7.6 mV but 2.73 ns at slow_cold, 0.23 ns over the delay row. The nodes stay above the latch NMOS turn-on after the charge sharing, so the pairs discharge the whole capacitor first. It was not kept.
+2. Doubling the latch NMOS and widening the latch PMOS with 40 fF (B) gave 7.7 mV at 2.58 ns, for the same reason at a smaller scale, and was not kept.
+3. Three trim passes in the scratch delay deck left the falling edge's v at -1.30 mV for C at slow_cold, where it read 2.40 ns against 2.43 ns on the rising edge. C was run again with six passes at both slow corners.
+
 ## 15 Test-mode gain
 
 The TEST short of input_network joins the two taps halfway along each Rin, 5 kΩ from the pin and 5 kΩ from opamp1's virtual ground. In operation the virtual ground sees Rin to the pins and DAC1's seven units. In test mode the pins are cut off at the taps, and the virtual ground sees Rin/2 to the shorted taps, which sit at the common mode. opamp1's own offset therefore reaches the code with a larger gain in test mode than in operation, and the logic divides that gain out so that the offset word reads the input-referred offset, as the test_mode_offset row asks.
