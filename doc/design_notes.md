@@ -693,9 +693,20 @@ The table below lists the variants. Every figure is from the schematic at mismat
 
 At seed 2 the pairs of the committed comparator read 7.5 mV against the 5.8 mV that the kit's Vth term gives for four 3/0.6 µm devices at unity gain, and at seed 3 they read 6.4 mV. The two seeds differ by 17 %, about the spread to be expected of 28 samples, and both lie above the Pelgrom estimate. The pairs of C read 5.3 mV at seed 2, close to the ratio of the square roots of the two gate areas, since the same seed draws the same normal values. Wider latch devices with 40 fF or 60 fF remove nearly all of the rest, so B and E land on the pairs' own figure, but they cost 0.18 and 0.33 ns at slow_cold and miss the delay row. The delay grows faster than the capacitance above about 40 fF, because drainn and drainp then stay above the latch NMOS turn-on after the charge sharing and the pairs must discharge the whole capacitor before regeneration starts.
 
-C reads 6.7 mV at seed 2 and 5.5 mV at seed 3, 6.1 mV rms over the 56 comparators, at about 2.44 ns at both slow corners. Its 0.9 µm pairs carry more current than the 0.6 µm ones at the same W/L and discharge the 40 fF sooner, which pays for the wider latch. G, with four times the pair area, read no better than C at seed 2 and was not taken further. C was not kept, because its input capacitance is 48.0 fF per comparator against 22.7 fF for the committed comparator (slow_hot, CLK low). Over seven comparators that adds about 177 fF to ota2's load Cq, which the loop synthesis puts at 188 fF per side (rotdsm loop synthesis, Section 2), and ota2_loop, the model and the whole-modulator benches were not run on it.
+C reads 6.7 mV at seed 2 and 5.5 mV at seed 3, 6.1 mV rms over the 56 comparators, at about 2.44 ns at both slow corners. Its 0.9 µm pairs carry more current than the 0.6 µm ones at the same W/L and discharge the 40 fF sooner, which pays for the wider latch. G, with four times the pair area, read no better than C at seed 2 and was not taken further. C was not kept, because its input capacitance is 48.0 fF per comparator against 22.7 fF for the committed comparator (slow_hot, CLK low). Over seven comparators that adds about 177 fF to ota2's load Cq, which the loop synthesis puts at 188 fF per side (rotdsm loop synthesis, Section 2).
 
-Reaching 5.5 mV therefore needs input devices of about twice the present area, or devices with a lower mismatch coefficient (the kit's PMOS, 2.2 mV·µm against 3.9 mV·µm), and either change moves ota2's load. Such a change must come with ota2_loop at every corner, the loop synthesis's Cq and the model bench. The model bench was not run in this attempt, since no variant was committed.
+ota2_loop was run on C at every corner without mismatch, from a scratch copy of the project with C in place of the comparator (`signoff sim signoff/rotdsm.toml ota2_loop --corner CORNER --out /tmp/comp3/ota2_vC_CORNER`). The table below sets its figures beside those of the committed comparator in Section 4.
+
+| Figure, committed and C | tt | slow_cold | slow_hot | fast |
+|---|---|---|---|---|
+| Phase margin | 121.8°, 130.4° | 115.9°, 122.2° | 127.7°, 136.0° | 118.5°, 128.0° |
+| CM phase margin | 68.6°, 66.7° | 69.3°, 67.7° | 71.0°, 69.6° | 68.1°, 65.7° |
+| Unity-gain frequency, loaded | 422, 359 MHz | 416, 358 MHz | 329, 284 MHz | 528, 443 MHz |
+| Loop crossover | 128, 94 MHz | 136, 106 MHz | 95, 70 MHz | 163, 117 MHz |
+
+The ota2_phase_margin row holds at every corner, but the loaded unity-gain frequency falls by about 15 % and the loop crossover by about 25 %, which moves integrator2's closed-loop corner and the loop synthesis's design point. The whole-modulator benches were not run on C.
+
+Reaching 5.5 mV therefore needs input devices of about twice the present area, or devices with a lower mismatch coefficient (the kit's PMOS, 2.2 mV·µm against 3.9 mV·µm), and either change moves ota2's load. Such a change must come with ota2_loop at every corner, the loop synthesis's Cq and the model bench.
 
 Failures met:
 
