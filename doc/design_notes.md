@@ -664,9 +664,9 @@ The model at tt with five samples, slow_cold and fast, and the whole-modulator b
 
 ### 14.4 Third attempt
 
-The third attempt held the integration capacitors with wider latch devices, and then with larger input pairs. The committed comparator is unchanged. At the present pair size the four input devices alone read 6.4 to 7.5 mV rms at two mismatch seeds, above the budget of about 5.5 mV (rotdsm design review, Section 3, C2), so no change of the regeneration path can bring the comparator to it. Every variant that keeps the present pairs ends at 7.6 to 7.7 mV. The one variant near 6 mV within the delay row doubles the comparator's input capacitance.
+The third attempt combined the integration capacitors with wider latch devices, and then with larger input pairs. The committed comparator is unchanged. At the present pair size the four input devices alone read 6.4 to 7.5 mV rms at two mismatch seeds, above the budget of about 5.5 mV (rotdsm design review, Section 3, C2), so no change of the regeneration path can bring the comparator to it. Every variant that keeps the present pairs ends at 7.6 to 7.7 mV at seed 2. The one variant near 6 mV within the delay row doubles the comparator's input capacitance.
 
-The sensitivity deck was written again for this attempt in the arrangement of 14.1, with 28 comparators at slow_hot (mos_ss_mismatch and cap_wcs_mismatch), four clock drivers of seven comparators each, v through 150 Ω and 130 fF per side, the taps through 700 Ω and 1 pF, 100 fF on q and qb and 25 fF on d and db. Each comparator's threshold is found by twelve bisection decisions from a first step of 24 mV, which leaves 0.012 mV of resolution, and the search moves v in the reset half of each clock. The rms is taken from the ideal thresholds, so the systematic part is included. The same deck without mismatch read ±0.29 mV for the committed comparator. A run took 95 to 115 s of CPU. The committed comparator read 8.69 mV at seed 2, against 8.7 mV in the deck of 14.1.
+The sensitivity deck was written again for this attempt in the arrangement of 14.1, with 28 comparators at slow_hot (mos_ss_mismatch and cap_wcs_mismatch), four clock drivers of seven comparators each, v through 150 Ω and 130 fF per side, the taps through 700 Ω and 1 pF, 100 fF on q and qb and 25 fF on d and db. Each comparator's threshold is found by twelve bisection decisions from a first step of 24 mV, which leaves 0.012 mV of resolution, and the search moves v in the reset half of each clock. The rms is taken from the ideal thresholds, so the systematic part is included. The same deck without mismatch read ±0.29 mV for the committed comparator. A run took 93 to 130 s of CPU. The committed comparator read 8.69 mV at seed 2, against 8.7 mV in the deck of 14.1.
 
 The delay figures of the variants come from scratch copies of the netlist that `signoff sim` wrote for the committed comparator at slow_cold, with the comparator replaced, `.temp 85` for slow_hot. B and E were run with four trim passes, and C with the deck's six. With four passes the falling edge's v lands up to 0.07 mV past its 1 mV target and reads a little early, so the three edges are given separately. The sign-off deck itself was run only on the committed comparator, and read 2.40 ns at slow_cold (2.38 rising, 2.37 falling, 2.40 after the large step), as in 14.3.
 
@@ -691,9 +691,9 @@ The table below lists the variants. Every figure is from the schematic at mismat
 | C, mismatch on the pairs only | 4.5/0.9 µm | 40 fF | 4/0.3 µm | 3/0.13 µm | 5.27 mV | -9.2 mV | | |
 | G | 6/1.2 µm | 40 fF | 4/0.3 µm | 3/0.13 µm | 7.34 mV | +15.5 mV | not run | not run |
 
-At seed 2 the pairs of the committed comparator read 7.5 mV against the 5.8 mV that the kit's Vth term gives for four 3/0.6 µm devices at unity gain, and at seed 3 they read 6.4 mV. The two seeds differ by 17 %, about the spread to be expected of 28 samples, and both lie above the Pelgrom estimate. The pairs of C read 5.3 mV at seed 2, close to the ratio of the square roots of the two gate areas, since the same seed draws the same normal values. Wider latch devices with 40 fF or 60 fF remove nearly all of the rest, so B and E land on the pairs' own figure, but they cost 0.18 and 0.33 ns at slow_cold and miss the delay row. The delay grows faster than the capacitance above about 40 fF, because drainn and drainp then stay above the latch NMOS turn-on after the charge sharing and the pairs must discharge the whole capacitor before regeneration starts.
+At seed 2 the pairs of the committed comparator read 7.5 mV against the 5.8 mV that the kit's Vth term gives for four 3/0.6 µm devices at unity gain, and at seed 3 they read 6.4 mV. The two seeds differ by 17 %, about the spread to be expected of 28 samples, and both lie above the Pelgrom estimate. The pairs of C read 5.3 mV at seed 2, close to the ratio of the square roots of the two gate areas, since the same seed draws the same normal values. Wider latch devices with 40 fF or 60 fF remove nearly all of the rest, so B and E land on the pairs' own figure, but they cost 0.18 and 0.33 ns at slow_cold and miss the delay row. With the present pairs and the wider latch, each 10 fF added to drainn and drainp above the committed 20 fF costs 0.08 to 0.09 ns at slow_cold.
 
-C reads 6.7 mV at seed 2 and 5.5 mV at seed 3, 6.1 mV rms over the 56 comparators, at about 2.44 ns at both slow corners. Its 0.9 µm pairs carry more current than the 0.6 µm ones at the same W/L and discharge the 40 fF sooner, which pays for the wider latch. G, with four times the pair area, read no better than C at seed 2 and was not taken further. C was not kept, because its input capacitance is 48.0 fF per comparator against 22.7 fF for the committed comparator (slow_hot, CLK low). Over seven comparators that adds about 177 fF to ota2's load Cq, which the loop synthesis puts at 188 fF per side (rotdsm loop synthesis, Section 2).
+C reads 6.7 mV at seed 2 and 5.5 mV at seed 3, 6.1 mV rms over the 56 comparators, at about 2.44 ns at both slow corners. It is 0.14 ns faster than B, which has the same capacitors and latch, and this points to more current in its 0.9 µm pairs at the same W/L. The pair current was not measured. G, with four times the pair area, read no better than C at seed 2 and was not taken further. C was not kept, because its input capacitance is 48.0 fF per comparator against 22.7 fF for the committed comparator (slow_hot, CLK low). Over seven comparators that adds about 177 fF to ota2's load Cq, which the loop synthesis puts at 188 fF per side (rotdsm loop synthesis, Section 2).
 
 ota2_loop was run on C at every corner without mismatch, from a scratch copy of the project with C in place of the comparator (`signoff sim signoff/rotdsm.toml ota2_loop --corner CORNER --out /tmp/comp3/ota2_vC_CORNER`). The table below sets its figures beside those of the committed comparator in Section 4.
 
@@ -710,7 +710,7 @@ Reaching 5.5 mV therefore needs input devices of about twice the present area, o
 
 Failures met:
 
-1. Holding drainn and drainp with 60 fF and wider latch devices (E) read 7.6 mV but 2.73 ns at slow_cold, 0.23 ns over the delay row. The nodes stay above the latch NMOS turn-on after the charge sharing, so the pairs discharge the whole capacitor first. It was not kept.
+1. Holding drainn and drainp with 60 fF and wider latch devices (E) read 7.6 mV but 2.73 ns at slow_cold, 0.23 ns over the delay row, because the present pairs must discharge the added capacitance before the latch NMOS conduct. It was not kept.
 2. Doubling the latch NMOS and widening the latch PMOS with 40 fF (B) gave 7.7 mV at 2.58 ns, for the same reason at a smaller scale, and was not kept.
 3. Three trim passes in the scratch delay deck left the falling edge's v at -1.30 mV for C at slow_cold, where it read 2.40 ns against 2.43 ns on the rising edge. C was run again with six passes at both slow corners.
 
