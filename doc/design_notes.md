@@ -704,7 +704,9 @@ ota2_loop was run on C at every corner without mismatch, from a scratch copy of 
 | Unity-gain frequency, loaded | 422, 359 MHz | 416, 358 MHz | 329, 284 MHz | 528, 443 MHz |
 | Loop crossover | 128, 94 MHz | 136, 106 MHz | 95, 70 MHz | 163, 117 MHz |
 
-The ota2_phase_margin row holds at every corner, but the loaded unity-gain frequency falls by about 15 % and the loop crossover by about 25 %, which moves integrator2's closed-loop corner and the loop synthesis's design point. The whole-modulator benches were not run on C.
+The ota2_phase_margin row holds at every corner, but the loaded unity-gain frequency falls by about 15 % and the loop crossover by about 25 %, which moves integrator2's closed-loop corner and the loop synthesis's design point.
+
+The model bench was run on C from the same scratch copy at slow_hot with five mismatch samples (`signoff sim signoff/rotdsm.toml model --corner slow_hot -j 2 --out /tmp/comp3/model_vC_sh`, opamp1 and input_network extracted, the other blocks schematic). It met the sndr row on every sample, with 63.45, 63.09, 62.80, 62.33 and 62.41 dB, sndr_rc 60.25 to 61.55 dB and offset_word_error_mv at most 0.114. Over its 35 thresholds, taken from the ideal ladder values, the rms deviation was 8.88 mV and the worst +19.7 mV (sample 1, q0), against 10.1 mV in the run of 14.3 on the committed comparator. The changed netlist draws other mismatch values, so the two runs are separate sets of five samples. These are model figures on parameters that the model bench measured with C in place, and the whole-modulator benches were not run on C.
 
 Reaching 5.5 mV therefore needs input devices of about twice the present area, or devices with a lower mismatch coefficient (the kit's PMOS, 2.2 mV·µm against 3.9 mV·µm), and either change moves ota2's load. Such a change must come with ota2_loop at every corner, the loop synthesis's Cq and the model bench.
 
