@@ -189,7 +189,7 @@ The comparator departs from the plan: its clocked switches sit above two untaile
    * - C2
      - The plan's comparator budget of 10 mV sigma gives about 60.1 dB at slow_hot on sample 2, and the plan's SNDR budget has no line for threshold errors.
      - Major
-     - Open. The 5.5 mV rms budget is not met: the committed comparator reads 8.7 mV rms in the sensitivity deck and 10.1 mV rms over the 35 thresholds of the slow_hot model run. Variants that reach about 6 mV (100 fF with 6/1.2 µm pairs) miss the delay row by about 0.2 ns at slow_cold.
+     - Open, out of reach at the present input capacitance after three recorded attempts. The committed comparator reads 8.7 mV rms in the sensitivity deck and 10.1 mV rms over the 35 thresholds of the slow_hot model run, and its input pairs alone read 6.4 to 7.5 mV. The one variant near 6 mV within the delay row (4.5/0.9 µm pairs, 40 fF, wider latch) doubles the input capacitance (design notes, Section 14.4).
      - Pending (comparator_offset). The run with the deviations scaled by 0.5, 0.7 and 0.9 was not made.
    * - C3
      - The thresholds move by 0.45 to 0.55 mV per mV of v's common mode against the ladder's midpoint at ±214 mV (design notes, Section 5), and ota2's output common mode lies 4 to 14 mV from 0.6 V, so the outer thresholds sit up to about 7 mV from those that ``model_quantizer`` measures with v's common mode at 0.6 V.

@@ -115,6 +115,8 @@ The sndr and sndr_rc rows hold on every sample, and the worst sndr at slow_hot r
 
 On transistors (`signoff sim signoff/rotdsm.toml tone --corner tt --samples 2 -j 2`, schematic, 32 + 512 clocks, mismatch samples 1 and 2) the third cut reads 63.86 and 67.76 dB with 3.37 and 3.34 mW, against 60.91 and 66.30 dB with 3.09 and 3.04 mW for the first cut in the last sign-off run. Unlike the second cut, it also converts better on transistors, in the loop network that was fitted for the first cut. `signoff sim signoff/rotdsm.toml overload --corner slow_hot --samples 0` (schematic, no mismatch) reads 9 clocks of recovery, as the first cut did. The third cut is kept. Samples 3 and 4 of `tone` were not run, so the transistor_sndr row (mean of four samples) is not judged here. The model at slow_cold and fast, `overload` at tt, and `tone_edge`, `g1_pole` and `quantizer_delay` with the third cut were not run.
 
+`model/nominal.params` and the loop synthesis document keep the previous cut's ota2 figures (gm 2.699 mS and go 6.06 µS at tt). The model bench measures ota2 at each corner and sample and does not read them, while the logic bench, the model's own tests and `make rc_sweep` use the file as written.
+
 ### 4.3 Failures met on the way
 
 1. The cascode sinks were in triode (Vds 0.06 to 0.11 V), because a weak cascode diode set 0.55 V at every corner. A cascode-density diode on a triode foot now holds them at 0.16 to 0.25 V.
@@ -709,6 +711,8 @@ The same model run on the circuit before the change (sign-off run of the last la
 Over the 35 thresholds of each five-sample run, taken from the ideal ladder values (±214.3, ±142.9, ±71.4 and 0 mV) so that the systematic part is included, the rms deviation went from 12.7 mV to 10.1 mV and the worst from -28.8 mV (sample 1, q6) to +24.1 mV (sample 1, q0). The second run also drives v at ota2's common mode, and the changed netlist draws other mismatch values, so the two runs are separate sets of five samples. The sndr row holds with 0.25 dB to spare on the worst sample, and the deviation stays about twice the budget of 5.5 mV rms. Reaching that budget in this topology takes about 100 fF on each drain node with 6/1.2 µm pairs (6.1 mV in the scratch deck against 13.4 mV for the committed circuit before the change), which needs about 0.2 ns more of the delay row than is left, so a faster regeneration path (a stronger latch at slow_cold, or the plan's tail-switched StrongARM with its kick solved) would have to come with it.
 
 The model at tt with five samples, slow_cold and fast, and the whole-modulator benches were not run on the new comparator. `model_quantizer` was not made faster. It took 72 to 85 s of CPU per sample in the slow_hot run above, against 146 s for sample 2 in the sign-off run of the last landing, under a shared load on both.
+
+The sign-off run after the test-mode change of Section 15, whose model carries the input noise as a current through Rin, read 62.10 to 62.54 dB at slow_hot on the same comparator (worst sample 3), 0.15 dB under this run on the worst sample.
 
 ### 14.4 Third attempt
 
