@@ -185,7 +185,7 @@ The comparator departs from the plan: its clocked switches sit above two untaile
      - slow_hot, five mismatch samples: the model reads 59.3, 60.5 and 62.0 dB on three of them, under the 62 dB sndr row, from threshold deviations of 11 mV rms. The input pairs (3/0.6 µm, four devices at unit weight) account for about 5.9 mV, so about 9 mV comes from the latch NMOS (2/0.3 µm), the latch PMOS (2/0.13 µm) and the two clocked switches (10/0.13 µm, a pair that the plan's single tail switch did not have). With ideal input pairs sample 2 would still read about 60.4 dB.
      - Blocking
      - Fixed for the row. A sensitivity deck of 28 comparators at slow_hot showed the pairs giving no gain ahead of the latch, because the pair drains pull drainn and drainp down at once. A 20 fF cap_cmim on each of drainn and drainp lets the pairs integrate first, which took the deck's deviation from 13.4 to 8.7 mV rms (design notes, Section 14).
-     - ``model`` at slow_hot, five samples: 62.10 to 62.54 dB (sndr row met, 0.10 dB to spare); ``quantizer_delay`` 2.40 ns (slow_cold) and 2.36 ns (slow_hot); ``ota2_loop`` at slow_hot 127.7°.
+     - ``model`` at slow_hot, five samples: 62.10 to 62.54 dB on this comparator with ota2's first cut (sndr row met, 0.10 dB to spare), and 63.44 to 64.45 dB with ota2's third cut (design notes, Section 4.2), both in sign-off runs; ``quantizer_delay`` 2.40 ns (slow_cold) and 2.36 ns (slow_hot); ``ota2_loop`` at slow_hot 127.7°.
    * - C2
      - The plan's comparator budget of 10 mV sigma gives about 60.1 dB at slow_hot on sample 2, and the plan's SNDR budget has no line for threshold errors.
      - Major

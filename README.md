@@ -22,30 +22,30 @@ INP/INN --Rin/2--+--Rin/2--+                 +--R2--+--------------------+
 
 ## 2 Results
 
-The table below lists every row of the specification with its present figure and the run that made it; the datasheet (`doc/datasheet.md`) gives the same figures with the model's runs at each corner. "Sign-off" marks figures from one `.ci/run` (`signoff run` on both configurations) on a clean clone of this design, made before the last change to this table and the datasheet (no mismatch unless samples are named), and that run ended SIGNOFF PASS for both, and `signoff sim` marks single runs of one bench. Every transistor figure comes from ngspice on the hand-written netlists with estimated wire loads (schematic), except that opamp1 and input_network, which are drawn, run from their extracted layout wherever they appear. Records of 512 clocks scatter by about ±3 dB. Every row is met. The model's SNDR at slow_hot holds with 0.1 dB to spare on its worst sample, and the comparators' threshold deviations stay over the plan's budget, which `signoff/pending` lists with ota2's closed-loop corner and the CI time.
+The table below lists every row of the specification with its present figure and the run that made it; the datasheet (`doc/datasheet.md`) gives the same figures with the model's runs at each corner. "Sign-off" marks figures from one `.ci/run` (`signoff run` on both configurations) on a clean clone of this design, made before the last change to this table and the datasheet (no mismatch unless samples are named), and that run ended SIGNOFF PASS for both, and `signoff sim` marks single runs of one bench. Every transistor figure comes from ngspice on the hand-written netlists with estimated wire loads (schematic), except that opamp1 and input_network, which are drawn, run from their extracted layout wherever they appear. Records of 512 clocks scatter by about ±3 dB. Every row is met. The model's SNDR at slow_hot holds with 1.4 dB to spare on its worst sample. The comparators' threshold deviations stay over the review's budget, which `signoff/pending` lists with the CI time.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| transistor_sndr | ≥ 62 dB, mean of 4 | 64.2 dB (60.9, 66.3, 63.6, 65.9) | `tone`, tt, 4 mismatch samples, sign-off | schematic |
-| power | ≤ 7 mW | 3.02 to 3.09 mW | `tone`, tt, 4 mismatch samples, sign-off | schematic |
-| tone_edge_sndr (project row) | ≥ 62 dB at tt | 69.6 dB | `tone_edge`, tt, sign-off | schematic |
+| transistor_sndr | ≥ 62 dB, mean of 4 | 65.3 dB (63.9, 67.8, 63.8, 65.8) | `tone`, tt, 4 mismatch samples, sign-off | schematic |
+| power | ≤ 7 mW | 3.32 to 3.39 mW | `tone`, tt, 4 mismatch samples, sign-off | schematic |
+| tone_edge_sndr (project row) | ≥ 62 dB at tt | 71.4 dB | `tone_edge`, tt, sign-off | schematic |
 | overload_recovery (project row) | ≤ 64 clocks | 5 clocks (tt), 9 clocks (slow_hot) | `overload`, sign-off | schematic |
-| startup | ≤ 1 µs | 0.391 µs (tt, slow_hot, fast) to 0.469 µs (slow_cold), RST_N released 300 ns after the ramp | `startup`, four corners, sign-off | schematic |
+| startup | ≤ 1 µs | 0.391 µs (tt, slow_hot, fast) to 0.953 µs (slow_cold, after one overload reset), RST_N released 300 ns after the ramp | `startup`, four corners, sign-off | schematic |
 | opamp1_loop_gain | ≥ 40 dB | 46.3 dB (slow_hot) to 50.8 dB (fast) | `opamp1_loop`, four corners, sign-off | extracted |
 | opamp1_phase_margin | ≥ 55° | 61.7° (fast) to 71.8° (slow_hot) | `opamp1_loop`, four corners, sign-off | extracted |
 | opamp1_cm_phase_margin | ≥ 45° | 53.5° (fast) to 66.0° (slow_cold) | `opamp1_loop`, four corners, sign-off | extracted |
-| ota2_phase_margin | ≥ 55° | 116.0° (slow_cold) to 127.7° (slow_hot) | `ota2_loop`, four corners, sign-off | schematic |
-| ota2_cm_phase_margin | ≥ 45° | 68.1° (fast) to 71.0° (slow_hot) | `ota2_loop`, four corners, sign-off | schematic |
+| ota2_phase_margin | ≥ 55° | 107.5° (slow_cold) to 116.2° (slow_hot) | `ota2_loop`, four corners, sign-off | schematic |
+| ota2_cm_phase_margin | ≥ 45° | 76.9° (tt) to 79.7° (slow_hot) | `ota2_loop`, four corners, sign-off | schematic |
 | quantizer_dac_delay | ≤ 2.5 ns | 2.40 ns (slow_cold), 2.36 ns (slow_hot) | `quantizer_delay`, sign-off | schematic |
 | enhancement_pole | ≥ 2.5 | 2.78 (slow_hot) to 4.17 (fast) | `g1_pole`, four corners, sign-off | schematic |
 | input_offset | ≤ 8 mV, \|mean\| + 3σ | 3.74 mV; 3.34 mV in integrator1's own sign-off | `offset`, tt, 30 samples, sign-off | extracted |
-| dc_transfer | within ±1 % FS | 0.07 % FS (tt, slow_cold), 0.18 % FS (slow_hot, fast) | `dc_transfer`, four corners, sign-off | schematic |
+| dc_transfer | within ±1 % FS | 0.07 % FS at every corner | `dc_transfer`, four corners, sign-off | schematic |
 | test_short_residual (project row) | ≤ 0.5 mV | 0.10 mV (fast) to 0.37 mV (slow_hot) | `test_short`, four corners, sign-off | schematic |
 | dac1_unit_error (project row) | ≤ 0.1 % | below 10⁻⁹ % (units equal in the extracted capacitance-only netlist) | `dac_units`, four corners, sign-off | extracted |
-| sndr (model) | ≥ 62 dB | 62.1 dB (slow_hot) to 67.1 dB (fast) | `model`, four corners, 5 mismatch samples a corner, sign-off | model |
-| sndr_rc (model) | ≥ 56 dB | 59.9 dB (slow_hot) to 65.6 dB (fast) | `model`, four corners, 5 mismatch samples a corner, sign-off | model |
-| test_mode_offset (model) | ≤ 1 mV | at most 0.094 mV | `model`, four corners, 5 mismatch samples a corner, sign-off | model |
-| model_agreement | within ±0.5 % FS | -0.22 % FS (slow_cold) to -0.45 % FS (tt, slow_hot) | `dc_transfer`, four corners, sign-off | model against schematic |
+| sndr (model) | ≥ 62 dB | 63.4 dB (slow_hot) to 68.2 dB (fast) | `model`, four corners, 5 mismatch samples a corner, sign-off | model |
+| sndr_rc (model) | ≥ 56 dB | 62.2 dB (slow_hot) to 66.3 dB (fast) | `model`, four corners, 5 mismatch samples a corner, sign-off | model |
+| test_mode_offset (model) | ≤ 1 mV | at most 0.129 mV | `model`, four corners, 5 mismatch samples a corner, sign-off | model |
+| model_agreement | within ±0.5 % FS | -0.22 % FS (tt) to -0.45 % FS (fast) | `dc_transfer`, four corners, sign-off | model against schematic |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | `logic`, sign-off | RTL around the model |
 | flow_slack, flow_violations | ≥ 0 ns, 0 | 0.109 ns (hold at fast), 0 | `flow`, sign-off | routed layout of the logic |
 
@@ -86,7 +86,7 @@ The project needs these tools on the path: `signoff` (the sign-off command), ngs
 | `make floor` | runs the 2048-clock tone record at tt without mismatch and on two mismatch samples (about 110 minutes of CPU a run before the 1 ns step limit, not rerun since) |
 | `make crossings` | runs the block benches at the crossing corners of `benches/crossings.toml`, and the tone at two of them |
 
-`make test` is the test command, and `.ci/run` calls it on a clean clone. On 8 cores the whole of `.ci/run` took 40 minutes in its last run, most of it the whole-modulator transistor records.
+`make test` is the test command, and `.ci/run` calls it on a clean clone. On 8 cores the whole of `.ci/run` took 43 minutes in its last run, most of it the whole-modulator transistor records.
 
 Integration: hold RST_N low until at least 300 ns after VDD is within its range. While RST_N is low the logic holds the integrators in reset, and it resets them for two clocks after eight full-scale codes in a row, which an input beyond full scale can cause.
 

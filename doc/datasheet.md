@@ -65,23 +65,23 @@ The table below gives each row of the specification with its limit and its figur
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| SNDR, transistors (transistor_sndr) | ≥ 62 dB, mean of 4 samples | 64.2 dB (60.9, 66.3, 63.6, 65.9) | `tone`, tt, 512 clocks, sign-off | schematic |
-| SNDR, band edge (project row) | ≥ 62 dB | 69.6 dB | `tone_edge`, tt, 1.875 MHz, sign-off | schematic |
-| SNDR, model (sndr) | ≥ 62 dB | 62.1 dB (slow_hot) to 67.1 dB (fast) | `model`, four corners, 5 samples a corner, sign-off | model |
-| SNDR, RC ±15 %, model (sndr_rc) | ≥ 56 dB | 59.9 dB (slow_hot) to 65.6 dB (fast) | `model`, four corners, 5 samples a corner, sign-off | model |
+| SNDR, transistors (transistor_sndr) | ≥ 62 dB, mean of 4 samples | 65.3 dB (63.9, 67.8, 63.8, 65.8) | `tone`, tt, 512 clocks, sign-off | schematic |
+| SNDR, band edge (project row) | ≥ 62 dB | 71.4 dB | `tone_edge`, tt, 1.875 MHz, sign-off | schematic |
+| SNDR, model (sndr) | ≥ 62 dB | 63.4 dB (slow_hot) to 68.2 dB (fast) | `model`, four corners, 5 samples a corner, sign-off | model |
+| SNDR, RC ±15 %, model (sndr_rc) | ≥ 56 dB | 62.2 dB (slow_hot) to 66.3 dB (fast) | `model`, four corners, 5 samples a corner, sign-off | model |
 | Input-referred offset, \|mean\| + 3σ (input_offset) | ≤ 8 mV | 3.34 mV | `offset`, tt, 30 samples, `signoff run signoff/integrator1.toml` | extracted |
 | opamp1 loaded DC gain (opamp1_loop_gain) | ≥ 40 dB | 46.3 dB (slow_hot) to 50.8 dB (fast) | `opamp1_loop`, four corners, sign-off | extracted |
 | opamp1 phase margin (opamp1_phase_margin) | ≥ 55° | 61.7° (fast) to 71.8° (slow_hot) | `opamp1_loop`, four corners, sign-off | extracted |
 | opamp1 common-mode phase margin | ≥ 45° | 53.5° (fast) to 66.0° (slow_cold) | `opamp1_loop`, four corners, sign-off | extracted |
-| ota2 phase margin | ≥ 55° | 116.0° (slow_cold) to 127.7° (slow_hot) | `ota2_loop`, four corners, sign-off | schematic |
-| ota2 common-mode phase margin | ≥ 45° | 68.1° (fast) to 71.0° (slow_hot) | `ota2_loop`, four corners, sign-off | schematic |
+| ota2 phase margin | ≥ 55° | 107.5° (slow_cold) to 116.2° (slow_hot) | `ota2_loop`, four corners, sign-off | schematic |
+| ota2 common-mode phase margin | ≥ 45° | 76.9° (tt) to 79.7° (slow_hot) | `ota2_loop`, four corners, sign-off | schematic |
 | Quantizer decision and DAC switching (quantizer_dac_delay) | ≤ 2.5 ns | 2.40 ns (slow_cold), 2.36 ns (slow_hot) | `quantizer_delay`, 1 mV overdrive, sign-off | schematic |
 | Enhancement pole \|Sp\|·Ts (enhancement_pole) | ≥ 2.5 | 2.78 (slow_hot) to 4.17 (fast) | `g1_pole`, four corners, sign-off | schematic |
-| Supply power (power) | ≤ 7 mW at tt | 3.02 to 3.09 mW | `tone`, tt, 4 samples, sign-off | schematic |
-| DC transfer at 40 % of full scale (dc_transfer) | within ±1 % FS | 0.07 % FS (tt, slow_cold), 0.18 % FS (slow_hot, fast) | `dc_transfer`, four corners, sign-off | schematic |
-| Model against transistors (model_agreement) | within ±0.5 % FS | -0.22 % FS (slow_cold) to -0.45 % FS (tt, slow_hot) | `dc_transfer`, four corners, sign-off | model and schematic |
-| Test-mode word against the model's offset (test_mode_offset) | ≤ 1 mV | at most 0.094 mV (slow_hot) | `model`, four corners, 5 samples a corner, sign-off | model |
-| Start-up (startup) | ≤ 1 µs | 0.391 µs (tt, slow_hot, fast) to 0.469 µs (slow_cold) | `startup`, four corners, sign-off | schematic |
+| Supply power (power) | ≤ 7 mW at tt | 3.32 to 3.39 mW | `tone`, tt, 4 samples, sign-off | schematic |
+| DC transfer at 40 % of full scale (dc_transfer) | within ±1 % FS | 0.07 % FS at every corner | `dc_transfer`, four corners, sign-off | schematic |
+| Model against transistors (model_agreement) | within ±0.5 % FS | -0.22 % FS (tt) to -0.45 % FS (fast) | `dc_transfer`, four corners, sign-off | model and schematic |
+| Test-mode word against the model's offset (test_mode_offset) | ≤ 1 mV | at most 0.129 mV (fast) | `model`, four corners, 5 samples a corner, sign-off | model |
+| Start-up (startup) | ≤ 1 µs | 0.391 µs (tt, slow_hot, fast) to 0.953 µs (slow_cold) | `startup`, four corners, sign-off | schematic |
 | Overload recovery (project row) | ≤ 64 clocks | 5 clocks (tt), 9 clocks (slow_hot) | `overload`, sign-off | schematic |
 | TEST short residual (project row) | ≤ 0.5 mV | 0.10 mV (fast) to 0.37 mV (slow_hot) | `test_short`, four corners, sign-off | schematic |
 | Largest DAC1 unit error (project row) | ≤ 0.1 % | below 10⁻⁹ % | `dac_units`, four corners, sign-off | extracted |
@@ -90,16 +90,16 @@ The table below gives each row of the specification with its limit and its figur
 | Flow slack at slow and fast, 5 % derate (flow_slack) | ≥ 0 ns | 0.109 ns (hold, fast); setup 3.063 ns (slow, `tclsh flow/run.tcl`) | `flow`, sign-off | routed layout |
 | Flow violations (flow_violations) | 0 | 0 | `flow`, sign-off | routed layout |
 
-The sign-off run is `.ci/run` on a clean clone of the design as described here, made before the last change to this datasheet's figures, and it ended SIGNOFF PASS for both configurations. The input offset comes from the first integrator's own configuration in the same run. The model's SNDR row holds at slow_hot with 0.1 dB to spare on its worst sample: the comparators' threshold deviations, about 10 mV rms there, stay over the plan's budget (design notes, Section 14). The stretch rows (68 dB SNDR and a 5 mV offset) gate nothing; the model reads at most 67.1 dB and the extracted offset meets 5 mV. The extracted input network carries capacitance only, so its DAC1 units read equal.
+The sign-off run is `.ci/run` on a clean clone of the design as described here, made before the last change to this datasheet's figures, and it ended SIGNOFF PASS for both configurations. The input offset comes from the first integrator's own configuration in the same run. The model's SNDR row holds at slow_hot with 1.4 dB to spare on its worst sample, while the comparators' threshold deviations, about 10 mV rms there, stay over the review's budget (design notes, Section 14). The stretch rows (68 dB SNDR and a 5 mV offset) gate nothing; the model reads at most 68.2 dB and the extracted offset meets 5 mV. The extracted input network carries capacitance only, so its DAC1 units read equal.
 
 The figures of the model rows at every corner are given below, each line from runs of the `model` testbench (SystemVerilog model, parameters from fresh block runs at that corner and sample, 16384 clocks, noise estimate included).
 
 | Corner | sndr_db | sndr_rc_db | offset_word_error_mv | Circuit test-mode gain |
 |---|---|---|---|---|
-| tt, 5 samples | 64.42 to 65.06 | 62.14 to 64.71 | 0.002 to 0.087 | 1.4997 to 1.5011 |
-| slow_cold, 5 samples | 63.96 to 65.15 | 62.48 to 63.64 | 0.009 to 0.083 | 1.4952 to 1.4967 |
-| slow_hot, 5 samples | 62.10 to 62.54 | 59.94 to 61.51 | 0.005 to 0.094 | 1.4944 to 1.4959 |
-| fast, 5 samples | 66.21 to 67.07 | 64.55 to 65.60 | 0.022 to 0.072 | 1.5018 to 1.5033 |
+| tt, 5 samples | 66.14 to 66.45 | 64.71 to 65.44 | 0.018 to 0.117 | 1.4997 to 1.5011 |
+| slow_cold, 5 samples | 65.19 to 66.60 | 64.24 to 64.84 | 0.009 to 0.103 | 1.4952 to 1.4967 |
+| slow_hot, 5 samples | 63.44 to 64.45 | 62.24 to 63.08 | 0.005 to 0.094 | 1.4944 to 1.4959 |
+| fast, 5 samples | 67.51 to 68.24 | 65.56 to 66.25 | 0.002 to 0.129 | 1.5018 to 1.5033 |
 
 Every line comes from the sign-off run. The circuit's test-mode gain (`model_test`) spans 1.4944 to 1.5033 over all twenty runs, within 0.3 % of the model's 1.4988.
 
@@ -172,9 +172,9 @@ The port's timing with the 64 MHz CLK is given below.
 
 ## 9 Integration
 
-- Hold RST_N low until at least 300 ns after VDD is within its range. While RST_N is low the logic holds the integrators in reset, and the modulator settles within 0.47 µs of the ramp at every corner (`startup`, sign-off, schematic).
+- Hold RST_N low until at least 300 ns after VDD is within its range. While RST_N is low the logic holds the integrators in reset, and the modulator settles within 0.96 µs of the ramp at every corner (`startup`, sign-off, schematic).
 - The logic resets the integrators for two clocks after eight full-scale codes in a row, which an input beyond full scale causes. After 48 clocks at 120 % of full scale the loop converts again within 5 clocks at tt and 9 at slow_hot (`overload`, schematic).
 - Inputs up to -6 dBFS are specified. The model converts up to -1 dBFS at its nominal parameters, and 0 dBFS overloads the loop (single model runs, design notes, Section 11.3).
 - VREFP and VREFN drive the DACs and the ladder. Each DAC1 unit draws the same current from each reference for every code, so the references carry only the switching edges.
 - The comparators decide and the DACs switch within 2.40 ns of the rising CLK edge at the slow corners (`quantizer_delay`, schematic), and Q holds until the next rising edge. The logic registers Q on the falling edge, and its flow constrains Q with 2.5 ns of input delay against the rising edge.
-- In operation the logic draws 0.27 mW at typical, 0.22 mW at slow and 0.33 mW at fast, since clock gates stop the offset test, the result, the window and the serial port between tests and frames. An offset test with its read frame draws 0.79 mW at typical for its 65 µs. These are the flow's power reports on the routed and extracted layout with switching activity from simulated records of the logic around the model (`flow`, `tclsh flow/run.tcl`, design notes, Section 12.4), beside the macro's 3.0 mW (`tone`, schematic).
+- In operation the logic draws 0.27 mW at typical, 0.22 mW at slow and 0.33 mW at fast, since clock gates stop the offset test, the result, the window and the serial port between tests and frames. An offset test with its read frame draws 0.79 mW at typical for its 65 µs. These are the flow's power reports on the routed and extracted layout with switching activity from simulated records of the logic around the model (`flow`, `tclsh flow/run.tcl`, design notes, Section 12.4), beside the macro's 3.3 to 3.4 mW (`tone`, schematic).

@@ -115,6 +115,8 @@ The sndr and sndr_rc rows hold on every sample, and the worst sndr at slow_hot r
 
 On transistors (`signoff sim signoff/rotdsm.toml tone --corner tt --samples 2 -j 2`, schematic, 32 + 512 clocks, mismatch samples 1 and 2) the third cut reads 63.86 and 67.76 dB with 3.37 and 3.34 mW, against 60.91 and 66.30 dB with 3.09 and 3.04 mW for the first cut in the last sign-off run. Unlike the second cut, it also converts better on transistors, in the loop network that was fitted for the first cut. `signoff sim signoff/rotdsm.toml overload --corner slow_hot --samples 0` (schematic, no mismatch) reads 9 clocks of recovery, as the first cut did. The third cut is kept. Samples 3 and 4 of `tone` were not run, so the transistor_sndr row (mean of four samples) is not judged here. The model at slow_cold and fast, `overload` at tt, and `tone_edge`, `g1_pole` and `quantizer_delay` with the third cut were not run.
 
+In the sign-off run of this cut the start-up at slow_cold read 0.953 µs against 0.469 µs before, under the row's 1 µs. The codes show why: after RST_N is released the loop idles at ±1 until clock 48 (19 clocks later than before), then runs to +7 for ten clocks, the logic's overload reset clears the integrators, and the output settles at +3 from clock 61. The other corners read 0.391 µs as before. The cause of the later start at slow_cold (ota2's bias or common-mode loop coming up more slowly with the larger currents) was not traced, and the row is met with 47 ns to spare.
+
 `model/nominal.params` and the loop synthesis document keep the previous cut's ota2 figures (gm 2.699 mS and go 6.06 µS at tt). The model bench measures ota2 at each corner and sample and does not read them, while the logic bench, the model's own tests and `make rc_sweep` use the file as written.
 
 ### 4.3 Failures met on the way
@@ -958,6 +960,8 @@ The long-record testbench (`tone_long`) and the tone testbench's samples 3 and 4
 ### 16.6 Sign-off run time
 
 `.ci/run` on a clean clone of the merged design (the comparator of Section 14, the test mode of Section 15 and the settings above, before the clock gating of Section 12.4), with an empty HOME on 8 cores, printed '242 passed, 0 failed' and ended SIGNOFF PASS for both configurations after 40 minutes. Its spec phase took 2242 s, against 4227 s in the run before these changes, and its fault phase 83 s, against 2563 s, since the DAC1 fault now reruns `dac_units` (Section 13.6) in place of twenty model runs. The runs start in the order of the rows, so `tone_edge` and `overload`, whose rows are the project's own and follow the specification's rows, started 25 minutes into the spec phase, and `tone_edge` alone ran in its last 14 minutes. The tone runs took 14.1 to 14.4 minutes each under that load, the model runs 3.0 to 4.6 minutes, `dc_transfer` 8.6 to 10.3 minutes, `startup` 3.9 to 4.4 minutes and `overload` 7.0 to 7.3 minutes.
+
+The sign-off run after ota2's third cut (Section 4.2) and the clock gating (Section 12.4), on a clean clone with an empty HOME, printed '253 passed, 0 failed' and ended SIGNOFF PASS for both configurations after 43 minutes, with 2415 s in its spec phase and 98 s in its fault phase.
 
 ### 16.7 Failures met
 
