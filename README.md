@@ -42,8 +42,8 @@ The table below lists every row of the specification with its present figure and
 | dc_transfer | within ±1 % FS | 0.07 % FS at every corner | `dc_transfer`, four corners, sign-off | schematic |
 | test_short_residual (project row) | ≤ 0.5 mV | 0.10 mV (fast) to 0.37 mV (slow_hot) | `test_short`, four corners, sign-off | schematic |
 | dac1_unit_error (project row) | ≤ 0.1 % | below 10⁻⁹ % (units equal in the extracted capacitance-only netlist) | `dac_units`, four corners, sign-off | extracted |
-| sndr (model) | ≥ 62 dB | 63.4 dB (slow_hot) to 68.2 dB (fast) | `model`, four corners, 5 mismatch samples a corner, sign-off | model |
-| sndr_rc (model) | ≥ 56 dB | 62.2 dB (slow_hot) to 66.3 dB (fast) | `model`, four corners, 5 mismatch samples a corner, sign-off | model |
+| sndr (model) | ≥ 62 dB | 63.4 dB (slow_hot) to 68.2 dB (fast), each corner's transistor parameters at nominal RC, without the corner's own RC shift | `model`, four corners, 5 mismatch samples a corner, sign-off | model |
+| sndr_rc (model) | ≥ 56 dB | 62.2 dB (slow_hot) to 66.3 dB (fast), every RC product moved by 15 % either way from nominal, not from the corner's own RC | `model`, four corners, 5 mismatch samples a corner, sign-off | model |
 | test_mode_offset (model) | ≤ 1 mV | at most 0.129 mV | `model`, four corners, 5 mismatch samples a corner, sign-off | model |
 | model_agreement | within ±0.5 % FS | -0.22 % FS (tt) to -0.45 % FS (fast) | `dc_transfer`, four corners, sign-off | model against schematic |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | `logic`, sign-off | RTL around the model |
@@ -59,12 +59,12 @@ The macro has the ports below.
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V, -20 C to 85 C |
 | INP, INN | analog in | common mode 0.6 V, full scale 1 Vpp differential |
-| VREFP, VREFN | analog in | 0.85 V and 0.35 V, DAC and ladder references |
+| VREFP, VREFN | analog in | 0.85 V and 0.35 V, DAC and ladder references; every figure assumes each reference driven from 10 Ω, as in every testbench. DAC2, DAC3 and the switching edges of every DAC load the references, so a higher source impedance adds distortion |
 | VCM | analog in | 0.6 V, common-mode reference of both CMFB loops |
 | IBIAS | analog in | 10 µA into a diode-connected NMOS |
 | CLK | digital in | 64 MHz, 50 % duty cycle |
 | TEST | digital in | high shorts the input inside the first integrator |
-| RST | digital in | from the logic, high shorts C1, C2 and Cg (RST_N low, or eight full-scale codes in a row) |
+| RST | digital in | must come from the logic's rst; high shorts C1, C2 and Cg (RST_N low, or eight full-scale codes in a row, which can also occur in the first clocks after RST_N is released, with inputs inside the specified range) |
 | Q[6:0] | digital out | thermometer code, valid 2.5 ns after the rising CLK edge until the next one |
 
 ## 4 Use
@@ -88,7 +88,7 @@ The project needs these tools on the path: `signoff` (the sign-off command), ngs
 
 `make test` is the test command, and `.ci/run` calls it on a clean clone. On 8 cores the whole of `.ci/run` took 43 minutes in its last run, most of it the whole-modulator transistor records.
 
-Integration: hold RST_N low until at least 300 ns after VDD is within its range. While RST_N is low the logic holds the integrators in reset, and it resets them for two clocks after eight full-scale codes in a row, which an input beyond full scale can cause.
+Integration: hold RST_N low until at least 300 ns after VDD is within its range. While RST_N is low the logic holds the integrators in reset, and it resets them for two clocks after eight full-scale codes in a row, which an input beyond full scale can cause, and which can also occur in the first clocks after RST_N is released with inputs inside the specified range. RST must come from the logic's rst, and the reset is no overload flag.
 
 ## 5 Files
 

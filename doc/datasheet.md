@@ -16,12 +16,12 @@ The analog macro `rotdsm` has the ports below.
 |---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 | INP, INN | analog in | differential input, common mode 0.6 V, full scale 1 Vpp differential (FS = 0.5 V peak) |
-| VREFP, VREFN | analog in | 0.85 V and 0.35 V, references of the DACs and the ladder |
+| VREFP, VREFN | analog in | 0.85 V and 0.35 V, references of the DACs and the ladder; every figure assumes each reference driven from 10 Ω, as in every testbench |
 | VCM | analog in | 0.6 V, common-mode reference of both CMFB loops, draws no DC current |
 | IBIAS | analog in | 10 µA into a diode-connected NMOS |
 | CLK | digital in | 64 MHz, 50 % duty cycle |
 | TEST | digital in | high shorts the input inside the first integrator |
-| RST | digital in | high discharges C1, C2 and Cg, from the logic's rst |
+| RST | digital in | high discharges C1, C2 and Cg; must come from the logic's rst, whose overload reset can also act in the first clocks after RST_N is released, with inputs inside the specified range |
 | Q[6:0] | digital out | thermometer code, Q0 on the lowest threshold, valid 2.5 ns after the rising CLK edge until the next one |
 
 The logic `rotdsm_logic` (sg13g2_stdcell) has the ports below.
@@ -48,7 +48,8 @@ The macro is specified over the conditions below. The sign-off corners combine t
 | Clock | 64 MHz, 50 % duty cycle |
 | Signal band | 2 MHz |
 | Input full scale | 1 Vpp differential, common mode 0.6 V |
-| Source impedance | 50 Ω per pin in every testbench |
+| Input source impedance | 50 Ω per pin in every testbench |
+| Reference source impedance | 10 Ω per reference in every testbench; every figure assumes it |
 
 The four sign-off corners are listed below. wcs and bcs move rppd and cap_cmim by +10 % and -10 % each, so every RC product moves by about +22 % at the slow corners and -20 % at the fast one.
 
@@ -67,8 +68,8 @@ The table below gives each row of the specification with its limit and its figur
 |---|---|---|---|---|
 | SNDR, transistors (transistor_sndr) | ≥ 62 dB, mean of 4 samples | 65.3 dB (63.9, 67.8, 63.8, 65.8) | `tone`, tt, 512 clocks, sign-off | schematic |
 | SNDR, band edge (project row) | ≥ 62 dB | 71.4 dB | `tone_edge`, tt, 1.875 MHz, sign-off | schematic |
-| SNDR, model (sndr) | ≥ 62 dB | 63.4 dB (slow_hot) to 68.2 dB (fast) | `model`, four corners, 5 samples a corner, sign-off | model |
-| SNDR, RC ±15 %, model (sndr_rc) | ≥ 56 dB | 62.2 dB (slow_hot) to 66.3 dB (fast) | `model`, four corners, 5 samples a corner, sign-off | model |
+| SNDR, model (sndr) | ≥ 62 dB | 63.4 dB (slow_hot) to 68.2 dB (fast), each corner's transistor parameters at nominal RC, without the corner's own RC shift | `model`, four corners, 5 samples a corner, sign-off | model |
+| SNDR, RC ±15 %, model (sndr_rc) | ≥ 56 dB | 62.2 dB (slow_hot) to 66.3 dB (fast), every RC product moved by 15 % either way from nominal, not from the corner's own RC | `model`, four corners, 5 samples a corner, sign-off | model |
 | Input-referred offset, \|mean\| + 3σ (input_offset) | ≤ 8 mV | 3.34 mV | `offset`, tt, 30 samples, `signoff run signoff/integrator1.toml` | extracted |
 | opamp1 loaded DC gain (opamp1_loop_gain) | ≥ 40 dB | 46.3 dB (slow_hot) to 50.8 dB (fast) | `opamp1_loop`, four corners, sign-off | extracted |
 | opamp1 phase margin (opamp1_phase_margin) | ≥ 55° | 61.7° (fast) to 71.8° (slow_hot) | `opamp1_loop`, four corners, sign-off | extracted |
@@ -92,7 +93,7 @@ The table below gives each row of the specification with its limit and its figur
 
 The sign-off run is `.ci/run` on a clean clone of the design as described here, made before the last change to this datasheet's figures, and it ended SIGNOFF PASS for both configurations. The input offset comes from the first integrator's own configuration in the same run. The model's SNDR row holds at slow_hot with 1.4 dB to spare on its worst sample, while the comparators' threshold deviations, about 10 mV rms there, stay over the review's budget (design notes, Section 14). The stretch rows (68 dB SNDR and a 5 mV offset) gate nothing; the model reads at most 68.2 dB and the extracted offset meets 5 mV. The extracted input network carries capacitance only, so its DAC1 units read equal.
 
-The figures of the model rows at every corner are given below, each line from runs of the `model` testbench (SystemVerilog model, parameters from fresh block runs at that corner and sample, 16384 clocks, noise estimate included).
+The figures of the model rows at every corner are given below, each line from runs of the `model` testbench (SystemVerilog model, parameters from fresh block runs at that corner and sample, 16384 clocks, noise estimate included). sndr takes each corner's transistor parameters at nominal RC, and sndr_rc moves every RC product by 15 % either way from nominal, so neither includes the corners' own RC shift of Section 3 (about +22 % at the slow corners, -20 % at fast); the corner names below name the transistor parameters only.
 
 | Corner | sndr_db | sndr_rc_db | offset_word_error_mv | Circuit test-mode gain |
 |---|---|---|---|---|
@@ -173,8 +174,8 @@ The port's timing with the 64 MHz CLK is given below.
 ## 9 Integration
 
 - Hold RST_N low until at least 300 ns after VDD is within its range. While RST_N is low the logic holds the integrators in reset, and the modulator settles within 0.96 µs of the ramp at every corner (`startup`, sign-off, schematic).
-- The logic resets the integrators for two clocks after eight full-scale codes in a row, which an input beyond full scale causes. After 48 clocks at 120 % of full scale the loop converts again within 5 clocks at tt and 9 at slow_hot (`overload`, schematic).
+- The logic resets the integrators for two clocks after eight full-scale codes in a row. An input beyond full scale causes it, and it can also act in the first clocks after RST_N is released, with inputs inside the specified range (the `startup` run at slow_cold records one such reset). RST must come from the logic's rst, not from a plain level, and the reset is no overload flag. After 48 clocks at 120 % of full scale the loop converts again within 5 clocks at tt and 9 at slow_hot (`overload`, schematic).
 - Inputs up to -6 dBFS are specified. The model converts up to -1 dBFS at its nominal parameters, and 0 dBFS overloads the loop (single model runs, design notes, Section 11.3).
-- VREFP and VREFN drive the DACs and the ladder. Each DAC1 unit draws the same current from each reference for every code, so the references carry only the switching edges.
+- VREFP and VREFN drive the DACs and the ladder. DAC2, DAC3 and the switching edges of every DAC load the references, DAC2 and DAC3 with a current that depends on the code, so a source impedance above the 10 Ω of every testbench adds distortion.
 - The comparators decide and the DACs switch within 2.40 ns of the rising CLK edge at the slow corners (`quantizer_delay`, schematic), and Q holds until the next rising edge. The logic registers Q on the falling edge, and its flow constrains Q with 2.5 ns of input delay against the rising edge.
 - In operation the logic draws 0.27 mW at typical, 0.22 mW at slow and 0.33 mW at fast, since clock gates stop the offset test, the result, the window and the serial port between tests and frames. An offset test with its read frame draws 0.79 mW at typical for its 65 µs. These are the flow's power reports on the routed and extracted layout with switching activity from simulated records of the logic around the model (`flow`, `tclsh flow/run.tcl`, design notes, Section 12.4), beside the macro's 3.3 to 3.4 mW (`tone`, schematic).
