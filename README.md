@@ -86,7 +86,7 @@ The project needs these tools on the path: `signoff` (the sign-off command), ngs
 | `make floor` | runs the 2048-clock tone record at tt without mismatch and on two mismatch samples (about 110 minutes of CPU a run before the 1 ns step limit, not rerun since) |
 | `make crossings` | runs the block benches at the crossing corners of `benches/crossings.toml`, and the tone at two of them |
 
-`make test` is the test command, and `.ci/run` calls it on a clean clone. On 8 cores the whole of `.ci/run` took 43 minutes in its last run, most of it the whole-modulator transistor records.
+`make test` is the test command, and `.ci/run` calls it on a clean clone. On 8 cores the whole of `.ci/run` took 38 to 44 minutes in its last three runs, most of it the whole-modulator transistor records.
 
 Integration: hold RST_N low until at least 300 ns after VDD is within its range. While RST_N is low the logic holds the integrators in reset, and it resets them for two clocks after eight full-scale codes in a row, which an input beyond full scale can cause, and which can also occur in the first clocks after RST_N is released with inputs inside the specified range. RST must come from the logic's rst, and the reset is no overload flag.
 

@@ -174,7 +174,7 @@ The port's timing with the 64 MHz CLK is given below.
 ## 9 Integration
 
 - Hold RST_N low until at least 300 ns after VDD is within its range. While RST_N is low the logic holds the integrators in reset, and the modulator settles within 0.96 µs of the ramp at every corner (`startup`, sign-off, schematic).
-- The logic resets the integrators for two clocks after eight full-scale codes in a row. An input beyond full scale causes it, and it can also act in the first clocks after RST_N is released, with inputs inside the specified range (the `startup` run at slow_cold records one such reset). RST must come from the logic's rst, not from a plain level, and the reset is no overload flag. After 48 clocks at 120 % of full scale the loop converts again within 5 clocks at tt and 9 at slow_hot (`overload`, schematic).
+- The logic resets the integrators for two clocks after eight full-scale codes in a row. An input beyond full scale causes it, and it can also act in the first clocks after RST_N is released, with inputs inside the specified range (`startup` at slow_cold records one such reset, sign-off, schematic). RST must come from the logic's rst, not from a plain level, and the reset is no overload flag. After 48 clocks at 120 % of full scale the loop converts again within 5 clocks at tt and 9 at slow_hot (`overload`, schematic).
 - Inputs up to -6 dBFS are specified. The model converts up to -1 dBFS at its nominal parameters, and 0 dBFS overloads the loop (single model runs, design notes, Section 11.3).
 - VREFP and VREFN drive the DACs and the ladder. DAC2, DAC3 and the switching edges of every DAC load the references, DAC2 and DAC3 with a current that depends on the code, so a source impedance above the 10 Ω of every testbench adds distortion.
 - The comparators decide and the DACs switch within 2.40 ns of the rising CLK edge at the slow corners (`quantizer_delay`, schematic), and Q holds until the next rising edge. The logic registers Q on the falling edge, and its flow constrains Q with 2.5 ns of input delay against the rising edge.
